@@ -1,0 +1,193 @@
+"""Figures of the whole-channel benches from their sampled waveforms."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.waves import WaveError, crossings, load, sample, settling_time, slewing_interval
+
+SIGNALS = ["col", "bus", "bs", "br", "en", "d1v", "d2v", "vdd", "vref", "vcm", "vtst"]
+
+
+@dataclass
+class Read:
+    signal: float   # column level at the signal sample instant
+    reset: float    # column level at the reset sample instant
+    d1: float
+    d2: float
+    start: float    # D1 slot start (enable edge)
+    end: float      # D1 strobe
+    vtst: float
+    vcm: float
+    vref: float
+
+    @property
+    def input(self):
+        return self.reset - self.signal
+
+    @property
+    def output(self):
+        return self.d1 - self.d2
+
+
+def extract(time, waves):
+    """One Read for each D1 strobe, paired with the samples and the D2 strobe that belong to it."""
+    logic = 0.5 * float(np.median(waves["vdd"]))
+    signal_edges = crossings(time, waves["bs"], logic, "fall")
+    reset_edges = crossings(time, waves["br"], logic, "fall")
+    enable_edges = crossings(time, waves["en"], logic, "rise")
+    d1_edges = crossings(time, waves["d1v"], logic, "fall")
+    d2_edges = crossings(time, waves["d2v"], logic, "fall")
+    if d1_edges.size == 0:
+        raise WaveError("no D1 strobe in the record")
+    reads = []
+    for index, strobe in enumerate(d1_edges):
+        following = d1_edges[index + 1] if index + 1 < d1_edges.size else np.inf
+        d2 = d2_edges[(d2_edges > strobe) & (d2_edges < following)]
+        signal = signal_edges[signal_edges < strobe]
+        reset = reset_edges[reset_edges < strobe]
+        enable = enable_edges[enable_edges < strobe]
+        if d2.size == 0 or signal.size == 0 or reset.size == 0 or enable.size == 0:
+            raise WaveError(f"read {index} lacks a sample, an enable or its D2 strobe")
+        if signal[-1] > reset[-1] + 1e-12:
+            raise WaveError(f"read {index} has its signal sample after its reset sample")
+        values = {name: float(sample(time, waves[name], strobe)) for name in ("vtst", "vcm", "vref")}
+        reads.append(Read(
+            signal=float(sample(time, waves["col"], signal[-1])),
+            reset=float(sample(time, waves["col"], reset[-1])),
+            d1=float(sample(time, waves["bus"], strobe)),
+            d2=float(sample(time, waves["bus"], d2[0])),
+            start=float(enable[-1]),
+            end=float(strobe),
+            **values,
+        ))
+    return reads
+
+
+def fit(x, y):
+    """Least-squares line through the points, returned as (slope, intercept, residuals)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or np.ptp(x) == 0:
+        raise WaveError("a line needs two distinct inputs")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept), y - (slope * x + intercept)
+
+
+def inl_percent(x, y):
+    """Largest distance from the best-fit line, in percent of the output span."""
+    _, _, residual = fit(x, y)
+    span = float(np.ptp(y))
+    if span == 0:
+        raise WaveError("the output does not move")
+    return 100.0 * float(np.max(np.abs(residual))) / span
+
+
+def monotonic(x, y):
+    order = np.argsort(x)
+    return bool(np.all(np.diff(np.asarray(y)[order]) > 0))
+
+
+# BENCH FIGURES
+
+def ramp(reads, args):
+    used = reads[args.prime:]
+    if len(used) < args.over_range + 2:
+        raise WaveError(f"ramp needs at least {args.over_range + 2} reads after priming, got {len(used)}")
+    normal = used[:len(used) - args.over_range]
+    slope, intercept, _ = fit([r.input for r in normal], [r.output for r in normal])
+    whole = monotonic([r.input for r in used], [r.output for r in used])
+    figures = {"gain": slope, "intercept_mv": 1e3 * intercept, "monotonic": int(whole)}
+    for index, read in enumerate(used):
+        figures[f"read{index}_in_mv"] = 1e3 * read.input
+        figures[f"read{index}_d1_v"] = read.d1
+        figures[f"read{index}_d2_v"] = read.d2
+    return figures
+
+
+def inl(reads, args):
+    used = reads[args.prime:]
+    x = [r.input for r in used]
+    y = [r.output for r in used]
+    slope, _, _ = fit(x, y)
+    return {"inl_pct": inl_percent(x, y), "gain": slope, "d1_low_v": min(r.d1 for r in used),
+            "d1_high_v": max(r.d1 for r in used)}
+
+
+def offset(reads, args):
+    read = reads[-1]
+    return {"residual_mv": 1e3 * abs(read.output), "signed_mv": 1e3 * read.output,
+            "raw_mv": 1e3 * (read.d1 - read.vref), "input_mv": 1e3 * read.input}
+
+
+def supply(reads, args):
+    if len(reads) < 2:
+        raise WaveError("the supply bench needs a read before and a read after the step")
+    quiet, stepped = reads[-2], reads[-1]
+    return {"shift_mv": 1e3 * abs(stepped.output - quiet.output),
+            "quiet_mv": 1e3 * quiet.output, "stepped_mv": 1e3 * stepped.output,
+            "input_change_mv": 1e3 * (stepped.input - quiet.input)}
+
+
+def testmode(reads, args):
+    if len(reads) < args.prime + 3:
+        raise WaveError("the test-mode bench needs two normal reads and one test read")
+    first, second, test = reads[args.prime], reads[args.prime + 1], reads[-1]
+    normal, _, _ = fit([first.input, second.input], [first.output, second.output])
+    charge = test.vtst - test.vcm
+    if charge <= 0:
+        raise WaveError("the test read has VTST at or below VCM")
+    test_gain = test.output * args.ratio / charge
+    return {"gain_error_pct": 100.0 * abs(test_gain / normal - 1.0), "normal_gain": normal,
+            "test_gain": test_gain, "dtest_v": test.d1, "d2_v": test.d2}
+
+
+def settle(reads, args, time, waves):
+    read = reads[-1]
+    step = read.output
+    tolerance = 1e-3 * abs(step)
+    delay = settling_time(time, waves["bus"], read.start, read.end, tolerance)
+    # The final value is the bus at the strobe, so a delay close to the window end is not a settled one.
+    if delay > 0.8 * (read.end - read.start):
+        raise WaveError("the bus settles too close to the strobe for its final value to be trusted")
+    slewing = slewing_interval(time, waves["bus"], read.start, read.end)
+    return {"d1_ns": 1e9 * delay, "slewing_ns": 1e9 * slewing, "step_mv": 1e3 * step,
+            "window_ns": 1e9 * (read.end - read.start)}
+
+
+BENCHES = {"ramp": ramp, "inl": inl, "offset": offset, "supply": supply, "testmode": testmode,
+           "settle": settle}
+
+
+def figures(bench, path, args):
+    time, waves = load(path, SIGNALS)
+    reads = extract(time, waves)
+    if bench == "settle":
+        return settle(reads, args, time, waves)
+    return BENCHES[bench](reads, args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.reads")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--file", default=None, help="waveform table, default $SIGNOFF_DIR/reads.dat")
+    parser.add_argument("--prime", type=int, default=0, help="leading reads that only set the pixel")
+    parser.add_argument("--over-range", type=int, default=0, help="trailing reads beyond full scale")
+    parser.add_argument("--ratio", type=float, default=4.0, help="CS over CTP in units")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "reads.dat")
+    try:
+        result = figures(args.bench, path, args)
+    except WaveError as error:
+        print(f"model.reads {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""Waveform reading and edge timing for the channel benches."""
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def load(path, names):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) and return the named columns."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise WaveError(f"{path} holds no waveform")
+    width = len(header)
+    if any(len(row) != width for row in rows):
+        raise WaveError(f"{path} has rows of unequal length")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise WaveError(f"{path} lacks {', '.join(missing)}")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveError(f"{path} has time running backwards")
+    return time, {name: columns[name.lower()] for name in names}
+
+
+def crossings(time, value, level, direction):
+    """Interpolated times at which value crosses level, direction 'rise' or 'fall'."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(direction)
+    above = value > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def settling_time(time, value, start, final_at, tolerance):
+    """Time from start until value stays within tolerance of its value at final_at."""
+    final = float(np.interp(final_at, time, value))
+    window = (time >= start) & (time <= final_at)
+    t, v = time[window], value[window]
+    if t.size < 2:
+        raise WaveError("no samples between the step and the final value")
+    outside = np.nonzero(np.abs(v - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise WaveError("the output has not settled by the end of the window")
+    # interpolate the band entry between the last outside and first inside sample
+    v0, v1 = v[last], v[last + 1]
+    edge = final + np.sign(v0 - final) * tolerance
+    fraction = (v0 - edge) / (v0 - v1) if v0 != v1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def slewing_interval(time, value, start, end):
+    """Time from start until the slope falls below half of its peak for good."""
+    window = (time >= start) & (time <= end)
+    t, v = time[window], value[window]
+    if t.size < 3:
+        raise WaveError("too few samples to find a slope")
+    slope = np.abs(np.gradient(v, t))
+    peak = slope.max()
+    if peak == 0:
+        return 0.0
+    fast = np.nonzero(slope >= 0.5 * peak)[0]
+    return float(t[fast[-1]] - start)
