@@ -4,9 +4,30 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
 
-.PHONY: all netlist rtl read test signoff clean
+VENV := $(BUILD)/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup netlist rtl read test signoff clean
 
 all: netlist rtl
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# MAIN READ
+# the whole channel reads the ramp at the typical corner
+read: setup all
+	signoff sim signoff/channel.toml ramp --corner typ
+
+test: setup all
+	python3 -m pytest -q tests
+
+signoff: setup all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
 
@@ -18,3 +39,13 @@ $(BUILD)/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 clean:
 	rm -rf $(BUILD)
+
+# RTL
+RTL := rtl/sequencer.sv rtl/seq_cosim.sv
+
+rtl: $(BUILD)/seq2.vvp $(BUILD)/seq32.vvp
+
+# The vvp runs inside ngspice through d_cosim (ivlng), which loads it by path.
+$(BUILD)/seq%.vvp: $(RTL)
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s seq_cosim -P seq_cosim.COLUMNS=$* -o $@ $(RTL)

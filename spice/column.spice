@@ -1,0 +1,20 @@
+* Column of 256 rows: the selected 2T pixel, the other 255 rows lumped, and the column wire
+
+.subckt column VDDPIX RESET SEL FD COL VSS
+
+* SELECTED ROW
+Xpixel VDDPIX RESET SEL FD COL VSS pixel2t
+
+* IDLE ROWS
+* FDIDLE floats at the level that SEL low left on the idle floating diffusions, and
+* the testbench sets it with .ic because no DC path defines it.
+Xidlefollower VDDPIX FDIDLE COL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=255
+Xidlereset VDDPIX VSS FDIDLE VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=255
+Xidleselect FDIDLE VSS cap_cmim w=2.6u l=2.6u m=255
+Xidlediode VSS FDIDLE dantenna l=3.5u w=3.5u m=255
+
+* COLUMN WIRE
+* 256 rows at 6.3 um pitch make 1.6 mm of metal 2 at about 0.2 fF/um.
+Xwire COL VSS cparasitic c=320f
+
+.ends column

@@ -1,0 +1,54 @@
+* Whole-channel rig shared by the channel benches: supplies, references, sequencer,
+* row drivers, the channel and its bus. The including deck sets the column drive,
+* the test input and the parameters below.
+*   vstep     height of the VDD step (V), tstep its time
+*   vtstlevel VTST level, ttest time the sequencer's test input rises
+
+.include spice/dts_amp.spice
+.include spice/dts_core.spice
+.include spice/channel.spice
+.include spice/busload.spice
+.include spice/seqio.spice
+
+* SUPPLIES
+* the channel's own supplies are measured apart from the logic and bench rails
+vdda vdda 0 pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
+vpixa vddpixa 0 {vddpix}
+vgha vgha 0 {vgh}
+vddd vddd 0 {vdd}
+vpixb vddpixb 0 {vddpix}
+vghb vghb 0 {vgh}
+
+* BIAS CURRENTS
+iibcol vddpixa ibcol 2u
+iibamp vdda ibamp 10u
+
+* REFERENCES
+vvcm vcm_s 0 0.05
+rvcm vcm_s vcm 1k
+vvref vref_s 0 0.2
+rvref vref_s vref 1k
+vvtst vtst_s 0 {vtstlevel}
+rvtst vtst_s vtst 1k
+
+* CLOCK AND RESET
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_s clk 50
+vrstn rstn_s 0 pwl(0 0 42n 0 42.2n {vdd})
+rrstn rstn_s rstn 50
+vtest test_s 0 pwl(0 0 {ttest} 0 {ttest+1n} {vdd})
+rtest test_s test 50
+
+* SEQUENCER
+xseq clk rstn test vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst d1v d2v seqio
+
+* ROW DRIVERS
+xlssel vddd vghb sel sel_h 0 lvlshift
+xlsrst vddd vghb reset reset_h 0 lvlshift
+
+* CHANNEL
+xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
++ pre shs shr xbar sb bs br bsp brn nrst prst sl tst en channel
+
+* BUS
+xbusload bus vddd 0 busload

@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDDPIX dir=inout}
+L 4 80 0 100 0 {}
+T {VDDPIX} 75 -6 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=IBCOL dir=in}
+L 4 -100 20 -80 20 {}
+T {IBCOL} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PRE dir=in}
+L 4 -100 40 -80 40 {}
+T {PRE} -75 34 0 0 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=COL dir=out}
+L 4 80 60 100 60 {}
+T {COL} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=VSS dir=inout}
+L 4 80 80 100 80 {}
+T {VSS} 75 74 0 1 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.25 0.25 {}
+T {@name} -40 -40 0 0 0.25 0.25 {}

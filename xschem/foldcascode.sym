@@ -1,0 +1,48 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
+L 4 80 0 100 0 {}
+T {VDD} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+L 4 80 20 100 20 {}
+T {VSS} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=INP dir=in}
+L 4 80 40 100 40 {}
+T {INP} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=INN dir=in}
+L 4 80 60 100 60 {}
+T {INN} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=VBN dir=in}
+L 4 80 80 100 80 {}
+T {VBN} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=VBP dir=in}
+L 4 80 100 100 100 {}
+T {VBP} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=VBCN dir=in}
+L 4 80 120 100 120 {}
+T {VBCN} 75 114 0 1 0.2 0.2 {}
+B 5 97.5 137.5 102.5 142.5 {name=VBCP dir=in}
+L 4 80 140 100 140 {}
+T {VBCP} 75 134 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=XP dir=out}
+L 4 80 160 100 160 {}
+T {XP} 75 154 0 1 0.2 0.2 {}
+B 5 97.5 177.5 102.5 182.5 {name=XN dir=out}
+L 4 80 180 100 180 {}
+T {XN} 75 174 0 1 0.2 0.2 {}
+B 5 97.5 197.5 102.5 202.5 {name=OUT dir=inout}
+L 4 80 200 100 200 {}
+T {OUT} 75 194 0 1 0.2 0.2 {}
+B 5 97.5 217.5 102.5 222.5 {name=CCEN dir=in}
+L 4 80 220 100 220 {}
+T {CCEN} 75 214 0 1 0.2 0.2 {}
+T {@symname} -60 245 0 0 0.2 0.2 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
