@@ -43,9 +43,14 @@ clean:
 # RTL
 RTL := rtl/sequencer.sv rtl/seq_cosim.sv
 
-rtl: $(BUILD)/seq2.vvp $(BUILD)/seq32.vvp
+rtl: $(BUILD)/seq2.vvp $(BUILD)/seq32.vvp $(BUILD)/settle2.vvp
 
 # The vvp runs inside ngspice through d_cosim (ivlng), which loads it by path.
 $(BUILD)/seq%.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s seq_cosim -P seq_cosim.COLUMNS=$* -o $@ $(RTL)
+
+# The settling read runs a 150 ns D1 slot so that the bus has a final value to settle to.
+$(BUILD)/settle2.vvp: $(RTL)
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s seq_cosim -P seq_cosim.COLUMNS=2 -P seq_cosim.D1_TICKS=15 -o $@ $(RTL)

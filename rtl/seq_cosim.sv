@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module seq_cosim #(
-  parameter int COLUMNS = 2
+  parameter int COLUMNS = 2,
+  parameter int D1_TICKS = 5
 ) (
   input  logic [2:0] inputs,         // {test, rst_n, clk}
   output logic [17:0] outputs        // column 0 and row signals, PRE first
@@ -11,7 +12,7 @@ module seq_cosim #(
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
   logic pre, sel, reset, d1v, d2v;
 
-  sequencer #(.COLUMNS(COLUMNS)) sequencer (
+  sequencer #(.COLUMNS(COLUMNS), .D1_TICKS(D1_TICKS)) sequencer (
     .clk(inputs[0]),
     .rst_n(inputs[1]),
     .test(inputs[2]),

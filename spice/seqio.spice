@@ -24,5 +24,4 @@ xd1v D1V ad1v VDD VSS sg13g2_buf_2
 xd2v D2V ad2v VDD VSS sg13g2_buf_2
 .model seqio_adc adc_bridge in_low=0.45 in_high=0.65
 .model seqio_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-.model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 .ends seqio

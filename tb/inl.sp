@@ -3,11 +3,15 @@
 .param vstep=0 tstep=1 vtstlevel=0.05 ttest=1
 .include tb/rig.inc
 
+* SEQUENCER
+* two-column bus, as the reads use it
+.model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
+
 * SOURCED COLUMN
 * The reset level stays at vres and the signal level steps so that D1 spans
 * 0.15 V to VDD - 0.15 V; the first row only primes the channel.
 .param tick=10n trow={150*tick} t0=45n tr={t0+46*tick} vres=0.9
-.param dlow=-0.025 dstep={(({vdd}-0.35)/2-dlow)/10}
+.param dlow=-0.025 dstep={((vdd-0.35)/2-dlow)/10}
 vcolumn colsrc 0 pwl(0 {vres}
 + {tr+0*trow} {vres} {t0+1*trow} {vres} {t0+1*trow+1n} {vres-dlow-0*dstep} {tr+1*trow} {vres-dlow-0*dstep} {tr+1*trow+1n} {vres}
 + {t0+2*trow} {vres} {t0+2*trow+1n} {vres-dlow-1*dstep} {tr+2*trow} {vres-dlow-1*dstep} {tr+2*trow+1n} {vres}

@@ -1,30 +1,6 @@
 DTS amplifier loop gain with the bus load, D1 and test configurations
 
-.include spice/dts_amp.spice
-.include spice/busload.spice
-
-* ONE CHANNEL IN D1
-* Switch gates sit at static levels. XBAR holds the two top plates together.
-.subckt d1_channel vdd vdda vgh tst aout bus p n
-ibamp vdda ibamp 10u
-vcm vcm_s 0 0.05
-rcm vcm_s vcm 1k
-vref vref_s 0 0.2
-rref vref_s vref 1k
-vtst vtst_s 0 0.35
-rtst vtst_s vtst 1k
-xnet tops tops p n bus vcm vref vtst 0 0 vdd vdd 0 0 0 vgh tst vdd 0 dtsnet
-xamp vdda 0 ibamp p n aout vdd vgh dts_amp
-xbus bus vdd 0 busload
-
-* DC PATHS
-* Stand in for the charge that the floating islands and tops hold in D1. They put the
-* output at VREF for the operating point and are open above 10 kHz.
-rtop tops vcm 1G
-rpdc p vcm 1G
-rfbdc bus n 3G
-rndc n 0 1G
-.ends d1_channel
+.include tb/d1channel.inc
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -34,15 +10,16 @@ vtsthi tsthi 0 {vdd}
 
 * PROBES
 * Each configuration runs twice, once with voltage and once with current injected
-* at the amplifier output, and the two are combined after Middlebrook.
-xd1v vdd vdda vgh 0 aout_d1v bus_d1v p_d1v n_d1v d1_channel
+* at the amplifier output, and the two are combined after Middlebrook. XBAR ties the
+* two top plates of every instance.
+xd1v vdd vdda vgh 0 aout_d1v bus_d1v p_d1v n_d1v tops_d1v tops_d1v d1_channel
 vp_d1v bus_d1v aout_d1v dc 0 ac 1
-xd1i vdd vdd vgh 0 aout_d1i bus_d1i p_d1i n_d1i d1_channel
+xd1i vdd vdd vgh 0 aout_d1i bus_d1i p_d1i n_d1i tops_d1i tops_d1i d1_channel
 vp_d1i bus_d1i aout_d1i dc 0
 ip_d1i 0 bus_d1i dc 0 ac 1
-xtsv vdd vdd vgh tsthi aout_tsv bus_tsv p_tsv n_tsv d1_channel
+xtsv vdd vdd vgh tsthi aout_tsv bus_tsv p_tsv n_tsv tops_tsv tops_tsv d1_channel
 vp_tsv bus_tsv aout_tsv dc 0 ac 1
-xtsi vdd vdd vgh tsthi aout_tsi bus_tsi p_tsi n_tsi d1_channel
+xtsi vdd vdd vgh tsthi aout_tsi bus_tsi p_tsi n_tsi tops_tsi tops_tsi d1_channel
 vp_tsi bus_tsi aout_tsi dc 0
 ip_tsi 0 bus_tsi dc 0 ac 1
 
@@ -73,8 +50,14 @@ meas ac ugf_d1 when tdb_d1=0 fall=1
 meas ac ph_d1 find tph_d1 at=ugf_d1
 meas ac ugf_ts when tdb_ts=0 fall=1
 meas ac ph_ts find tph_ts at=ugf_ts
-let pm_d1 = 180 + ph_d1
-let pm_ts = 180 + ph_ts
+* The margin is 180 degrees less the crossover phase wrapped into -180..180, so that an
+* extra inversion in the loop reads as a small margin rather than one above 180.
+meas ac ref_d1 find tph_d1 at=1e6
+meas ac ref_ts find tph_ts at=1e6
+let lag_d1 = ph_d1 - 360 * floor((ph_d1 + 180) / 360)
+let lag_ts = ph_ts - 360 * floor((ph_ts + 180) / 360)
+let pm_d1 = 180 - abs(lag_d1)
+let pm_ts = 180 - abs(lag_ts)
 let pm_deg = min(pm_d1, pm_ts)
 echo "pm_d1_deg = $&pm_d1"
 echo "pm_test_deg = $&pm_ts"

@@ -23,7 +23,7 @@ rvtst vtst_s vtst 1k
 * COLUMN
 * The pixel is left out of the figure, so the column is a quiet source at the
 * follower's output resistance.
-vcolumn colsrc 0 0.8
+vcolumn colsrc 0 dc 0.8 ac 1
 rcolumn colsrc col 20k noisy=0
 
 * SWITCH STATES

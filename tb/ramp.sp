@@ -2,6 +2,10 @@
 
 .param vstep=0 tstep=1 vtstlevel=0.05 ttest=1
 .include tb/rig.inc
+
+* SEQUENCER
+* two-column bus, as the reads use it
+.model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 .include spice/column.spice
 
 * PIXEL COLUMN

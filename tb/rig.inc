@@ -11,13 +11,14 @@
 .include spice/seqio.spice
 
 * SUPPLIES
-* the channel's own supplies are measured apart from the logic and bench rails
-vdda vdda 0 pwl(0 {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
-vpixa vddpixa 0 {vddpix}
-vgha vgha 0 {vgh}
-vddd vddd 0 {vdd}
-vpixb vddpixb 0 {vddpix}
-vghb vghb 0 {vgh}
+* Every supply ramps up from 0 V in 5 ns, so the operating point is the trivial one
+* and no latch starts metastable.
+vdda vdda 0 pwl(0 0 5n {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
+vpixa vddpixa 0 pwl(0 0 5n {vddpix})
+vgha vgha 0 pwl(0 0 5n {vgh})
+vddd vddd 0 pwl(0 0 5n {vdd})
+vpixb vddpixb 0 pwl(0 0 5n {vddpix})
+vghb vghb 0 pwl(0 0 5n {vgh})
 
 * BIAS CURRENTS
 iibcol vddpixa ibcol 2u

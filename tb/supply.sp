@@ -5,6 +5,10 @@
 .param vstep=0.03 tstep={t0+2*trow+94*tick-20n} vtstlevel=0.05 ttest=1
 .include tb/rig.inc
 
+* SEQUENCER
+* two-column bus, as the reads use it
+.model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
+
 * SOURCED COLUMN
 .param vres=0.9 vsig=0.7
 vcolumn colsrc 0 pwl(0 {vres}

@@ -5,6 +5,10 @@
 .param tick=10n trow={150*tick} t0=45n tr={t0+46*tick}
 .include tb/rig.inc
 
+* SEQUENCER
+* two-column bus, as the reads use it
+.model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
+
 * SOURCED COLUMN
 .param vres=0.9
 vcolumn colsrc 0 pwl(0 {vres}

@@ -165,3 +165,11 @@ C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CPARN model=cparasitic C=50f spice
 C {lab_pin.sym} 800 770 0 0 {name=p101 lab=N}
 C {lab_pin.sym} 800 830 0 0 {name=p102 lab=VSS}
 T {estimated island N wiring and junctions} 740 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CHS model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=p200 lab=TS}
+C {lab_pin.sym} 0 830 0 0 {name=p201 lab=VSS}
+T {100 fF top hold, keeps SP within about 30 mV of VCM after SHS turn-off} -60 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CHR model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=p202 lab=TR}
+C {lab_pin.sym} 200 830 0 0 {name=p203 lab=VSS}
+T {matches CHS} 140 845 0 0 0.2 0.2 {}

@@ -1,0 +1,26 @@
+.include spice/dts_amp.spice
+.include spice/busload.spice
+
+* ONE CHANNEL IN D1
+* Switch gates sit at static levels. The including deck ties TS to TR for XBAR, or
+* drives one against the other.
+.subckt d1_channel vdd vdda vgh tst aout bus p n ts tr
+ibamp vdda ibamp 10u
+vcm vcm_s 0 0.05
+rcm vcm_s vcm 1k
+vref vref_s 0 0.2
+rref vref_s vref 1k
+vtst vtst_s 0 0.35
+rtst vtst_s vtst 1k
+xnet ts tr p n bus vcm vref vtst 0 0 vdd vdd 0 0 0 vgh tst vdd 0 dtsnet
+xamp vdda 0 ibamp p n aout vdd vgh dts_amp
+xbus bus vdd 0 busload
+
+* DC PATHS
+* Stand in for the charge that the floating islands and tops hold in D1. They put the
+* output at VREF for the operating point and are open above 10 kHz.
+rtop tr vcm 1G
+rpdc p vcm 1G
+rfbdc bus n 3G
+rndc n 0 1G
+.ends d1_channel
