@@ -7,7 +7,7 @@ The plan was reviewed before design work. The table keeps each finding, its fix 
 id      severity  fix                                                          result so far
 ======  ========  ===========================================================  ==========================================
 DR-1    blocking  32-channel buses, Cc switched off the bus                    bus 1.51 pF at typ (settle bench)
-DR-2    blocking  pseudo-differential islands                                  offset under 0.39 mV over 17 seeds at typ
+DR-2    blocking  pseudo-differential islands                                  offset 0.39 mV at most over 20 seeds at typ
 DR-3    blocking  D2 resets both islands with the tops tied                    over-range pixel reads monotonic at typ
 DR-4    blocking  inputs shorted by XBAR in test mode, test charge on P       test gain error 0.15 % at typ
 DR-5    major     island step a column ahead                                  long-wait read not yet run

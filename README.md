@@ -21,6 +21,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 | supply step shift | 0.07 mV | supply bench at typ |
 | test-mode gain error | 0.15 % | testmode bench at typ |
 | PSRR at 100 kHz | 38.7 dB | psrr bench at typ |
+| offset after subtraction, 20 seeds | 0.39 mV at most | offset bench at typ |
 
 Every other row and every other corner is listed with its reason in signoff/pending.
 
