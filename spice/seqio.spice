@@ -22,6 +22,9 @@ xen EN aen VDD VSS sg13g2_buf_2
 xtst TST atst VDD VSS sg13g2_buf_2
 xd1v D1V ad1v VDD VSS sg13g2_buf_2
 xd2v D2V ad2v VDD VSS sg13g2_buf_2
-.model seqio_adc adc_bridge in_low=0.45 in_high=0.65
+* One threshold at half the supply: a band between in_low and in_high reads as
+* unknown, and a time point inside a clock edge then gives the sequencer two
+* rising edges (0 to x, x to 1) and an extra tick.
+.model seqio_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model seqio_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 .ends seqio

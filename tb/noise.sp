@@ -1,4 +1,4 @@
-* Input-referred noise of D1 - D2, an estimate from .noise in each sampling, reset and transfer state
+* Input-referred noise of D1 - D2, an estimate from .noise and island equipartition in each sampling, reset and transfer state
 
 .include spice/dts_amp.spice
 .include spice/dts_core.spice
@@ -21,10 +21,10 @@ vvtst vtst_s 0 0.05
 rvtst vtst_s vtst 1k
 
 * COLUMN
-* The pixel is left out of the figure, so the column is a quiet source at the
-* follower's output resistance.
+* The pixel's own noise is left out: the column is its follower's output
+* resistance, whose thermal noise sets the kT/C of each sample.
 vcolumn colsrc 0 dc 0.8 ac 1
-rcolumn colsrc col 20k noisy=0
+rcolumn colsrc col 20k
 
 * SWITCH STATES
 * Each control is a static level through 1 kOhm; alterparam sets the state.
@@ -77,76 +77,86 @@ iproben xch.xcore.n 0 dc 0 ac 1
 
 .control
 set num_threads=1
-let twopi = 2 * 3.14159265358979
-let fprobe = 1e6
 
-* CS AND CR SAMPLING
-* bottom-plate sampling: the charge frozen when BS or BR opens is set by the
-* voltage across the capacitor, which is already the input quantity
-alterparam gshs=1 gbs=1 gbr=1 gnrst=1 gprst=1 gsl=1
+* SWITCH STATES
+* alterparam takes one parameter a call, so every state lists all controls and
+* is applied in a loop.
+set sample_signal = ( gpre=0 gshs=1 gshr=0 gxbar=0 gsb=0 gbs=1 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gen=0 )
+set sample_reset = ( gpre=0 gshs=0 gshr=1 gxbar=0 gsb=0 gbs=0 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gen=0 )
+set slot_end = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=1 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=0 gtst=0 gen=1 )
+set d1_release = ( gpre=0 gshs=0 gshr=0 gxbar=0 gsb=0 gbs=0 gbr=0 gbsp=0 gbrn=0 gnrst=0 gprst=0 gsl=1 gtst=0 gen=0 )
+set d2_release = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=0 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=1 gtst=0 gen=0 )
+
+* CS SAMPLING
+* Bottom-plate sampling freezes the charge set by the voltage across CS when BS
+* opens, so that voltage is already input-referred.
+foreach setting $sample_signal
+  alterparam $setting
+end
 reset
 noise v(xch.ts, xch.xcore.xnet.sp) vcolumn dec 10 100k 100g
-let cs_sampling = onoise_total
-setplot const
-let cs_sampling = noise2.cs_sampling
-alterparam gshs=0 gshr=1
+set cs_sampling = "$&onoise_total"
+destroy all
+
+* CR SAMPLING
+foreach setting $sample_reset
+  alterparam $setting
+end
 reset
 noise v(xch.tr, xch.xcore.xnet.sn) vcolumn dec 10 100k 100g
-let cr_sampling = onoise_total
-setplot const
-let cr_sampling = noise4.cr_sampling
+set cr_sampling = "$&onoise_total"
+destroy all
 
-* TRANSFER OF ISLAND CHARGE
-* charge difference qP - qN to the bus in the D1 state
-alterparam gshr=0 gbs=0 gbr=0 gnrst=0 gprst=0 gsl=0 gbsp=1 gbrn=1 gxbar=1 gsb=1 gen=1
+* CHARGE TO BUS
+* unit probe currents put qP - qN = 2 / (j w) on the islands
+foreach setting $slot_end
+  alterparam $setting
+end
 reset
 ac lin 1 1meg 1meg
-let transfer = mag(v(bus)) * twopi * fprobe / 2
-setplot const
-let transfer = ac1.transfer
+let transfer = mag(v(bus)) * 2 * pi * 1e6 / 2
+set transfer = "$&transfer"
+destroy all
 
 * AMPLIFIER AND TRANSFER SWITCHES
-* noise on the bus at the end of the slot, once in D1 and once in D2
+* D1 and D2 end in the same state, so one run stands for both slots
 noise v(bus) vcolumn dec 10 100k 100g
-let slot = onoise_total / 2
-setplot const
-let slot = noise6.slot
+set slot_bus = "$&onoise_total"
+destroy all
 
-* D1 ISLAND RESET
-* C_dm is the differential capacitance of the islands with their resets open
-alterparam gsb=0 gen=0 gbsp=0 gbrn=0 gxbar=0
+* ISLAND RESETS
+* The frozen charge difference has variance 4 kT C_dm, from equipartition on the
+* differential capacitance of the released islands. v(P,N) from .noise is not
+* used because it also carries the noise of VREF, VCM, SL and the CTP switch on
+* the outer plates, which moves the islands without changing their charge.
+foreach setting $d1_release
+  alterparam $setting
+end
 reset
 ac lin 1 1meg 1meg
-let cdm1 = 1 / (twopi * fprobe * mag(v(xch.xcore.p) - v(xch.xcore.n)))
-setplot const
-let cdm1 = ac2.cdm1
-alterparam gnrst=1 gprst=1 gsl=1
-reset
-noise v(xch.xcore.p, xch.xcore.n) vcolumn dec 10 100k 100g
-let vdm1 = onoise_total
-setplot const
-let vdm1 = noise8.vdm1
+let cdm = 1 / (2 * pi * 1e6 * mag(v(xch.xcore.p) - v(xch.xcore.n)))
+set cdm1 = "$&cdm"
+destroy all
 
-* D2 ISLAND RESET
-* tops tied and bottoms connected, so CS and CR in series join the islands
-alterparam gbsp=1 gbrn=1 gxbar=1 gnrst=0 gprst=0
+foreach setting $d2_release
+  alterparam $setting
+end
 reset
 ac lin 1 1meg 1meg
-let cdm2 = 1 / (twopi * fprobe * mag(v(xch.xcore.p) - v(xch.xcore.n)))
-setplot const
-let cdm2 = ac3.cdm2
-alterparam gnrst=1 gprst=1
-reset
-noise v(xch.xcore.p, xch.xcore.n) vcolumn dec 10 100k 100g
-let vdm2 = onoise_total
-setplot const
-let vdm2 = noise10.vdm2
+let cdm = 1 / (2 * pi * 1e6 * mag(v(xch.xcore.p) - v(xch.xcore.n)))
+set cdm2 = "$&cdm"
+let kt = 1.380649e-23 * (@rvcm[temp] + 273.15)
+set kt = "$&kt"
+destroy all
 
 * INPUT-REFERRED SUM
-* frozen charge difference is 2 C_dm v_dm; the channel gain of 2 refers the bus to the input
-let reset1 = 2 * cdm1 * vdm1 * transfer / 2
-let reset2 = 2 * cdm2 * vdm2 * transfer / 2
-let slots = sqrt(2) * slot
+* bus referred to the input by the channel gain of 2
+let cs_sampling = $cs_sampling
+let cr_sampling = $cr_sampling
+let transfer = $transfer
+let reset1 = sqrt(4 * $kt * $cdm1) * transfer / 2
+let reset2 = sqrt(4 * $kt * $cdm2) * transfer / 2
+let slots = sqrt(2) * $slot_bus / 2
 let total = sqrt(cs_sampling^2 + cr_sampling^2 + reset1^2 + reset2^2 + slots^2)
 let cs_uv = 1e6 * cs_sampling
 let cr_uv = 1e6 * cr_sampling
@@ -154,8 +164,8 @@ let d1_reset_uv = 1e6 * reset1
 let d2_reset_uv = 1e6 * reset2
 let slots_uv = 1e6 * slots
 let input_uv = 1e6 * total
-let cdm1_ff = 1e15 * cdm1
-let cdm2_ff = 1e15 * cdm2
+let cdm1_ff = 1e15 * $cdm1
+let cdm2_ff = 1e15 * $cdm2
 let cf_ff = 1e15 / transfer
 echo "cs_sampling_uv = $&cs_uv"
 echo "cr_sampling_uv = $&cr_uv"

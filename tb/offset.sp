@@ -14,7 +14,7 @@ rcolumn colsrc col 10k
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 3.05u
+tran 0.2n 3.05u uic
 .include tb/reads.inc
 .endc
 .end

@@ -9,9 +9,12 @@
 .include spice/column.spice
 
 * PIXEL COLUMN
-* idle rows hold their floating diffusions low, below the follower threshold
+* Idle rows hold their floating diffusions low, below the follower threshold.
+* The selected FD starts at the same level, as a row left from an earlier frame:
+* from 0 V the photodiode's junction (17.9 kOhm series resistance on 12 fF)
+* held ngspice at sub-picosecond steps through the supply ramp.
 xcolumn vddpixa reset_h sel_h fd col 0 column
-.ic v(xcolumn.fdidle)=0.3
+.ic v(xcolumn.fdidle)=0.3 v(fd)=0.3
 
 * PHOTOCURRENT
 * Each read's charge lands in the readout part of the row before it, after the pixel reset.
@@ -31,7 +34,7 @@ set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst) v(fd)
 + v(vddpixa) v(vgha) i(vdda) i(vpixa) i(vgha) v(reset_h) v(sel_h) v(xch.pre_h) v(xch.shs_h) v(xch.shr_h)
 + v(xch.xbar_h) v(xch.sb_h) v(xch.ccen_h)
-tran 0.2n 12.05u
+tran 0.2n 12.05u uic
 .include tb/reads.inc
 
 * POWER

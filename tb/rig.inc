@@ -11,8 +11,9 @@
 .include spice/seqio.spice
 
 * SUPPLIES
-* Every supply ramps up from 0 V in 5 ns, so the operating point is the trivial one
-* and no latch starts metastable.
+* Every supply and bias current ramps up from 0 V in 5 ns, and the benches start
+* their transients from that all-zero state (uic), so no latch starts metastable
+* and no operating-point search is needed.
 vdda vdda 0 pwl(0 0 5n {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
 vpixa vddpixa 0 pwl(0 0 5n {vddpix})
 vgha vgha 0 pwl(0 0 5n {vgh})
@@ -21,8 +22,8 @@ vpixb vddpixb 0 pwl(0 0 5n {vddpix})
 vghb vghb 0 pwl(0 0 5n {vgh})
 
 * BIAS CURRENTS
-iibcol vddpixa ibcol 2u
-iibamp vdda ibamp 10u
+iibcol vddpixa ibcol pwl(0 0 5n 2u)
+iibamp vdda ibamp pwl(0 0 5n 10u)
 
 * REFERENCES
 vvcm vcm_s 0 0.05

@@ -23,14 +23,14 @@ vcol2 col2s 0 0.8
 rcol2 col2s col2 10k
 xidle vdda 0 vddpixa vgha ibcol2 ibamp2 col2 bus2 vcm vref vtst
 + 0 0 0 0 0 vddd vddd 0 0 vddd vddd vddd 0 0 channel
-iibcol2 vddpixa ibcol2 2u
-iibamp2 vdda ibamp2 10u
+iibcol2 vddpixa ibcol2 pwl(0 0 5n 2u)
+iibamp2 vdda ibamp2 pwl(0 0 5n 10u)
 xbusload2 bus2 vddd 0 busload
 
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst) i(vprobe)
-tran 0.1n 3.2u 0 0.2n
+tran 0.1n 3.2u 0 0.2n uic
 .include tb/reads.inc
 
 * BUS
