@@ -6,7 +6,9 @@
 * fdidle: level of the idle rows' floating diffusions, set by the first run
 * tdesel: time SEL falls, which only the first run uses
 .param photo=25n fdidle=0.3 tdesel=1
-.ic v(xcolumn.fdidle)={fdidle}
+* The selected FD starts at 0.3 V, as a row left from an earlier frame: from 0 V
+* the photodiode junction's series resistance held ngspice at sub-picosecond steps.
+.ic v(xcolumn.fdidle)={fdidle} v(fd)=0.3
 
 * SUPPLIES
 * every supply ramps from 0 V in 5 ns, so each run starts from the all-zero state
@@ -60,10 +62,11 @@ xcr4 tr 0 cap_cmim w=9.95u l=9.95u m=1
 xchr tr 0 cap_cmim w=8.2u l=8.2u m=1
 
 * MIRROR SWEEP
-* a second mirror on its own steady VDDPIX and 2 uA, its output swept for the
-* saturation limit (the ramped supplies above read 0 V in a DC sweep)
-vpixsweep pixsweep 0 {vddpix}
-ibsweep pixsweep ibsweep 2u
+* A second mirror, its output swept for the saturation limit. Its supply and
+* current ramp with the others in the transients and hold their full values in
+* the DC sweep, where a ramp would read its 0 V start.
+vpixsweep pixsweep 0 dc {vddpix} pwl(0 0 5n {vddpix})
+ibsweep pixsweep ibsweep dc 2u pwl(0 0 5n 2u)
 vsweep colsweep 0 1
 xsweep pixsweep ibsweep 0 colsweep 0 colbias
 
