@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan added R2-1. The table keeps each
 finding with its failing case, its fix, the test or run that covers it, and the result measured so far. Results
-are from the schematic, from single-bench runs of ``signoff sim signoff/channel.toml BENCH --corner CORNER``;
-where a result says 'not yet run', no run was made.
+are from the schematic, from the whole sign-off run ``signoff run signoff/channel.toml`` in the clean-clone CI run
+of 2026-12-22; where a result says 'not yet run', no run was made.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ where a result says 'not yet run', no run was made.
      - blocking
      - 32-channel buses, Cc off the bus through an hv switch when EN is low, idle load at most 15 fF
      - settle bench prints bus_pf; loop and settle with 31 idle channels as scaled devices
-     - bus 1.52 pF at typ, 1.62 pF at slow_cold (settle bench)
+     - bus 1.51 pF at typ, 1.62 to 1.66 pF at the other corners (settle bench)
    * - DR-2
      - turn-off charge of SHS, SHR and XBAR on the tied tops enters D1 only, 2.4 to 5 mV
      - blocking
@@ -33,13 +33,13 @@ where a result says 'not yet run', no run was made.
      - blocking
      - D2 resets both islands with the tops tied and the bottoms connected, loop closed as in D1
      - offset bench; ramp bench with one over-range pixel at slow_cold and fast_hot, monotonic
-     - over-range pixel reads monotonic at typ; slow_cold and fast_hot in the whole sign-off run
+     - over-range pixel reads monotonic at all four corners
    * - DR-4
      - test charge drove the output below 0.15 V, tied tops did not short the inputs, gain relation off by two
      - blocking
      - inputs shorted by XBAR, BS and BR open at one instant, test charge on P, TST a transmission gate
      - testmode bench at slow_cold and fast_hot with D_test inside 0.15 V to VDD - 0.15 V
-     - gain error 0.13 % at typ, 0.20 % at slow_hot, 1.81 % at fast_hot (missed, pending); D_test 0.36 V at every corner run
+     - gain error 0.07 % at typ, 0.21 % at slow_cold, 0.20 % at slow_hot, 1.81 % at fast_hot (missed, pending); D_test 0.36 V at every corner
    * - DR-5
      - the summing node floated up to 51 us before the last column's D1, leaking 1 to 13 fC at fast_hot
      - major
@@ -51,25 +51,25 @@ where a result says 'not yet run', no run was made.
      - major
      - CTN and CTP counted on both islands, budgets redone
      - loop bench prints the feedback factor; noise bench at 70 C
-     - feedback factor 0.243 at typ, 0.245 at slow_cold; noise 503 uV at typ and 70 C (missed, pending)
+     - feedback factor 0.240 to 0.246 over the corners; noise 501 uV at typ and 503 uV at fast_hot, both at 70 C (missed, pending)
    * - DR-7
      - a 100 uA first stage gave D1 about 61 ns at slow_hot
      - major
      - first stage about 200 uA, at least 20 uA a folded branch
      - settle bench at slow_hot prints the slewing interval
-     - slewing 6.3 ns and D1 43.3 ns at typ; slewing 8.8 ns and D1 40.4 ns at slow_cold
+     - slewing 10.6 ns and D1 42.3 ns at slow_hot; D1 43.8 ns at worst (fast_hot)
    * - DR-8
      - column headroom at slow_cold overstated by about 0.2 V
      - major
      - low-voltage cascode mirror at 0.08 V Vdsat, follower at 2 uA, FD from pixel2t
      - colbias bench at slow_cold with the soft reset
-     - 586 mV at slow_cold (column at reset 1.04 V, mirror limit 0.10 V); the soft reset is RESET at VGH through the level shifter
+     - 587 mV at slow_cold (column at reset 1.04 V, mirror limit 0.10 V), 922 mV at typ; the soft reset is RESET at VGH through the level shifter
    * - DR-9
      - hv gates saw 3.6 V at fast_hot, over the 3.3 V rating
      - major
      - VGH rail at min(VDDPIX, 3.3 V), hv NMOS L of 0.6 um or more, hv PMOS 0.5 um
      - ramp bench at fast_hot prints the largest hv gate voltage
-     - 3.33 V at typ; fast_hot in the whole sign-off run
+     - 3.33 V at typ and fast_hot, 3.03 V at the slow corners
    * - DR-10
      - the class-AB core cannot fit 1.08 V at slow_cold with short-channel thresholds
      - major
@@ -81,4 +81,4 @@ where a result says 'not yet run', no run was made.
      - major
      - the noise bench takes the released islands' differential capacitance from an AC probe, so CS and CR in series are counted; unit 150 fF
      - noise bench at 70 C
-     - D2 reset term 182 uV (island differential capacitance 631 fF in D2, 328 fF in D1); total 503 uV at typ, set by the amplifier's 422 uV (missed, pending)
+     - D2 reset term 182 uV at typ (island differential capacitance 631 fF in D2, 328 fF in D1); total 501 uV at typ, set by the amplifier's 422 uV (missed, pending)

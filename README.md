@@ -9,21 +9,26 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
  sequencer (SystemVerilog, d_cosim) -> lv switches, hv switches through level shifters
 ```
 
-## Results at typical (schematic)
+## Results (schematic)
 
-| figure | value | run |
-|---|---|---|
-| gain, whole channel ramp | 1.987 V/V | `signoff sim signoff/channel.toml ramp --corner typ` |
-| power | 265 uW | same run |
-| phase margin | 72.9 deg | loop bench at typ |
-| D1 settling, 400 mV | 43.3 ns | settle bench at typ |
-| bus capacitance | 1.51 pF | settle bench at typ |
-| supply step shift | 0.07 mV | supply bench at typ |
-| test-mode gain error | 0.15 % | testmode bench at typ |
-| PSRR at 100 kHz | 38.7 dB | psrr bench at typ |
-| offset after subtraction, 20 seeds | 0.39 mV at most | offset bench at typ |
+Every figure below comes from the whole sign-off run, `signoff run signoff/channel.toml`, in the clean-clone CI run of 2026-12-22, on the schematic netlists: no layout is drawn or extracted yet. Worst is over the four corners (typ, slow_cold, slow_hot, fast_hot); noise is at 70 C.
 
-Every other row and every other corner is listed with its reason in signoff/pending.
+| row | limit | typ | worst (corner) | status |
+|---|---|---|---|---|
+| gain of D1 - D2, whole channel ramp | 1.94 to 2.06 V/V | 2.001 | 1.995 (slow_hot), 2.009 (fast_hot) | met |
+| phase margin | at least 60 deg | 72.9 | 66.8 (slow_cold) | met |
+| D1 settling, 400 mV to 0.1 % | at most 50 ns | 43.3 | 43.8 (fast_hot) | met |
+| D1 settling, stretch | at most 30 ns | 43.3 | 43.8 (fast_hot) | missed |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.041 | 0.21 (fast_hot) | met |
+| offset after subtraction, 20 seeds | at most 1.5 mV | 0.37 at most | | met |
+| supply step shift | at most 1 mV | 0.084 | 0.35 (fast_hot) | met |
+| input-referred noise | at most 300 uV rms | 501 | 503 (fast_hot) | missed |
+| test-mode gain error | at most 1 % | 0.073 | 1.81 (fast_hot) | missed |
+| power | at most 800 uW | 266 | | met |
+| PSRR at 100 kHz, stretch | at least 45 dB | 38.7 | 37.3 (slow_hot) | missed |
+| column headroom | at least 100 mV | 922 | 587 (slow_cold) | met |
+
+Printed beside the rows at typ: bus 1.51 pF, slewing 6.3 ns, feedback factor 0.243, amplifier quiescent current 271 uA, largest hv gate 3.33 V, over-range pixel monotonic. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the two stretch rows, which gate nothing and which the sign-off does not let the list hold.
 
 ## Use
 
