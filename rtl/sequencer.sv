@@ -45,7 +45,7 @@ module sequencer #(
 
   // COLUMN TIMING
   // Local tick 0 starts the island step, which runs in the previous
-  // column's D2 slot (or in the lead-in slot for column 0).
+  // column's D2 slot (for column 0, in the D2_TICKS slot that opens the read).
   localparam int D1_START = D2_TICKS;
   localparam int D2_START = D1_START + D1_TICKS;
   localparam int DONE = D2_START + D2_TICKS;

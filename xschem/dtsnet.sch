@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 570 0 0 {name=p63 lab=P}
 C {lab_pin.sym} -20 600 0 0 {name=p64 lab=PRST}
 C {lab_pin.sym} 20 630 0 0 {name=p65 lab=VCM}
 C {lab_pin.sym} 20 600 0 0 {name=p66 lab=VSS}
-T {island reset: 0.8 um settles about 0.5 pF to 1e-5 in the 20 ns pulse at slow_hot (0.3 um left 1 %)} -60 645 0 0 0.2 0.2 {}
+T {island reset: 0.8 um; at 0.3 um the islands settled with 4.2 ns at slow_hot and kept about 1 % of D1 after the 20 ns pulse (ramp bench)} -60 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNRST w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=p67 lab=N}
 C {lab_pin.sym} 180 600 0 0 {name=p68 lab=NRST}
