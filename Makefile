@@ -66,6 +66,5 @@ $(BUILD)/dts_core.spice: $(CORE_PARTS)
 	cat $^ > $@
 
 layout: $(BUILD)/dts_core.spice
-	@mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null
+	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png

@@ -1,0 +1,441 @@
+# SIZES
+# Transistors are drawn as single-finger units: w is one unit's width and n the
+# number of units (the schematic's ng times m).
+#   device     type  w     l     n   drain   gate    source
+set sizes {
+    MBS        nlv   0.5   0.13  1   SP      BS      VCM
+    MBR        nlv   0.5   0.13  1   SN      BR      VCM
+    MBSP       nlv   2     0.13  1   SP      BSP     P
+    MBRN       nlv   2     0.13  1   SN      BRN     N
+    MPRST      nlv   0.8   0.13  1   P       PRST    VCM
+    MNRST      nlv   0.8   0.13  1   N       NRST    VCM
+    MSL        nlv   1     0.13  1   FB      SL      VREF
+    MSB        nhv   4     0.6   1   BUS     SB      FB
+    MTSTN      nlv   0.5   0.13  1   T       TST     VTST
+    MTSTP      plv   0.5   0.13  1   T       TSTB    VTST
+    MTCM       nlv   0.5   0.13  1   T       TSTB    VCM
+    MINVN      nlv   0.3   0.13  1   TSTB    TST     VSS
+    MINVP      plv   0.6   0.13  1   TSTB    TST     VDD
+    fold.M1    plv   2     0.5   24  TAIL    VBP     VDD
+    fold.M2    plv   5     0.2   16  F1      N       TAIL
+    fold.M3    plv   5     0.2   16  F2      P       TAIL
+    fold.M4    nlv   2.5   0.5   22  F1      VBN     VSS
+    fold.M5    nlv   2.5   0.5   22  F2      VBN     VSS
+    fold.M6    nlv   5     0.3   4   LEFT    VBCN    F1
+    fold.M7    nlv   5     0.3   4   XN      VBCN    F2
+    fold.M8    plv   2     0.5   7   LOADL   LEFT    VDD
+    fold.M9    plv   2     0.5   7   LOADR   LEFT    VDD
+    fold.M10   plv   7     0.3   2   LEFT    VBCP    LOADL
+    fold.M11   plv   7     0.3   2   XP      VBCP    LOADR
+    fold.M12   nhv   2     0.6   1   BUS     CCEN    CCTOP
+    out.M1     plv   6     1     2   BUS     XP      VDD
+    out.M2     nlv   4     1     2   BUS     XN      VSS
+    out.M3     nlv   5     0.5   2   XP      GFN     XN
+    out.M4     plv   5     0.5   4   XN      GFP     XP
+    out.M5     plv   1     0.13  1   ENB     EN      VDD
+    out.M6     nlv   0.5   0.13  1   ENB     EN      VSS
+    out.M7     plv   1     0.13  1   XP      EN      VDD
+    out.M8     nlv   0.5   0.13  1   XN      ENB     VSS
+    out.M9     plv   1     0.13  1   GFN     ENB     VBFN
+    out.M10    nlv   0.5   0.13  1   GFN     ENB     VSS
+    out.M11    nlv   0.5   0.13  1   GFP     EN      VBFP
+    out.M12    plv   1     0.13  1   GFP     EN      VDD
+    bias.M1    nlv   2.5   0.5   2   VBN     VBN     VSS
+    bias.M2    nlv   2.5   0.5   2   IBAMP   IBAMP   VBN
+    bias.M3    nlv   2.5   0.5   1   FEEDP   VBN     VSS
+    bias.M4    nlv   2.5   0.5   1   VBP     IBAMP   FEEDP
+    bias.M5    plv   2     0.5   1   VBP     VBP     VDD
+    bias.M6    nlv   2.5   0.5   1   FEEDCP  VBN     VSS
+    bias.M7    nlv   2.5   0.5   1   VBCP    IBAMP   FEEDCP
+    bias.M8    plv   1     1     1   VBCP    VBCP    VDD
+    bias.M9    plv   2     0.5   1   VBCN    VBP     VDD
+    bias.M10   nlv   0.5   2     1   VBCN    VBCN    VSS
+    bias.M11   plv   2     0.5   1   VBFN    VBP     VDD
+    bias.M12   nlv   4     0.5   1   VBFN    VBFN    NSTACK
+    bias.M13   nlv   0.6   1     1   NSTACK  NSTACK  VSS
+    bias.M14   nlv   2.5   0.5   1   FEEDFP  VBN     VSS
+    bias.M15   nlv   2.5   0.5   1   VBFP    IBAMP   FEEDFP
+    bias.M16   plv   8     0.5   1   VBFP    VBFP    PSTACK
+    bias.M17   plv   0.9   1     1   PSTACK  PSTACK  VDD
+}
+
+# Capacitors are square cap_cmim, top plate first.
+#   device     side   top     bottom
+set capacitors {
+    CS         9.95   SP      TS
+    CR         9.95   SN      TR
+    CFP        9.95   P       VREF
+    CF         9.95   N       FB
+    CTP        9.95   P       T
+    CTN        9.95   N       VCM
+    CHS        8.2    TS      VSS
+    CHR        8.2    TR      VSS
+    fold.CC    25.8   CCTOP   F2
+    bias.C1    8      VBFN    VSS
+    bias.C2    8      VDD     VBFP
+}
+
+set ports {TS TR BUS VCM VREF VTST BS BR BSP BRN NRST PRST SL SB TST EN CCEN IBAMP VDD VSS}
+
+set size_of [dict create]
+foreach {device type w l n drain gate source} $sizes {
+    dict set size_of $device [list $type $w $l $n $drain $gate $source]
+}
+set capacitor_of [dict create]
+foreach {device side top bottom} $capacitors {
+    dict set capacitor_of $device [list $side $top $bottom]
+}
+
+# PLACEMENT
+# Rows run from the bottom up. A unit named d is a dummy of its neighbour's size with
+# every terminal on the row's body net.
+proc abba {a b pairs} {
+    set units {}
+    for {set i 0} {$i < $pairs} {incr i} {
+        lappend units $a $b $b $a
+    }
+    return $units
+}
+
+proc repeat {device count} {
+    return [lrepeat $count $device]
+}
+
+set rows [list \
+    [list switches nlv VSS [list MBS MBR MBSP MBRN MPRST MNRST MSL MTSTN MTCM MINVN \
+        out.M6 out.M8 out.M10 out.M11]] \
+    [list hv nhv VSS [list MSB fold.M12]] \
+    [list sinks nlv VSS [concat d [abba fold.M4 fold.M5 11] d]] \
+    [list cascodes nlv VSS [concat d [abba fold.M6 fold.M7 2] d \
+        [repeat out.M2 2] [repeat out.M3 2] \
+        [repeat bias.M1 2] [repeat bias.M2 2] bias.M3 bias.M4 bias.M6 bias.M7 \
+        bias.M10 bias.M12 bias.M13 bias.M14 bias.M15]] \
+    [list tail plv VDD [concat d [repeat fold.M1 24] d]] \
+    [list loads plv VDD [concat d [lrange [abba fold.M8 fold.M9 4] 0 13] d \
+        d [abba fold.M10 fold.M11 1] d [repeat out.M1 2] [repeat out.M4 4] \
+        out.M5 out.M7 out.M9 out.M12 bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 \
+        bias.M17 MTSTP MINVP]] \
+    [list pair plv TAIL [concat d [abba fold.M2 fold.M3 8] d]] \
+]
+
+# The unit capacitors sit in a ring of dummies. CS and CR alternate in both rows, and
+# the feedback and test units on island P mirror those on island N about the centre.
+set capacitor_rows {
+    {d   d    d    d    d    d}
+    {d   CS   CR   CS   CR   d}
+    {d   CR   CS   CR   CS   d}
+    {d   CFP  CFP  CF   CF   d}
+    {d   d    CTP  CTN  d    d}
+    {d   d    d    d    d    d}
+    {CHS CHR  bias.C1 bias.C2 fold.CC}
+}
+
+# GEOMETRY
+set unit_gap 0.6                ;# between unit diffusions
+set track_pitch 0.7
+set spine_pitch 0.8
+set ring_space 1.0              ;# devices to guard ring
+set ring_width 0.5
+set cap_pitch 14.0
+set cap_gap 1.0                 ;# cap channel to next cap row
+
+# DRAWING HELPERS
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# NETS AND TRACKS
+# Every net has one metal 4 spine on the left. Each row has a channel of metal 3
+# tracks above it for drains and sources and one below it for gates, and each
+# terminal drops a metal 2 stub onto its net's track.
+set spines [dict create]
+set spine_edge -4.0
+
+proc spine_x {net} {
+    global spines spine_edge spine_pitch
+    if {![dict exists $spines $net]} {
+        dict set spines $net [list [expr {$spine_edge - [dict size $spines] * $spine_pitch}] {}]
+    }
+    return [lindex [dict get $spines $net] 0]
+}
+
+proc spine_reach {net y} {
+    global spines
+    set x [spine_x $net]
+    set ys [lindex [dict get $spines $net] 1]
+    lappend ys $y
+    dict set spines $net [list $x $ys]
+}
+
+# Draws the tracks of one channel: taps is a list of {net x}, the tracks stack from
+# y0 in the given direction, and the y of each net's track is returned.
+proc channel {taps y0 direction} {
+    global track_pitch
+    set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
+    set tracks [dict create]
+    set i 0
+    foreach net $nets {
+        set y [expr {$y0 + $direction * ($i + 0.5) * $track_pitch}]
+        dict set tracks $net $y
+        set right [spine_x $net]
+        foreach tap $taps {
+            if {[lindex $tap 0] eq $net} {
+                set right [expr {max($right, [lindex $tap 1])}]
+            }
+        }
+        set left [spine_x $net]
+        rect m3 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
+        square via3 $left $y 0.15
+        spine_reach $net $y
+        incr i
+    }
+    return $tracks
+}
+
+proc channel_height {taps} {
+    global track_pitch
+    set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
+    return [expr {[llength $nets] * $track_pitch}]
+}
+
+# TRANSISTOR ROWS
+proc device_cell {type w l} {
+    set name [list $type $w $l]
+    if {[info exists ::cells($name)]} {
+        return $::cells($name)
+    }
+    set generator [dict get {nlv sg13_lv_nmos plv sg13_lv_pmos nhv sg13_hv_nmos} $type]
+    set ::cells($name) [magic::gencell_makecell sg13g2::$generator w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 1 doports 0]
+    return $::cells($name)
+}
+
+proc ring {x0 y0 x1 y1 contact} {
+    global ring_width
+    set t $ring_width
+    rect $contact $x0 $y0 $x1 [expr {$y0 + $t}]
+    rect $contact $x0 [expr {$y1 - $t}] $x1 $y1
+    rect $contact $x0 $y0 [expr {$x0 + $t}] $y1
+    rect $contact [expr {$x1 - $t}] $y0 $x1 $y1
+}
+
+proc row {y name type body units} {
+    global size_of unit_gap ring_space ring_width
+
+    # units and their terminals
+    set plan {}
+    set x 0.0
+    set height 0.0
+    set previous {}
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        set device [lindex $units $i]
+        if {$device eq "d"} {
+            set neighbour [expr {$i == 0 ? [lindex $units 1] : $previous}]
+            set size [dict get $size_of $neighbour]
+            set nets [list $body $body $body]
+        } else {
+            set size [dict get $size_of $device]
+            set nets [lrange $size 4 6]
+            set previous $device
+        }
+        lassign $size kind w l
+        set half [expr {$l / 2.0 + 0.19 + 0.15}]
+        set xc [expr {$x + $half}]
+        lappend plan [list $xc $w $l $nets]
+        set x [expr {$xc + $half + $unit_gap}]
+        set height [expr {max($height, $w)}]
+    }
+    set right [expr {$x - $unit_gap}]
+
+    # channel heights
+    set gate_taps {}
+    set side_taps {}
+    foreach unit $plan {
+        lassign $unit xc w l nets
+        set reach [expr {$l / 2.0 + 0.19}]
+        lappend side_taps [list [lindex $nets 0] [expr {$xc - $reach}]]
+        lappend side_taps [list [lindex $nets 2] [expr {$xc + $reach}]]
+        lappend gate_taps [list [lindex $nets 1] $xc]
+    }
+    set ring_left [expr {-$ring_space - $ring_width}]
+    lappend side_taps [list $body [expr {$ring_left + $ring_width / 2.0}]]
+
+    set gate_top [expr {$y + [channel_height $gate_taps]}]
+    set ring_bottom [expr {$gate_top + 0.7}]
+    set row_y [expr {$ring_bottom + $ring_width + $ring_space + 0.3}]
+    set ring_top [expr {$row_y + $height + 0.4 + $ring_space + $ring_width}]
+    set side_bottom [expr {$ring_top + 1.6}]
+
+    # gate channel
+    set gate_tracks [channel $gate_taps $gate_top -1]
+
+    # units
+    foreach unit $plan {
+        lassign $unit xc w l nets
+        set cell [device_cell $type $w $l]
+        place $cell $xc [expr {$row_y + $w / 2.0}]
+    }
+
+    # stubs
+    foreach unit $plan {
+        lassign $unit xc w l nets
+        set reach [expr {$l / 2.0 + 0.19}]
+        set ysd [expr {$row_y + $w / 2.0 + 0.095}]
+        set ygate [expr {$row_y - 0.125}]
+        foreach net [list [lindex $nets 0] [lindex $nets 2]] side {-1 1} {
+            set xs [expr {$xc + $side * $reach}]
+            set yt [expr {$side_bottom + [lsearch [lsort -unique [lmap tap $side_taps {lindex $tap 0}]] $net] * $::track_pitch + $::track_pitch / 2}]
+            rect m2 [expr {$xs - 0.15}] $ysd [expr {$xs + 0.15}] [expr {$yt + 0.2}]
+            square via2 $xs $yt 0.15
+        }
+        set yt [dict get $gate_tracks [lindex $nets 1]]
+        rect m2 [expr {$xc - 0.15}] [expr {$yt - 0.2}] [expr {$xc + 0.15}] $ygate
+        square via2 $xc $yt 0.15
+    }
+
+    # guard ring and body
+    set ring_right [expr {$right + $ring_space + $ring_width}]
+    if {$type eq "plv"} {
+        rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] \
+            [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
+        ring $ring_left $ring_bottom $ring_right $ring_top nsc
+    } else {
+        ring $ring_left $ring_bottom $ring_right $ring_top psc
+    }
+    set xt [expr {$ring_left + $ring_width / 2.0}]
+    rect m1 $ring_left $ring_top [expr {$ring_left + $ring_width}] [expr {$ring_top + 0.8}]
+    square via1 $xt [expr {$ring_top + 0.5}] 0.15
+    set yt [expr {$side_bottom + [lsearch [lsort -unique [lmap tap $side_taps {lindex $tap 0}]] $body] * $::track_pitch + $::track_pitch / 2}]
+    rect m2 [expr {$xt - 0.15}] [expr {$ring_top + 0.35}] [expr {$xt + 0.15}] [expr {$yt + 0.2}]
+    square via2 $xt $yt 0.15
+
+    # drain and source channel
+    channel $side_taps $side_bottom 1
+    return [expr {$side_bottom + [channel_height $side_taps] + 1.0}]
+}
+
+# CAPACITOR ROWS
+proc capacitor_cell {side} {
+    set name [list cap $side]
+    if {![info exists ::cells($name)]} {
+        set ::cells($name) [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
+    }
+    return $::cells($name)
+}
+
+# Both plates leave the unit below it: the bottom plate through a metal 5 tab, the top
+# plate through a TopMetal1 tab that comes down to metal 5 clear of the MIM contact.
+proc capacitor_taps {cx cy side} {
+    set h5 [expr {$side / 2.0 + 0.6}]
+    set yb [expr {$cy - $h5}]
+    rect m5 [expr {$cx - $h5}] [expr {$yb - 2.0}] [expr {$cx - $h5 + 1.6}] $yb
+    set xbottom [expr {$cx - $h5 + 0.8}]
+    square via4 $xbottom [expr {$yb - 1.4}] 0.2
+    set contact [expr {$cy - $side / 2.0 + 0.2}]
+    rect m6 [expr {$cx + 1.0}] [expr {$yb - 4.2}] [expr {$cx + 3.0}] $contact
+    square via5 [expr {$cx + 2.0}] [expr {$yb - 3.3}] 0.4
+    rect m5 [expr {$cx + 1.0}] [expr {$yb - 5.4}] [expr {$cx + 3.0}] [expr {$yb - 2.4}]
+    set xtop [expr {$cx + 2.0}]
+    square via4 $xtop [expr {$yb - 4.9}] 0.2
+    return [list [list $xbottom [expr {$yb - 1.4}]] [list $xtop [expr {$yb - 4.9}]]]
+}
+
+proc capacitor_row {y names} {
+    global capacitor_of cap_pitch cap_gap
+
+    # units and their plates
+    set units {}
+    set taps {}
+    set x 0.0
+    set side 0.0
+    foreach name $names {
+        if {$name eq "d"} {
+            lassign [dict get $capacitor_of CS] unit
+            set plates {VSS VSS}
+        } else {
+            lassign [dict get $capacitor_of $name] unit top bottom
+            set plates [list $top $bottom]
+        }
+        set pitch [expr {max($cap_pitch, $unit + 4.0)}]
+        set cx [expr {$x + $pitch / 2.0}]
+        lappend units [list $cx $unit $plates]
+        lappend taps [list [lindex $plates 1] [expr {$cx - $unit / 2.0}]] [list [lindex $plates 0] [expr {$cx + 2.0}]]
+        set x [expr {$x + $pitch}]
+        set side [expr {max($side, $unit)}]
+    }
+    set cy [expr {$y + [channel_height $taps] + 6.0 + $side / 2.0 + 0.6}]
+
+    # units
+    set stubs {}
+    foreach unit $units {
+        lassign $unit cx unit plates
+        set ucy [expr {$cy + ($unit - $side) / 2.0}]
+        place [capacitor_cell $unit] $cx $ucy
+        lassign [capacitor_taps $cx $ucy $unit] bottom_tap top_tap
+        lappend stubs [list [lindex $plates 1] {*}$bottom_tap] [list [lindex $plates 0] {*}$top_tap]
+    }
+
+    set tracks [channel $taps $y 1]
+    foreach stub $stubs {
+        lassign $stub net xs ys
+        set yt [dict get $tracks $net]
+        rect m4 [expr {$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
+        square via3 $xs $yt 0.15
+    }
+    return [expr {$cy + $side / 2.0 + 0.6 + $cap_gap}]
+}
+
+# BUILD
+load dts_core
+set y 0.0
+foreach spec $rows {
+    lassign $spec name type body units
+    set y [row $y $name $type $body $units]
+}
+set y [expr {$y + 2.0}]
+foreach names $capacitor_rows {
+    set y [capacitor_row $y $names]
+}
+
+# SPINES AND PORTS
+dict for {net spine} $spines {
+    lassign $spine x ys
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+}
+set index 1
+foreach port $ports {
+    lassign [dict get $spines $port] x ys
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    box [grid [expr {$x - 0.15}]]um [grid [expr {$top - 0.3}]]um [grid [expr {$x + 0.15}]]um [grid $top]um
+    label $port c m4
+    port make $index
+    incr index
+}
+foreach island {P N} {
+    lassign [dict get $spines $island] x ys
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    box [grid [expr {$x - 0.15}]]um [grid [expr {$top - 0.3}]]um [grid [expr {$x + 0.15}]]um [grid $top]um
+    label $island c m4
+}
+
+# OUTPUT
+select top cell
+puts "dts_core: [box width] x [box height] (internal units)"
+gds write dts_core.gds
+quit -noprompt
