@@ -56,15 +56,17 @@ $(BUILD)/settle2.vvp: $(RTL)
 	iverilog -g2012 -Wall -s seq_cosim -P seq_cosim.COLUMNS=2 -P seq_cosim.D1_TICKS=15 -o $@ $(RTL)
 
 # DRAWN CORE
-# The schematic of the drawn core is its leaves under the two upper levels.
+# The schematic of the drawn core is its leaves under the two upper levels. Its wire
+# estimates are left out, because the extracted core carries its own wiring.
 CORE_PARTS := $(BUILD)/dtsnet.spice $(BUILD)/foldcascode.spice $(BUILD)/classab.spice $(BUILD)/ampbias.spice spice/dts_amp.spice spice/dts_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 netlist: $(BUILD)/dts_core.spice
 
 $(BUILD)/dts_core.spice: $(CORE_PARTS)
-	cat $^ > $@
+	cat $^ | sed '/ cparasitic /d' > $@
 
+.PHONY: layout
 layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png

@@ -135,7 +135,7 @@ set unit_gap 0.6                ;# between unit diffusions
 set track_pitch 0.7
 set spine_pitch 0.8
 set ring_space 1.0              ;# devices to guard ring
-set ring_width 0.5
+set ring_width 0.6
 set cap_pitch 14.0
 set cap_gap 1.0                 ;# cap channel to next cap row
 
@@ -220,17 +220,24 @@ proc device_cell {type w l} {
     }
     set generator [dict get {nlv sg13_lv_nmos plv sg13_lv_pmos nhv sg13_hv_nmos} $type]
     set ::cells($name) [magic::gencell_makecell sg13g2::$generator w $w l $l nf 1 m 1 \
-        guard 0 topc 0 botc 1 doports 0]
+        guard 0 topc 0 botc 1 viagate 0 doports 0]
     return $::cells($name)
 }
 
-proc ring {x0 y0 x1 y1 contact} {
+# Taps are a diffusion strip with a narrower contact strip down its middle.
+proc ring {x0 y0 x1 y1 diffusion contact} {
     global ring_width
-    set t $ring_width
-    rect $contact $x0 $y0 $x1 [expr {$y0 + $t}]
-    rect $contact $x0 [expr {$y1 - $t}] $x1 $y1
-    rect $contact $x0 $y0 [expr {$x0 + $t}] $y1
-    rect $contact [expr {$x1 - $t}] $y0 $x1 $y1
+    set inset [expr {($ring_width - 0.26) / 2.0}]
+    foreach {layer a t} [list $diffusion 0 $ring_width $contact $inset 0.26] {
+        set left [expr {$x0 + $a}]
+        set bottom [expr {$y0 + $a}]
+        set right [expr {$x1 - $a}]
+        set top [expr {$y1 - $a}]
+        rect $layer $left $bottom $right [expr {$bottom + $t}]
+        rect $layer $left [expr {$top - $t}] $right $top
+        rect $layer $left $bottom [expr {$left + $t}] $top
+        rect $layer [expr {$right - $t}] $bottom $right $top
+    }
 }
 
 proc row {y name type body units} {
@@ -302,8 +309,19 @@ proc row {y name type body units} {
             rect m2 [expr {$xs - 0.15}] $ysd [expr {$xs + 0.15}] [expr {$yt + 0.2}]
             square via2 $xs $yt 0.15
         }
+        if {$w < 0.5} {
+            foreach side {-1 1} {
+                set xs [expr {$xc + $side * $reach}]
+                rect m1 [expr {$xs - 0.13}] [expr {$ysd - 0.1}] [expr {$xs + 0.13}] [expr {$ysd + 0.3}]
+            }
+        }
+
+        # The gate contact is brought down on metal 1 so that its via clears the
+        # drain and source vias of short units.
         set yt [dict get $gate_tracks [lindex $nets 1]]
-        rect m2 [expr {$xc - 0.15}] [expr {$yt - 0.2}] [expr {$xc + 0.15}] $ygate
+        rect m1 [expr {$xc - 0.13}] [expr {$ygate - 0.7}] [expr {$xc + 0.13}] $ygate
+        square via1 $xc [expr {$ygate - 0.5}] 0.13
+        rect m2 [expr {$xc - 0.15}] [expr {$yt - 0.2}] [expr {$xc + 0.15}] [expr {$ygate - 0.35}]
         square via2 $xc $yt 0.15
     }
 
@@ -312,12 +330,12 @@ proc row {y name type body units} {
     if {$type eq "plv"} {
         rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] \
             [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
-        ring $ring_left $ring_bottom $ring_right $ring_top nsc
+        ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
     } else {
-        ring $ring_left $ring_bottom $ring_right $ring_top psc
+        ring $ring_left $ring_bottom $ring_right $ring_top psd psc
     }
     set xt [expr {$ring_left + $ring_width / 2.0}]
-    rect m1 $ring_left $ring_top [expr {$ring_left + $ring_width}] [expr {$ring_top + 0.8}]
+    rect m1 [expr {$xt - 0.18}] [expr {$ring_top - $ring_width / 2.0}] [expr {$xt + 0.18}] [expr {$ring_top + 0.8}]
     square via1 $xt [expr {$ring_top + 0.5}] 0.15
     set yt [expr {$side_bottom + [lsearch [lsort -unique [lmap tap $side_taps {lindex $tap 0}]] $body] * $::track_pitch + $::track_pitch / 2}]
     rect m2 [expr {$xt - 0.15}] [expr {$ring_top + 0.35}] [expr {$xt + 0.15}] [expr {$yt + 0.2}]
