@@ -69,4 +69,4 @@ $(BUILD)/dts_core.spice: $(CORE_PARTS)
 .PHONY: layout
 layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log
-	$(PYTHON_EXE) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
+	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png

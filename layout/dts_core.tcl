@@ -101,39 +101,39 @@ proc repeat {device count} {
     return [lrepeat $count $device]
 }
 
-set rows [list \
-    [list switches nlv VSS [list MBS MBR MBSP MBRN MPRST MNRST MSL MTSTN MTCM MINVN \
-        out.M6 out.M8 out.M10 out.M11]] \
-    [list hv nhv VSS [list MSB fold.M12]] \
-    [list sinks nlv VSS [concat d [abba fold.M4 fold.M5 11] d]] \
-    [list cascodes nlv VSS [concat d [abba fold.M6 fold.M7 2] d \
-        [repeat out.M2 2] [repeat out.M3 2] \
+set floorplan [list \
+    [list mos hv nhv VSS [list MSB fold.M12]] \
+    [list caps [list fold.CC bias.C1 bias.C2]] \
+    [list mos sinks nlv VSS [concat d [abba fold.M4 fold.M5 11] d]] \
+    [list mos cascodes nlv VSS [concat [repeat out.M2 2] [repeat out.M3 2] out.M8 out.M6 \
+        out.M10 out.M11 d [abba fold.M6 fold.M7 2] d \
         [repeat bias.M1 2] [repeat bias.M2 2] bias.M3 bias.M4 bias.M6 bias.M7 \
         bias.M10 bias.M12 bias.M13 bias.M14 bias.M15]] \
-    [list tail plv VDD [concat d [repeat fold.M1 24] d]] \
-    [list loads plv VDD [concat d [lrange [abba fold.M8 fold.M9 4] 0 13] d \
-        d [abba fold.M10 fold.M11 1] d [repeat out.M1 2] [repeat out.M4 4] \
-        out.M5 out.M7 out.M9 out.M12 bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 \
-        bias.M17 MTSTP MINVP]] \
-    [list pair plv TAIL [concat d [abba fold.M2 fold.M3 8] d]] \
+    [list mos loads plv VDD [concat [repeat out.M1 2] [repeat out.M4 4] out.M7 out.M5 \
+        out.M9 out.M12 d [abba fold.M10 fold.M11 1] d d [lrange [abba fold.M8 fold.M9 4] 0 13] d \
+        bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 \
+        bias.M17]] \
+    [list mos tail plv VDD [concat d [repeat fold.M1 24] d]] \
+    [list mos pair plv TAIL [concat d [abba fold.M2 fold.M3 8] d]] \
+    [list mos test plv VDD [list MTSTP MINVP]] \
+    [list mos switches nlv VSS [list MBS MBR MBSP MBRN MPRST MNRST MSL MTSTN MTCM MINVN]] \
 ]
 
 # The unit capacitors sit in a ring of dummies. CS and CR alternate in both rows, and
 # the feedback and test units on island P mirror those on island N about the centre.
-set capacitor_rows {
-    {d   d    d    d    d    d}
-    {d   CS   CR   CS   CR   d}
-    {d   CR   CS   CR   CS   d}
-    {d   CFP  CFP  CF   CF   d}
-    {d   d    CTP  CTN  d    d}
-    {d   d    d    d    d    d}
-    {CHS CHR  bias.C1 bias.C2 fold.CC}
-}
+lappend floorplan \
+    {caps {d   d    d    d    d    d}} \
+    {caps {d   d    CTP  CTN  d    d}} \
+    {caps {d   CFP  CFP  CF   CF   d}} \
+    {caps {d   CS   CR   CS   CR   d}} \
+    {caps {d   CR   CS   CR   CS   d}} \
+    {caps {d   d    d    d    d    d}} \
+    {caps {CHS CHR}}
 
 # GEOMETRY
 set unit_gap 0.6                ;# between unit diffusions
-set track_pitch 0.7
-set spine_pitch 0.8
+set track_pitch 1.0
+set spine_pitch 1.2
 set ring_space 1.0              ;# devices to guard ring
 set ring_width 0.6
 set cap_pitch 14.0
@@ -185,7 +185,7 @@ proc spine_reach {net y} {
 # y0 in the given direction, and the y of each net's track is returned.
 proc channel {taps y0 direction} {
     global track_pitch
-    set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
+    set nets [track_order $taps]
     set tracks [dict create]
     set i 0
     foreach net $nets {
@@ -206,6 +206,15 @@ proc channel {taps y0 direction} {
     return $tracks
 }
 
+# Fast nodes take the tracks nearest the devices and the spines nearest the rows.
+set critical {XN XP F2 F1 LEFT LOADL LOADR CCTOP TAIL P N FB SP SN BUS}
+
+proc track_order {taps} {
+    set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
+    set first [lmap net $::critical {expr {$net in $nets ? $net : [continue]}}]
+    return [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+}
+
 proc channel_height {taps} {
     global track_pitch
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
@@ -220,7 +229,7 @@ proc device_cell {type w l} {
     }
     set generator [dict get {nlv sg13_lv_nmos plv sg13_lv_pmos nhv sg13_hv_nmos} $type]
     set ::cells($name) [magic::gencell_makecell sg13g2::$generator w $w l $l nf 1 m 1 \
-        guard 0 topc 0 botc 1 viagate 0 doports 0]
+        guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
     return $::cells($name)
 }
 
@@ -285,10 +294,11 @@ proc row {y name type body units} {
     set ring_bottom [expr {$gate_top + 0.7}]
     set row_y [expr {$ring_bottom + $ring_width + $ring_space + 0.3}]
     set ring_top [expr {$row_y + $height + 0.4 + $ring_space + $ring_width}]
-    set side_bottom [expr {$ring_top + 1.6}]
+    set side_bottom [expr {$ring_top + 0.5}]
 
-    # gate channel
+    # channels
     set gate_tracks [channel $gate_taps $gate_top -1]
+    set side_tracks [channel $side_taps $side_bottom 1]
 
     # units
     foreach unit $plan {
@@ -298,22 +308,20 @@ proc row {y name type body units} {
     }
 
     # stubs
+    # Drains and sources are taken up from the top ends of their columns, so that the
+    # two stubs of one unit run side by side only as far as the channel.
     foreach unit $plan {
         lassign $unit xc w l nets
         set reach [expr {$l / 2.0 + 0.19}]
-        set ysd [expr {$row_y + $w / 2.0 + 0.095}]
+        set ytop [expr {$row_y + $w + 0.025}]
         set ygate [expr {$row_y - 0.125}]
         foreach net [list [lindex $nets 0] [lindex $nets 2]] side {-1 1} {
             set xs [expr {$xc + $side * $reach}]
-            set yt [expr {$side_bottom + [lsearch [lsort -unique [lmap tap $side_taps {lindex $tap 0}]] $net] * $::track_pitch + $::track_pitch / 2}]
-            rect m2 [expr {$xs - 0.15}] $ysd [expr {$xs + 0.15}] [expr {$yt + 0.2}]
+            set yt [dict get $side_tracks $net]
+            rect m1 [expr {$xs - 0.13}] [expr {max($ytop - 0.3, $row_y + 0.2)}] [expr {$xs + 0.13}] [expr {$ytop + 0.35}]
+            square via1 $xs [expr {$ytop + 0.15}] 0.13
+            rect m2 [expr {$xs - 0.15}] [expr {$ytop}] [expr {$xs + 0.15}] [expr {$yt + 0.2}]
             square via2 $xs $yt 0.15
-        }
-        if {$w < 0.5} {
-            foreach side {-1 1} {
-                set xs [expr {$xc + $side * $reach}]
-                rect m1 [expr {$xs - 0.13}] [expr {$ysd - 0.1}] [expr {$xs + 0.13}] [expr {$ysd + 0.3}]
-            }
         }
 
         # The gate contact is brought down on metal 1 so that its via clears the
@@ -337,12 +345,10 @@ proc row {y name type body units} {
     set xt [expr {$ring_left + $ring_width / 2.0}]
     rect m1 [expr {$xt - 0.18}] [expr {$ring_top - $ring_width / 2.0}] [expr {$xt + 0.18}] [expr {$ring_top + 0.8}]
     square via1 $xt [expr {$ring_top + 0.5}] 0.15
-    set yt [expr {$side_bottom + [lsearch [lsort -unique [lmap tap $side_taps {lindex $tap 0}]] $body] * $::track_pitch + $::track_pitch / 2}]
+    set yt [dict get $side_tracks $body]
     rect m2 [expr {$xt - 0.15}] [expr {$ring_top + 0.35}] [expr {$xt + 0.15}] [expr {$yt + 0.2}]
     square via2 $xt $yt 0.15
 
-    # drain and source channel
-    channel $side_taps $side_bottom 1
     return [expr {$side_bottom + [channel_height $side_taps] + 1.0}]
 }
 
@@ -419,14 +425,16 @@ proc capacitor_row {y names} {
 
 # BUILD
 load dts_core
-set y 0.0
-foreach spec $rows {
-    lassign $spec name type body units
-    set y [row $y $name $type $body $units]
+foreach net $critical {
+    spine_x $net
 }
-set y [expr {$y + 2.0}]
-foreach names $capacitor_rows {
-    set y [capacitor_row $y $names]
+set y 0.0
+foreach part $floorplan {
+    if {[lindex $part 0] eq "mos"} {
+        set y [row $y {*}[lrange $part 1 end]]
+    } else {
+        set y [capacitor_row $y [lindex $part 1]]
+    }
 }
 
 # SPINES AND PORTS
