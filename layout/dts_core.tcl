@@ -111,8 +111,7 @@ set floorplan [list \
         bias.M10 bias.M12 bias.M13 bias.M14 bias.M15]] \
     [list mos loads plv VDD [concat [repeat out.M1 2] [repeat out.M4 4] out.M7 out.M5 \
         out.M9 out.M12 d [abba fold.M10 fold.M11 1] d d [lrange [abba fold.M8 fold.M9 4] 0 13] d \
-        bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 \
-        bias.M17]] \
+        bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 bias.M17]] \
     [list mos tail plv VDD [concat d [repeat fold.M1 24] d]] \
     [list mos pair plv TAIL [concat d [abba fold.M2 fold.M3 8] d]] \
     [list mos test plv VDD [list MTSTP MINVP]] \
@@ -159,9 +158,9 @@ proc place {cell x y} {
 }
 
 # NETS AND TRACKS
-# Every net has one metal 4 spine on the left. Each row has a channel of metal 3
-# tracks above it for drains and sources and one below it for gates, and each
-# terminal drops a metal 2 stub onto its net's track.
+# Every net has one metal 4 spine on the left. Each transistor row has a channel of
+# metal 3 tracks below it for gates and one inside its guard ring above it for drains
+# and sources, and each terminal drops a metal 2 stub onto its net's track.
 set spines [dict create]
 set spine_edge -4.0
 
@@ -182,10 +181,10 @@ proc spine_reach {net y} {
 }
 
 # Draws the tracks of one channel: taps is a list of {net x}, the tracks stack from
-# y0 in the given direction, and the y of each net's track is returned.
-proc channel {taps y0 direction} {
+# y0 in the given direction in the order of nets, and the y of each net's track is
+# returned.
+proc channel {taps y0 direction nets} {
     global track_pitch
-    set nets [track_order $taps]
     set tracks [dict create]
     set i 0
     foreach net $nets {
@@ -206,8 +205,10 @@ proc channel {taps y0 direction} {
     return $tracks
 }
 
-# Fast nodes take the tracks nearest the devices and the spines nearest the rows.
-set critical {XN XP F2 F1 LEFT LOADL LOADR CCTOP TAIL P N FB SP SN BUS}
+# Fast nodes and the undecoupled bias lines take the tracks nearest the devices and
+# the spines nearest the rows. Moving VBCN, VBCP and FB inwards raised the extracted
+# margin at slow_cold by about 6 degrees.
+set critical {XN XP F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP TAIL FB P N SP SN BUS}
 
 proc track_order {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
@@ -277,7 +278,7 @@ proc row {y name type body units} {
     }
     set right [expr {$x - $unit_gap}]
 
-    # channel heights
+    # channels
     set gate_taps {}
     set side_taps {}
     foreach unit $plan {
@@ -288,17 +289,15 @@ proc row {y name type body units} {
         lappend gate_taps [list [lindex $nets 1] $xc]
     }
     set ring_left [expr {-$ring_space - $ring_width}]
-    lappend side_taps [list $body [expr {$ring_left + $ring_width / 2.0}]]
 
     set gate_top [expr {$y + [channel_height $gate_taps]}]
     set ring_bottom [expr {$gate_top + 0.7}]
     set row_y [expr {$ring_bottom + $ring_width + $ring_space + 0.3}]
-    set ring_top [expr {$row_y + $height + 0.4 + $ring_space + $ring_width}]
-    set side_bottom [expr {$ring_top + 0.5}]
+    set side_bottom [expr {$row_y + $height + 0.5}]
+    set ring_top [expr {$side_bottom + [channel_height $side_taps] + $ring_space + $ring_width}]
 
-    # channels
-    set gate_tracks [channel $gate_taps $gate_top -1]
-    set side_tracks [channel $side_taps $side_bottom 1]
+    set gate_tracks [channel $gate_taps $gate_top -1 [track_order $gate_taps]]
+    set side_tracks [channel $side_taps $side_bottom 1 [track_order $side_taps]]
 
     # units
     foreach unit $plan {
@@ -343,13 +342,14 @@ proc row {y name type body units} {
         ring $ring_left $ring_bottom $ring_right $ring_top psd psc
     }
     set xt [expr {$ring_left + $ring_width / 2.0}]
+    set yt [expr {$ring_top + 1.0}]
     rect m1 [expr {$xt - 0.18}] [expr {$ring_top - $ring_width / 2.0}] [expr {$xt + 0.18}] [expr {$ring_top + 0.8}]
     square via1 $xt [expr {$ring_top + 0.5}] 0.15
-    set yt [dict get $side_tracks $body]
     rect m2 [expr {$xt - 0.15}] [expr {$ring_top + 0.35}] [expr {$xt + 0.15}] [expr {$yt + 0.2}]
     square via2 $xt $yt 0.15
+    channel [list [list $body $xt]] [expr {$yt - $::track_pitch / 2.0}] 1 [list $body]
 
-    return [expr {$side_bottom + [channel_height $side_taps] + 1.0}]
+    return [expr {$yt + 1.5}]
 }
 
 # CAPACITOR ROWS
@@ -413,7 +413,7 @@ proc capacitor_row {y names} {
         lappend stubs [list [lindex $plates 1] {*}$bottom_tap] [list [lindex $plates 0] {*}$top_tap]
     }
 
-    set tracks [channel $taps $y 1]
+    set tracks [channel $taps $y 1 [track_order $taps]]
     foreach stub $stubs {
         lassign $stub net xs ys
         set yt [dict get $tracks $net]
@@ -440,6 +440,9 @@ foreach part $floorplan {
 # SPINES AND PORTS
 dict for {net spine} $spines {
     lassign $spine x ys
+    if {$ys eq ""} {
+        continue
+    }
     set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
@@ -462,6 +465,6 @@ foreach island {P N} {
 
 # OUTPUT
 select top cell
-puts "dts_core: [box width] x [box height] (internal units)"
+puts "dts_core: [box width] um x [box height] um"
 gds write dts_core.gds
 quit -noprompt
