@@ -6,13 +6,14 @@ import klayout.lay as lay
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def main(gds, png, width=560):
+def main(gds, png, width=420):
     view = lay.LayoutView()
+    view.set_config("grid-visible", "false")
     view.load_layout(gds)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
 
