@@ -66,6 +66,8 @@ netlist: $(BUILD)/dts_core.spice
 $(BUILD)/dts_core.spice: $(CORE_PARTS)
 	cat $^ | sed '/ cparasitic /d' > $@
 
+all: layout
+
 .PHONY: layout
 layout: $(BUILD)/dts_core.spice
 	rm -f $(BUILD)/dts_core.gds

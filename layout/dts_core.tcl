@@ -59,20 +59,20 @@ set sizes {
     bias.M17   plv   0.9   1     1   PSTACK  PSTACK  VDD
 }
 
-# Capacitors are square cap_cmim, top plate first.
-#   device     side   top     bottom
+# Capacitors are cap_cmim, top plate first.
+#   device     w      l      top     bottom
 set capacitors {
-    CS         9.95   SP      TS
-    CR         9.95   SN      TR
-    CFP        9.95   P       VREF
-    CF         9.95   N       FB
-    CTP        9.95   P       T
-    CTN        9.95   N       VCM
-    CHS        8.2    TS      VSS
-    CHR        8.2    TR      VSS
-    fold.CC    25.8   CCTOP   F2
-    bias.C1    8      VBFN    VSS
-    bias.C2    8      VDD     VBFP
+    CS         9.95   9.95   SP      TS
+    CR         9.95   9.95   SN      TR
+    CFP        9.95   9.95   P       VREF
+    CF         9.95   9.95   N       FB
+    CTP        9.95   9.95   P       T
+    CTN        9.95   9.95   N       VCM
+    CHS        8.2    8.2    TS      VSS
+    CHR        8.2    8.2    TR      VSS
+    fold.CC    25.8   25.8   CCTOP   F2
+    bias.C1    8      8      VBFN    VSS
+    bias.C2    8      8      VDD     VBFP
 }
 
 set ports {TS TR BUS VCM VREF VTST BS BR BSP BRN NRST PRST SL SB TST EN CCEN IBAMP VDD VSS}
@@ -82,8 +82,8 @@ foreach {device type w l n drain gate source} $sizes {
     dict set size_of $device [list $type $w $l $n $drain $gate $source]
 }
 set capacitor_of [dict create]
-foreach {device side top bottom} $capacitors {
-    dict set capacitor_of $device [list $side $top $bottom]
+foreach {device w l top bottom} $capacitors {
+    dict set capacitor_of $device [list $w $l $top $bottom]
 }
 
 # PLACEMENT
@@ -354,27 +354,27 @@ proc row {y name type body units} {
 }
 
 # CAPACITOR ROWS
-proc capacitor_cell {side} {
-    set name [list cap $side]
+proc capacitor_cell {w l} {
+    set name [list cap $w $l]
     if {![info exists ::cells($name)]} {
-        set ::cells($name) [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
+        set ::cells($name) [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
     }
     return $::cells($name)
 }
 
-# Both plates leave the unit below it: the bottom plate through a metal 5 tab, the top
-# plate through a TopMetal1 tab that comes down to metal 5 clear of the MIM contact.
-proc capacitor_taps {cx cy side} {
-    set h5 [expr {$side / 2.0 + 0.6}]
-    set yb [expr {$cy - $h5}]
-    rect m5 [expr {$cx - $h5}] [expr {$yb - 2.0}] [expr {$cx - $h5 + 1.6}] $yb
-    set xbottom [expr {$cx - $h5 + 0.8}]
+# Both plates leave the unit below it: the bottom plate through a metal 5 tab on the
+# left, the top plate through a TopMetal1 tab on the right that comes down to metal 5
+# clear of the MIM contact.
+proc capacitor_taps {cx cy w l} {
+    set yb [expr {$cy - $l / 2.0 - 0.6}]
+    set left [expr {$cx - $w / 2.0 - 0.6}]
+    rect m5 $left [expr {$yb - 2.0}] [expr {$left + 1.6}] $yb
+    set xbottom [expr {$left + 0.8}]
     square via4 $xbottom [expr {$yb - 1.4}] 0.2
-    set contact [expr {$cy - $side / 2.0 + 0.2}]
-    rect m6 [expr {$cx + 1.0}] [expr {$yb - 4.2}] [expr {$cx + 3.0}] $contact
-    square via5 [expr {$cx + 2.0}] [expr {$yb - 3.3}] 0.4
-    rect m5 [expr {$cx + 1.0}] [expr {$yb - 5.4}] [expr {$cx + 3.0}] [expr {$yb - 2.4}]
-    set xtop [expr {$cx + 2.0}]
+    set xtop [expr {$cx + $w / 2.0 - 1.2}]
+    rect m6 [expr {$xtop - 1.0}] [expr {$yb - 4.2}] [expr {$xtop + 1.0}] [expr {$yb + 0.8}]
+    square via5 $xtop [expr {$yb - 3.3}] 0.4
+    rect m5 [expr {$xtop - 1.0}] [expr {$yb - 5.4}] [expr {$xtop + 1.0}] [expr {$yb - 2.4}]
     square via4 $xtop [expr {$yb - 4.9}] 0.2
     return [list [list $xbottom [expr {$yb - 1.4}]] [list $xtop [expr {$yb - 4.9}]]]
 }
@@ -386,31 +386,32 @@ proc capacitor_row {y names} {
     set units {}
     set taps {}
     set x 0.0
-    set side 0.0
+    set height 0.0
     foreach name $names {
         if {$name eq "d"} {
-            lassign [dict get $capacitor_of CS] unit
+            lassign [dict get $capacitor_of CS] w l
             set plates {VSS VSS}
         } else {
-            lassign [dict get $capacitor_of $name] unit top bottom
+            lassign [dict get $capacitor_of $name] w l top bottom
             set plates [list $top $bottom]
         }
-        set pitch [expr {max($cap_pitch, $unit + 4.0)}]
+        set pitch [expr {max($cap_pitch, $w + 4.0)}]
         set cx [expr {$x + $pitch / 2.0}]
-        lappend units [list $cx $unit $plates]
-        lappend taps [list [lindex $plates 1] [expr {$cx - $unit / 2.0}]] [list [lindex $plates 0] [expr {$cx + 2.0}]]
+        lappend units [list $cx $w $l $plates]
+        lappend taps [list [lindex $plates 1] [expr {$cx - $w / 2.0 + 0.2}]] \
+            [list [lindex $plates 0] [expr {$cx + $w / 2.0 - 1.2}]]
         set x [expr {$x + $pitch}]
-        set side [expr {max($side, $unit)}]
+        set height [expr {max($height, $l)}]
     }
-    set cy [expr {$y + [channel_height $taps] + 6.0 + $side / 2.0 + 0.6}]
+    set bottom [expr {$y + [channel_height $taps] + 6.6}]
 
-    # units
+    # units, bottoms aligned
     set stubs {}
     foreach unit $units {
-        lassign $unit cx unit plates
-        set ucy [expr {$cy + ($unit - $side) / 2.0}]
-        place [capacitor_cell $unit] $cx $ucy
-        lassign [capacitor_taps $cx $ucy $unit] bottom_tap top_tap
+        lassign $unit cx w l plates
+        set cy [expr {$bottom + $l / 2.0}]
+        place [capacitor_cell $w $l] $cx $cy
+        lassign [capacitor_taps $cx $cy $w $l] bottom_tap top_tap
         lappend stubs [list [lindex $plates 1] {*}$bottom_tap] [list [lindex $plates 0] {*}$top_tap]
     }
 
@@ -421,7 +422,7 @@ proc capacitor_row {y names} {
         rect m4 [expr {$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
         square via3 $xs $yt 0.15
     }
-    return [expr {$cy + $side / 2.0 + 0.6 + $cap_gap}]
+    return [expr {$bottom + $height + 0.6 + $cap_gap}]
 }
 
 # BUILD
