@@ -71,6 +71,6 @@ all: layout
 .PHONY: layout
 layout: $(BUILD)/dts_core.spice
 	rm -f $(BUILD)/dts_core.gds
-	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log
+	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/dts_core.gds || { grep -i error $(BUILD)/magic.log; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
