@@ -8,4 +8,7 @@ xamp VDD VSS IBAMP P N BUS EN CCEN dts_amp
 * island to amplifier gate runs, about 30 um of metal 2 each
 xwp P VSS cparasitic c=5f
 xwn N VSS cparasitic c=5f
+* island nets across the capacitor array to their switches, about 100 um of metal 2 each
+xislandp P VSS cparasitic c=20f
+xislandn N VSS cparasitic c=20f
 .ends dts_core

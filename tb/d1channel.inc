@@ -6,7 +6,7 @@
 * drives one against the other.
 .subckt d1_channel vdd vdda vgh tst aout bus p n ts tr
 ibamp vdda ibamp 10u
-vcm vcm_s 0 0.05
+vcm vcm_s 0 0.12
 rcm vcm_s vcm 1k
 vref vref_s 0 0.2
 rref vref_s vref 1k

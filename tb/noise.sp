@@ -13,7 +13,7 @@ iibcol vddpixa ibcol 2u
 iibamp vdda ibamp 10u
 
 * REFERENCES
-vvcm vcm_s 0 0.05
+vvcm vcm_s 0 0.12
 rvcm vcm_s vcm 1k
 vvref vref_s 0 0.2
 rvref vref_s vref 1k
@@ -65,10 +65,14 @@ xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
 xbusload bus vdda 0 busload
 
 * OPERATING POINT HOLDERS
-* The islands float once their resets open, so 1 GOhm noiseless paths give them a
-* DC level (P at VREF, N from the bus) with no effect above 100 kHz.
-rholdp xch.xcore.p vref 1g noisy=0
+* The islands and the tied tops float once their switches open, so 1 GOhm noiseless
+* paths give them a DC level (P and the tops at VCM, N from the bus) with no effect
+* above 100 kHz. Without the top holders the operating point search fails in the
+* transfer state.
+rholdp xch.xcore.p vcm 1g noisy=0
 rholdn xch.xcore.n bus 1g noisy=0
+rholdts xch.ts vcm 1g noisy=0
+rholdtr xch.tr vcm 1g noisy=0
 
 * CHARGE PROBES
 * a unit AC current into P and out of N, open at DC and quiet in .noise

@@ -26,7 +26,7 @@ iibcol vddpixa ibcol pwl(0 0 5n 2u)
 iibamp vdda ibamp pwl(0 0 5n 10u)
 
 * REFERENCES
-vvcm vcm_s 0 0.05
+vvcm vcm_s 0 0.12
 rvcm vcm_s vcm 1k
 vvref vref_s 0 0.2
 rvref vref_s vref 1k
