@@ -5,8 +5,8 @@
 set sizes {
     MBS        nlv   0.5   0.13  1   SP      BS      VCM
     MBR        nlv   0.5   0.13  1   SN      BR      VCM
-    MBSP       nlv   2     0.13  1   SP      BSP     P
-    MBRN       nlv   2     0.13  1   SN      BRN     N
+    MBSP       nlv   3     0.13  1   SP      BSP     P
+    MBRN       nlv   3     0.13  1   SN      BRN     N
     MPRST      nlv   0.8   0.13  1   P       PRST    VCM
     MNRST      nlv   0.8   0.13  1   N       NRST    VCM
     MSL        nlv   1     0.13  1   FB      SL      VREF
@@ -16,47 +16,49 @@ set sizes {
     MTCM       nlv   0.5   0.13  1   T       TSTB    VCM
     MINVN      nlv   0.3   0.13  1   TSTB    TST     VSS
     MINVP      plv   0.6   0.13  1   TSTB    TST     VDD
-    fold.M1    plv   2     0.5   24  TAIL    VBP     VDD
-    fold.M2    plv   5     0.2   16  F1      N       TAIL
-    fold.M3    plv   5     0.2   16  F2      P       TAIL
-    fold.M4    nlv   2.5   0.5   22  F1      VBN     VSS
-    fold.M5    nlv   2.5   0.5   22  F2      VBN     VSS
-    fold.M6    nlv   5     0.3   4   LEFT    VBCN    F1
-    fold.M7    nlv   5     0.3   4   XN      VBCN    F2
-    fold.M8    plv   2     0.5   7   LOADL   LEFT    VDD
-    fold.M9    plv   2     0.5   7   LOADR   LEFT    VDD
-    fold.M10   plv   7     0.3   2   LEFT    VBCP    LOADL
-    fold.M11   plv   7     0.3   2   XP      VBCP    LOADR
-    fold.M12   nhv   2     0.6   1   BUS     CCEN    CCTOP
-    out.M1     plv   6     1     2   BUS     XP      VDD
-    out.M2     nlv   4     1     2   BUS     XN      VSS
-    out.M3     nlv   5     0.5   2   XP      GFN     XN
-    out.M4     plv   5     0.5   4   XN      GFP     XP
+    fold.M1    plv   4     0.5   80  TAIL    VBP     VDD
+    fold.M2    plv   3.5   0.13  20  F1      N       TAIL
+    fold.M3    plv   3.5   0.13  20  F2      P       TAIL
+    fold.M4    nlv   2     1     27  F1      VBN     VSS
+    fold.M5    nlv   2     1     27  F2      VBN     VSS
+    fold.M6    nlv   6     0.3   8   LEFT    VBCN    F1
+    fold.M7    nlv   6     0.3   8   XN      VBCN    F2
+    fold.M8    plv   8     0.5   2   LOADL   LEFT    VDD
+    fold.M9    plv   8     0.5   2   LOADR   LEFT    VDD
+    fold.M10   plv   5     0.3   4   LEFT    VBCP    LOADL
+    fold.M11   plv   5     0.3   4   XP      VBCP    LOADR
+    fold.M12   nhv   6     0.6   4   BUS     CCEN    CCTOP
+    out.M1     plv   6     1     2   BUS     GP      VDD
+    out.M2     nlv   3     1     2   BUS     GN      VSS
+    out.M3     nlv   5     0.5   2   XP      VBFN    XN
+    out.M4     plv   5     0.5   4   XN      VBFP    XP
     out.M5     plv   1     0.13  1   ENB     EN      VDD
     out.M6     nlv   0.5   0.13  1   ENB     EN      VSS
-    out.M7     plv   1     0.13  1   XP      EN      VDD
-    out.M8     nlv   0.5   0.13  1   XN      ENB     VSS
-    out.M9     plv   1     0.13  1   GFN     ENB     VBFN
-    out.M10    nlv   0.5   0.13  1   GFN     ENB     VSS
-    out.M11    nlv   0.5   0.13  1   GFP     EN      VBFP
-    out.M12    plv   1     0.13  1   GFP     EN      VDD
-    bias.M1    nlv   2.5   0.5   2   VBN     VBN     VSS
-    bias.M2    nlv   2.5   0.5   2   IBAMP   IBAMP   VBN
-    bias.M3    nlv   2.5   0.5   1   FEEDP   VBN     VSS
-    bias.M4    nlv   2.5   0.5   1   VBP     IBAMP   FEEDP
-    bias.M5    plv   2     0.5   1   VBP     VBP     VDD
-    bias.M6    nlv   2.5   0.5   1   FEEDCP  VBN     VSS
-    bias.M7    nlv   2.5   0.5   1   VBCP    IBAMP   FEEDCP
-    bias.M8    plv   1     1     1   VBCP    VBCP    VDD
-    bias.M9    plv   2     0.5   1   VBCN    VBP     VDD
-    bias.M10   nlv   0.5   2     1   VBCN    VBCN    VSS
-    bias.M11   plv   2     0.5   1   VBFN    VBP     VDD
+    out.M7     plv   1     0.13  1   GP      EN      VDD
+    out.M8     nlv   0.5   0.13  1   GN      ENB     VSS
+    out.M9     nlv   2     0.13  1   GP      EN      XP
+    out.M10    plv   4     0.13  1   GP      ENB     XP
+    out.M11    nlv   2     0.13  1   GN      EN      XN
+    out.M12    plv   4     0.13  1   GN      ENB     XN
+    bias.M1    nlv   2     1     1   VBND    VBND    VSS
+    bias.M2    nlv   2     0.5   1   IBAMP   IBAMP   VBND
+    bias.M3    nlv   1     1     1   FEEDP   VBND    VSS
+    bias.M4    nlv   1     0.5   1   VBPD    IBAMP   FEEDP
+    bias.M5    plv   4     0.5   1   VBPD    VBPD    VDD
+    bias.M6    nlv   1     1     1   FEEDCP  VBND    VSS
+    bias.M7    nlv   1     0.5   1   VBCP    IBAMP   FEEDCP
+    bias.M8    plv   0.55  1.5   1   VBCP    VBCP    VDD
+    bias.M9    plv   4     0.5   1   VBCN    VBPD    VDD
+    bias.M10   nlv   0.55  2     1   VBCN    VBCN    VSS
+    bias.M11   plv   4     0.5   1   VBFN    VBPD    VDD
     bias.M12   nlv   4     0.5   1   VBFN    VBFN    NSTACK
-    bias.M13   nlv   0.6   1     1   NSTACK  NSTACK  VSS
-    bias.M14   nlv   2.5   0.5   1   FEEDFP  VBN     VSS
-    bias.M15   nlv   2.5   0.5   1   VBFP    IBAMP   FEEDFP
-    bias.M16   plv   8     0.5   1   VBFP    VBFP    PSTACK
-    bias.M17   plv   0.9   1     1   PSTACK  PSTACK  VDD
+    bias.M13   nlv   0.45  1     1   NSTACK  NSTACK  VSS
+    bias.M14   nlv   1     1     1   FEEDFP  VBND    VSS
+    bias.M15   nlv   1     0.5   1   VBFP    IBAMP   FEEDFP
+    bias.M16   plv   8     0.5   1   PSTACK  VBFP    VBFP
+    bias.M17   plv   0.9   1     1   VDD     PSTACK  PSTACK
+    bias.M18   nlv   0.15  2     1   VBND    VDD     VBN
+    bias.M19   plv   0.3   1     1   VBPD    VSS     VBP
 }
 
 # Capacitors are cap_cmim, top plate first.
@@ -66,13 +68,17 @@ set capacitors {
     CR         9.95   9.95   SN      TR
     CFP        9.95   9.95   P       VREF
     CF         9.95   9.95   N       FB
-    CTP        9.95   9.95   P       T
-    CTN        9.95   9.95   N       VCM
+    CTP        7.02   7.02   P       T
+    CTN        7.02   7.02   N       VCM
     CHS        8.2    8.2    TS      VSS
     CHR        8.2    8.2    TR      VSS
-    fold.CC    25.8   25.8   CCTOP   F2
-    bias.C1    8      8      VBFN    VSS
-    bias.C2    8      8      VDD     VBFP
+    fold.CC    48.2   48.2   CCTOP   F2
+    bias.C1    25.8   25.8   VBFN    VSS
+    bias.C2    25.8   25.8   VDD     VBFP
+    bias.C3    36.5   36.5   VBCN    VSS
+    bias.C4    25.8   25.8   VDD     VBCP
+    bias.C5    25.8   25.8   VBN     VSS
+    bias.C6    25.8   25.8   VDD     VBP
 }
 
 set ports {TS TR BUS VCM VREF VTST BS BR BSP BRN NRST PRST SL SB TST EN CCEN IBAMP VDD VSS}
@@ -102,18 +108,22 @@ proc repeat {device count} {
 }
 
 set floorplan [list \
-    [list mos hv nhv VSS [list MSB fold.M12]] \
-    [list caps [list fold.CC bias.C1 bias.C2]] \
-    [list mos sinks nlv VSS [concat d [abba fold.M4 fold.M5 11] d]] \
+    [list mos hv nhv VSS [concat MSB [repeat fold.M12 4]]] \
+    [list caps [list fold.CC bias.C3]] \
+    [list mos sinks nlv VSS [concat d [abba fold.M4 fold.M5 7] d]] \
+    [list mos sinks nlv VSS [concat d [abba fold.M5 fold.M4 6] fold.M4 fold.M5 d]] \
     [list mos cascodes nlv VSS [concat [repeat out.M2 2] [repeat out.M3 2] out.M8 out.M6 \
-        out.M10 out.M11 d [abba fold.M6 fold.M7 2] d \
-        [repeat bias.M1 2] [repeat bias.M2 2] bias.M3 bias.M4 bias.M6 bias.M7 \
-        bias.M10 bias.M12 bias.M13 bias.M14 bias.M15]] \
+        out.M9 out.M11 d [abba fold.M6 fold.M7 4] d \
+        bias.M1 bias.M2 bias.M18 bias.M3 bias.M4 bias.M6 bias.M7 bias.M10 bias.M12 \
+        bias.M13 bias.M14 bias.M15]] \
     [list mos loads plv VDD [concat [repeat out.M1 2] [repeat out.M4 4] out.M7 out.M5 \
-        out.M9 out.M12 d [abba fold.M10 fold.M11 1] d d [lrange [abba fold.M8 fold.M9 4] 0 13] d \
-        bias.M5 bias.M8 bias.M9 bias.M11 bias.M16 bias.M17]] \
-    [list mos tail plv VDD [concat d [repeat fold.M1 24] d]] \
-    [list mos pair plv TAIL [concat d [abba fold.M2 fold.M3 8] d]] \
+        out.M10 out.M12 d [abba fold.M10 fold.M11 2] d d [abba fold.M8 fold.M9 1] d \
+        bias.M5 bias.M19 bias.M8 bias.M9 bias.M11 bias.M16 bias.M17]] \
+    [list caps [list bias.C5 bias.C6 bias.C4]] \
+    [list caps [list bias.C1 bias.C2]] \
+    [list mos tail plv VDD [concat d [repeat fold.M1 40] d]] \
+    [list mos tail plv VDD [concat d [repeat fold.M1 40] d]] \
+    [list mos pair plv TAIL [concat d [abba fold.M2 fold.M3 10] d]] \
     [list mos test plv VDD [list MTSTP MINVP]] \
     [list mos switches nlv VSS [list MBS MBR MBSP MBRN MPRST MNRST MSL MTSTN MTCM MINVN]] \
 ]
@@ -209,7 +219,7 @@ proc channel {taps y0 direction nets} {
 # the spines nearest the rows, which raised the extracted margin at slow_cold by about
 # 6 degrees. VSS keeps FB off island P, where 10 fF would be positive feedback worth
 # 3.5 % of the gain, and TAIL separates the two islands.
-set critical {XN XP F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP FB VSS P TAIL N SP SN BUS}
+set critical {XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP FB VSS P TAIL N SP SN BUS}
 
 proc track_order {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]

@@ -22,7 +22,7 @@ in 0 xinn.xcore.n dc 0 ac 1
 * Tops tied by XBAR, BS and BR off, BSP and BRN on, resets and SL off, SB and EN on.
 .subckt d1_core vdd vgh bus
 ibamp vdd ibamp 10u
-vcm vcm_s 0 0.05
+vcm vcm_s 0 0.12
 rcm vcm_s vcm 1k
 vref vref_s 0 0.2
 rref vref_s vref 1k
