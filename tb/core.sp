@@ -33,12 +33,12 @@ xload bus vdd 0 busload
 
 * DC PATHS
 * The islands float in D1 and are reached through their names inside the core. These
-* stand in for the charge they hold, put the output at VREF for the operating point and
-* are open above 10 kHz.
-rtop tops vcm 1G
-rpdc xcore.p vcm 1G
-rfbdc bus xcore.n 3G
-rndc xcore.n 0 1G
+* stand in for the charge they hold and are open above 10 kHz. The divider on N puts
+* the output at VREF (0.2 V against VCM at 0.12 V) for the operating point.
+rtop tops vcm 100meg
+rpdc xcore.p vcm 100meg
+rfbdc bus xcore.n 200meg
+rndc xcore.n 0 300meg
 .ends d1_core
 
 .control
