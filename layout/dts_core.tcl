@@ -215,11 +215,11 @@ proc channel {taps y0 direction nets} {
     return $tracks
 }
 
-# Fast nodes and the undecoupled bias lines take the tracks nearest the devices and
-# the spines nearest the rows, which raised the extracted margin at slow_cold by about
-# 6 degrees. VSS keeps FB off island P, where 10 fF would be positive feedback worth
-# 3.5 % of the gain, and TAIL separates the two islands.
-set critical {XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP FB VSS P TAIL N SP SN BUS}
+# The island nets take the inner spines and the nearest tracks, in mirror order about
+# TAIL, so that islands P and N and the tops of CS and CR see the same wiring. VSS keeps
+# FB off island P, where 10 fF would be positive feedback worth 3.5 % of the gain. The
+# fast nodes and bias lines of the amplifier follow.
+set critical {FB VSS TS SP P TAIL N SN TR XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP BUS}
 
 proc track_order {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
