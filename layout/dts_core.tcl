@@ -146,7 +146,7 @@ set spine_pitch 1.2
 set ring_space 1.0              ;# devices to guard ring
 set ring_width 0.6
 set cap_pitch 14.0
-set cap_gap 1.0                 ;# cap channel to next cap row
+set cap_gap 1.0                 ;# above each capacitor row
 
 # DRAWING HELPERS
 proc grid {value} {
@@ -288,6 +288,7 @@ proc row {y name type body units} {
         set height [expr {max($height, $w)}]
     }
     set right [expr {$x - $unit_gap}]
+    puts "row $name: [llength $units] units, [format %.1f $right] um"
 
     # channels
     set gate_taps {}
