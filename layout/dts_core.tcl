@@ -218,8 +218,10 @@ proc channel {taps y0 direction nets} {
 # The island nets take the inner spines and the nearest tracks, in mirror order about
 # TAIL, so that islands P and N see the same wiring. No island net runs beside FB, TS
 # or TR, because such a coupling adds to CF, CS or CR and moves the gain (10 fF beside
-# FB is 3.5 %). The fast nodes and bias lines of the amplifier follow.
-set critical {FB VREF SP P TAIL N SN VSS TS TR XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP BUS}
+# FB is 3.5 %). The fast nodes and bias lines of the amplifier follow, and the switch
+# gates last, in mirror order so that BS and BR, BSP and BRN, PRST and NRST carry
+# matched loads.
+set critical {FB VREF SP P TAIL N SN VSS TS TR XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP BUS SL PRST BSP BS BR BRN NRST}
 
 proc track_order {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
