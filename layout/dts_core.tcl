@@ -130,9 +130,11 @@ set floorplan [list \
 
 # The unit capacitors sit in a ring of dummies. CS and CR alternate in both rows, and
 # the feedback and test units on island P mirror those on island N about the centre.
+# A row may give its own track order, here so that both islands have a quiet track on
+# their outer side.
 lappend floorplan \
     {caps {d   d    d    d    d    d}} \
-    {caps {d   d    CTP  CTN  d    d}} \
+    {caps {d   d    CTP  CTN  d    d} {T VSS P N VCM}} \
     {caps {d   CFP  CFP  CF   CF   d}} \
     {caps {d   CS   CR   CS   CR   d}} \
     {caps {d   CR   CS   CR   CS   d}} \
@@ -194,19 +196,31 @@ proc spine_reach {net y} {
 # y0 in the given direction in the order of nets, and the y of each net's track is
 # returned.
 proc channel {taps y0 direction nets} {
-    global track_pitch
+    global track_pitch matched
+
+    # track ends, matched pairs to the longer of the two
+    set ends [dict create]
+    foreach tap $taps {
+        lassign $tap net x
+        if {![dict exists $ends $net] || $x > [dict get $ends $net]} {
+            dict set ends $net $x
+        }
+    }
+    foreach {a b} $matched {
+        if {[dict exists $ends $a] && [dict exists $ends $b]} {
+            set end [expr {max([dict get $ends $a], [dict get $ends $b])}]
+            dict set ends $a $end
+            dict set ends $b $end
+        }
+    }
+
     set tracks [dict create]
     set i 0
     foreach net $nets {
         set y [expr {$y0 + $direction * ($i + 0.5) * $track_pitch}]
         dict set tracks $net $y
-        set right [spine_x $net]
-        foreach tap $taps {
-            if {[lindex $tap 0] eq $net} {
-                set right [expr {max($right, [lindex $tap 1])}]
-            }
-        }
         set left [spine_x $net]
+        set right [expr {max($left, [dict get $ends $net])}]
         rect m3 [expr {$left - 0.2}] [expr {$y - 0.15}] [expr {$right + 0.2}] [expr {$y + 0.15}]
         square via3 $left $y 0.15
         spine_reach $net $y
@@ -222,6 +236,10 @@ proc channel {taps y0 direction nets} {
 # gates last, in mirror order so that BS and BR, BSP and BRN, PRST and NRST carry
 # matched loads.
 set critical {FB VREF SP P TAIL N SN VSS TS TR XN XP GP GN F2 F1 LEFT LOADR LOADL CCTOP VBCN VBCP VBN VBP BUS SL PRST BSP BS BR BRN NRST}
+
+# The mirrored capacitors of island N lie further from the spines than those of island
+# P, so each track of a matched pair runs as far as the longer one.
+set matched {P N SP SN TS TR}
 
 proc track_order {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
@@ -392,7 +410,7 @@ proc capacitor_taps {cx cy w l} {
     return [list [list $xbottom [expr {$yb - 1.4}]] [list $xtop [expr {$yb - 4.9}]]]
 }
 
-proc capacitor_row {y names} {
+proc capacitor_row {y names {order {}}} {
     global capacitor_of cap_pitch cap_gap
 
     # units and their plates
@@ -428,7 +446,10 @@ proc capacitor_row {y names} {
         lappend stubs [list [lindex $plates 1] {*}$bottom_tap] [list [lindex $plates 0] {*}$top_tap]
     }
 
-    set tracks [channel $taps $y 1 [track_order $taps]]
+    if {$order eq ""} {
+        set order [track_order $taps]
+    }
+    set tracks [channel $taps $y 1 $order]
     foreach stub $stubs {
         lassign $stub net xs ys
         set yt [dict get $tracks $net]
@@ -448,7 +469,7 @@ foreach part $floorplan {
     if {[lindex $part 0] eq "mos"} {
         set y [row $y {*}[lrange $part 1 end]]
     } else {
-        set y [capacitor_row $y [lindex $part 1]]
+        set y [capacitor_row $y {*}[lrange $part 1 end]]
     }
 }
 
