@@ -3,16 +3,22 @@
 .subckt busload BUS VDD VSS
 
 * IDLE OUTPUT PAIRS
-* copies of the classab output pair with EN low, gates parked at the rails
+* the classab output pair with EN low, gates parked at the rails
 xmp BUS VDD VDD VDD sg13_lv_pmos w=12u l=1u ng=2 m=31
-xmn BUS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2 m=31
+xmn BUS VSS VSS VSS sg13_lv_nmos w=6u l=1u ng=2 m=31
 
 * IDLE SWITCHES
-* the off SB and Cc switches face the bus with their drains, far sides taken to VSS
-xsb BUS VSS VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=31
-xcc BUS VSS VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=31
+* SB and the Cc switch are off and face the bus with their drains. Their far sides sit
+* on CF and Cc, which are taken to VSS here.
+xsb BUS VSS VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=31
+xcc BUS VSS VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=31
 
-* WIRE AND NEXT STAGE
-* sets the bus to 1.5 pF at typical with one active channel attached
-xwire BUS VSS cparasitic c=1.04p
+* WIRE
+* 32 channels at the 6.3 um column pitch make 200 um of metal 4, and the run to the
+* next stage about 100 um more, at about 0.2 fF/um.
+xwire BUS VSS cparasitic c=60f
+
+* NEXT STAGE
+* sampling capacitor of the stage that reads the bus, the rest of the 1.5 pF bus
+xnext BUS VSS cap_cmim w=22.4u l=22.4u m=1
 .ends busload

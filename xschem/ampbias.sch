@@ -127,22 +127,22 @@ C {lab_pin.sym} 940 720 0 0 {name=l74 lab=PSTACK}
 C {lab_pin.sym} 980 750 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 980 720 0 1 {name=l76 lab=VDD}
 T {output PMOS replica, 1/13 of MPO} 1000 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 720 0 0 {name=C1 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 720 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 690 0 1 {name=l77 lab=VBFN}
 C {lab_pin.sym} 1280 750 0 1 {name=l78 lab=VSS}
-T {1 pF, filters VBFN, which reaches XN through the floating NMOS} 1320 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+T {0.1 pF only: with 1 pF the kick from the floating gate took 50 ns to die at slow_cold} 1320 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 0 990 0 1 {name=l80 lab=VBFP}
-T {1 pF, filters VBFP} 40 1000 0 0 0.2 0.2 {}
+T {0.1 pF, matches C1} 40 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=C3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l81 lab=VBCN}
 C {lab_pin.sym} 320 990 0 1 {name=l82 lab=VSS}
 T {2 pF, filters VBCN to a few MHz so it stays off the folding nodes} 360 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=C4 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 960 0 0 {name=C4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 930 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 640 990 0 1 {name=l84 lab=VBCP}
-T {1 pF, filters VBCP to a few MHz} 680 1000 0 0 0.2 0.2 {}
+T {0.25 pF, small for the same reason as C1} 680 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 960 0 0 {name=C5 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 930 0 1 {name=l85 lab=VBN}
 C {lab_pin.sym} 960 990 0 1 {name=l86 lab=VSS}

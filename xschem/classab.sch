@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {L 1 um for the low long-channel Vth, 20 uA quiescent} 40 40 0 0 0.2 0.2 {}
+T {L 1 um for the low long-channel Vth, about 30 uA quiescent} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {L 1 um for the low long-channel Vth, 20 uA quiescent} 360 40 0 0 0.2 0.2 {}
+T {half the PMOS width so that XN sits above the folding cascode} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=XP}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VBFN}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 980 210 0 1 {name=l33 lab=GP}
 C {lab_pin.sym} 940 240 0 0 {name=l34 lab=EN}
 C {lab_pin.sym} 980 270 0 1 {name=l35 lab=XP}
 C {lab_pin.sym} 980 240 0 1 {name=l36 lab=VSS}
-T {gate pass, Ron pole far above the loop} 1000 280 0 0 0.2 0.2 {}
+T {output gate pass, its Ron pole far above the loop} 1000 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 1 {name=l37 lab=XP}
 C {lab_pin.sym} 1260 240 0 0 {name=l38 lab=ENB}

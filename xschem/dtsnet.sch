@@ -71,11 +71,11 @@ C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CF2 model=cap_cmim w=9.95u l=9.95u
 C {lab_pin.sym} 1000 170 0 0 {name=p41 lab=N}
 C {lab_pin.sym} 1000 230 0 0 {name=p42 lab=FB}
 T {unit of CF} 940 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CTP1 model=cap_cmim w=7.02u l=7.02u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CTP1 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=p43 lab=P}
 C {lab_pin.sym} 0 430 0 0 {name=p44 lab=T}
-T {test charge unit} -60 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CTN1 model=cap_cmim w=7.02u l=7.02u m=1 spiceprefix=X}
+T {test charge, a whole unit: at half a unit the residual offset took the test gain to 0.95 % at typ} -60 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CTN1 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=p45 lab=N}
 C {lab_pin.sym} 200 430 0 0 {name=p46 lab=VCM}
 T {matches CTP on island N} 140 445 0 0 0.2 0.2 {}
@@ -91,13 +91,13 @@ C {lab_pin.sym} 580 400 0 0 {name=p52 lab=BR}
 C {lab_pin.sym} 620 430 0 0 {name=p53 lab=VCM}
 C {lab_pin.sym} 620 400 0 0 {name=p54 lab=VSS}
 T {bottom-plate sample, matches MBS} 540 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MBSP w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MBSP w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=p55 lab=SP}
 C {lab_pin.sym} 780 400 0 0 {name=p56 lab=BSP}
 C {lab_pin.sym} 820 430 0 0 {name=p57 lab=P}
 C {lab_pin.sym} 820 400 0 0 {name=p58 lab=VSS}
-T {in the loop, 0.3 ns with CS} 740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MBRN w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {in the loop during the transfer, wide for its noise there} 740 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MBRN w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=p59 lab=SN}
 C {lab_pin.sym} 980 400 0 0 {name=p60 lab=BRN}
 C {lab_pin.sym} 1020 430 0 0 {name=p61 lab=N}

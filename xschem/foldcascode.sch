@@ -21,13 +21,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {tail 400 uA, 80 units of the bias diode, wide for a low Vdsat} 40 40 0 0 0.2 0.2 {}
+T {tail 400 uA, 80 units of the bias diode at a low Vdsat} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=70u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=F1}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=TAIL}
-T {gm near 3 mS at half the tail, gm/Id about 19} 360 40 0 0 0.2 0.2 {}
+T {3 mS at 190 uA, minimum L to keep its gate small on the island} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=0.13u w=70u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INP}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=F1}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
-T {sink 270 uA at gm/Id near 10, well below the pair's gm} 1000 40 0 0 0.2 0.2 {}
+T {sink 250 uA at gm/Id 10, Vdsat fits under the folding node} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=1u w=2u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=F2}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBN}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 210 0 1 {name=l21 lab=LEFT}
 C {lab_pin.sym} -20 240 0 0 {name=l22 lab=VBCN}
 C {lab_pin.sym} 20 270 0 1 {name=l23 lab=F1}
 C {lab_pin.sym} 20 240 0 1 {name=l24 lab=VSS}
-T {folding cascode at 70 uA, low Vgs} 40 280 0 0 0.2 0.2 {}
+T {folding cascode at 56 uA in weak inversion, low Vgs} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=M7 l=0.3u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 300 240 0 0 {name=l26 lab=VBCN}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 660 210 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 620 240 0 0 {name=l30 lab=LEFT}
 C {lab_pin.sym} 660 270 0 1 {name=l31 lab=LOADL}
 C {lab_pin.sym} 660 240 0 1 {name=l32 lab=VDD}
-T {load mirror at gm/Id near 8, saturated} 680 280 0 0 0.2 0.2 {}
+T {load mirror at gm/Id 8.5 with 0.3 V across it} 680 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=M9 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 940 240 0 0 {name=l34 lab=LEFT}
@@ -85,10 +85,10 @@ T {matches M10} 40 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 480 0 0 {name=CC model=cap_cmim w=48.2u l=48.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l45 lab=CCTOP}
 C {lab_pin.sym} 320 510 0 1 {name=l46 lab=F2}
-T {Ahuja Cc 3 pF, bottom plate on the low-impedance fold node} 360 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 480 0 0 {name=M12 l=0.6u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Ahuja Cc 3.5 pF, bottom plate on the low-impedance folding node} 360 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 480 0 0 {name=M12 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 450 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=CCEN}
 C {lab_pin.sym} 660 510 0 1 {name=l49 lab=CCTOP}
 C {lab_pin.sym} 660 480 0 1 {name=l50 lab=VSS}
-T {well below 1/gm of M7 in series with Cc, small drain on the bus} 680 520 0 0 0.2 0.2 {}
+T {about 0.2 kOhm against 0.8 kOhm of 1/gm of M7, small drain on the bus} 680 520 0 0 0.2 0.2 {}

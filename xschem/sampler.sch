@@ -28,4 +28,4 @@ C {lab_pin.sym} 420 -30 0 0 {name=p15 lab=TS}
 C {lab_pin.sym} 380 0 0 0 {name=p16 lab=XBAR}
 C {lab_pin.sym} 420 30 0 0 {name=p17 lab=TR}
 C {lab_pin.sym} 420 0 0 0 {name=p18 lab=VSS}
-T {ties the top plates, matches MSHS} 340 45 0 0 0.2 0.2 {}
+T {ties the top plates, five times MSHS for its transfer noise, and its extra charge is common to both tops} 340 45 0 0 0.2 0.2 {}
