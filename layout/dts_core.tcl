@@ -5,8 +5,8 @@
 set sizes {
     MBS        nlv   0.5   0.13  1   SP      BS      VCM
     MBR        nlv   0.5   0.13  1   SN      BR      VCM
-    MBSP       nlv   3     0.13  1   SP      BSP     P
-    MBRN       nlv   3     0.13  1   SN      BRN     N
+    MBSP       nlv   6     0.13  1   SP      BSP     P
+    MBRN       nlv   6     0.13  1   SN      BRN     N
     MPRST      nlv   0.8   0.13  1   P       PRST    VCM
     MNRST      nlv   0.8   0.13  1   N       NRST    VCM
     MSL        nlv   1     0.13  1   FB      SL      VREF
@@ -27,7 +27,7 @@ set sizes {
     fold.M9    plv   8     0.5   2   LOADR   LEFT    VDD
     fold.M10   plv   5     0.3   4   LEFT    VBCP    LOADL
     fold.M11   plv   5     0.3   4   XP      VBCP    LOADR
-    fold.M12   nhv   6     0.6   4   BUS     CCEN    CCTOP
+    fold.M12   nhv   6     0.6   2   BUS     CCEN    CCTOP
     out.M1     plv   6     1     2   BUS     GP      VDD
     out.M2     nlv   3     1     2   BUS     GN      VSS
     out.M3     nlv   5     0.5   2   XP      VBFN    XN
@@ -68,15 +68,15 @@ set capacitors {
     CR         9.95   9.95   SN      TR
     CFP        9.95   9.95   P       VREF
     CF         9.95   9.95   N       FB
-    CTP        7.02   7.02   P       T
-    CTN        7.02   7.02   N       VCM
+    CTP        9.95   9.95   P       T
+    CTN        9.95   9.95   N       VCM
     CHS        8.2    8.2    TS      VSS
     CHR        8.2    8.2    TR      VSS
     fold.CC    48.2   48.2   CCTOP   F2
-    bias.C1    25.8   25.8   VBFN    VSS
-    bias.C2    25.8   25.8   VDD     VBFP
+    bias.C1    8      8      VBFN    VSS
+    bias.C2    8      8      VDD     VBFP
     bias.C3    36.5   36.5   VBCN    VSS
-    bias.C4    25.8   25.8   VDD     VBCP
+    bias.C4    12.9   12.9   VDD     VBCP
     bias.C5    25.8   25.8   VBN     VSS
     bias.C6    25.8   25.8   VDD     VBP
 }
@@ -108,7 +108,7 @@ proc repeat {device count} {
 }
 
 set floorplan [list \
-    [list mos hv nhv VSS [concat MSB [repeat fold.M12 4]]] \
+    [list mos hv nhv VSS [concat MSB [repeat fold.M12 2]]] \
     [list caps [list fold.CC bias.C3]] \
     [list mos sinks nlv VSS [concat d [abba fold.M4 fold.M5 7] d]] \
     [list mos sinks nlv VSS [concat d [abba fold.M5 fold.M4 6] fold.M4 fold.M5 d]] \
