@@ -1,6 +1,6 @@
 # SIZES
 # Transistors are drawn as single-finger units: w is one unit's width and n the
-# number of units (the schematic's ng times m).
+# number of units, so that n times w is the schematic's w times m.
 #   device     type  w     l     n   drain   gate    source
 set sizes {
     MBS        nlv   0.5   0.13  1   SP      BS      VCM
