@@ -5,12 +5,13 @@ module seq_cosim #(
   parameter int COLUMNS = 2,
   parameter int D1_TICKS = 5
 ) (
-  input  logic [2:0] inputs,         // {test, rst_n, clk}
-  output logic [17:0] outputs        // column 0 and row signals, PRE first
+  input  logic [3:0] inputs,         // {last, test, rst_n, clk}
+  output logic [17:0] outputs        // probed column and row signals, PRE first
 );
 
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
   logic pre, sel, reset, d1v, d2v;
+  int probe;
 
   sequencer #(.COLUMNS(COLUMNS), .D1_TICKS(D1_TICKS)) sequencer (
     .clk(inputs[0]),
@@ -36,8 +37,14 @@ module seq_cosim #(
     .TST(tst)
   );
 
+  // The channel follows column 0, or the last column of the bus while LAST is high. Change
+  // LAST only in pre-discharge, after the last column has released its wrap.
+  assign probe = inputs[3] ? COLUMNS - 1 : 0;
+
+  // D1V and D2V strobe every column, so only the probed column's strobes are passed.
   // d_cosim maps the first node of its output list to the top bit.
-  assign outputs = {pre, sel, reset, shs[0], shr[0], xbar[0], bs[0], br[0], bsp[0], brn[0],
-                    nrst[0], prst[0], sl[0], sb[0], en[0], tst[0], d1v, d2v};
+  assign outputs = {pre, sel, reset, shs[probe], shr[probe], xbar[probe], bs[probe], br[probe],
+                    bsp[probe], brn[probe], nrst[probe], prst[probe], sl[probe], sb[probe],
+                    en[probe], tst[probe], d1v & en[probe], d2v & en[probe]};
 
 endmodule

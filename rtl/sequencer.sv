@@ -122,6 +122,8 @@ module sequencer #(
   // COLUMN STATES
   logic [COLUMNS-1:0] xbar_next, bs_next, br_next, bottom_next, island_reset_next;
   logic [COLUMNS-1:0] sl_next, sb_next, en_next, tst_next;
+  logic [COLUMNS-1:0] d1v_column, d2v_column;
+  logic [COLUMNS-1:0] en_reg, sb_reg, en_hold, sb_hold;
 
   for (genvar k = 0; k < COLUMNS; k++) begin : g_column
     localparam int OFFSET = READ_START + k * COLUMN_TICKS;
@@ -145,9 +147,9 @@ module sequencer #(
                      || (tick >= WIDTH'(D2_START + D2_SL_ON) && tick < WIDTH'(D2_START + D2_SL_OFF))
                      || tick >= WIDTH'(DONE + 1);
         sb_next[k] = (tick >= WIDTH'(STEP_SB_ON) && tick < WIDTH'(D2_START))
-                     || (tick >= WIDTH'(D2_START + D2_SB_ON) && tick < WIDTH'(DONE));
+                     || (tick >= WIDTH'(D2_START + D2_SB_ON) && tick < WIDTH'(DONE - 1));
         en_next[k] = (tick >= WIDTH'(D1_START) && tick < WIDTH'(D2_START))
-                     || (tick >= WIDTH'(D2_START + D2_EN_ON) && tick < WIDTH'(DONE));
+                     || (tick >= WIDTH'(D2_START + D2_EN_ON) && tick < WIDTH'(DONE - 1));
         tst_next[k] = test_mode && tick >= WIDTH'(STEP_TST_ON) && tick < WIDTH'(DONE);
         bs_next[k] = tick >= WIDTH'(DONE + 2);
         br_next[k] = tick >= WIDTH'(DONE + 2);
@@ -164,11 +166,12 @@ module sequencer #(
       end
     end
 
-    if (k == 0) begin : g_strobe
-      assign d1v_next = !waiting && tick == WIDTH'(D2_START - 1);
-      assign d2v_next = !waiting && tick == WIDTH'(DONE - 1);
-    end
+    assign d1v_column[k] = active && tick == WIDTH'(D2_START - 1);
+    assign d2v_column[k] = active && tick == WIDTH'(DONE - 2);
   end
+
+  assign d1v_next = |d1v_column;
+  assign d2v_next = |d2v_column;
 
   // OUTPUT REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -188,8 +191,8 @@ module sequencer #(
       NRST <= '1;
       PRST <= '1;
       SL <= '1;
-      SB <= '0;
-      EN <= '0;
+      sb_reg <= '0;
+      en_reg <= '0;
       TST <= '0;
     end else begin
       PRE <= pre_next;
@@ -207,10 +210,27 @@ module sequencer #(
       NRST <= island_reset_next;
       PRST <= island_reset_next;
       SL <= sl_next;
-      SB <= sb_next;
-      EN <= en_next;
+      sb_reg <= sb_next;
+      en_reg <= en_next;
       TST <= tst_next;
     end
   end
+
+  // ENABLE HOLD
+  // EN and SB open half a tick after their registers, on the falling clock edge, so that
+  // D1V and D2V strobe the bus while the loop is still closed. The next column's EN rises
+  // half a tick after that.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_hold <= '0;
+      sb_hold <= '0;
+    end else begin
+      en_hold <= en_reg;
+      sb_hold <= sb_reg;
+    end
+  end
+
+  assign EN = en_reg | en_hold;
+  assign SB = sb_reg | sb_hold;
 
 endmodule

@@ -6,11 +6,13 @@
 Xpixel VDDPIX RESET SEL FD COL VSS pixel2t
 
 * IDLE ROWS
-* FDIDLE floats at the level that SEL low left on the idle floating diffusions, and
-* the testbench sets it with .ic because no DC path defines it.
+* FDIDLE floats at the level that SEL low leaves on a dark, reset floating diffusion. No DC
+* path defines it, so the select capacitors start at 0.90 V, the highest fd_idle_v that the
+* colbias bench printed over the four corners (fast_hot), where the idle followers are
+* closest to conducting. A node .ic would miss the capacitor behind the kit's series resistor.
 Xidlefollower VDDPIX FDIDLE COL VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=255
 Xidlereset VDDPIX VSS FDIDLE VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=255
-Xidleselect FDIDLE VSS cap_cmim w=2.6u l=2.6u m=255
+Xidleselect FDIDLE VSS cap_cmim w=2.6u l=2.6u m=255 ic=0.90
 Xidlediode VSS FDIDLE dantenna l=3.5u w=3.5u m=255
 
 * COLUMN WIRE

@@ -1,7 +1,7 @@
 * SEQUENCER, 2-COLUMN BUS
-.subckt seqio CLK RSTN TEST VDD VSS PRE SEL RESET SHS SHR XBAR BS BR BSP BRN NRST PRST SL SB EN TST D1V D2V
-abridge [TEST RSTN CLK] [dtest drstn dclk] seqio_adc
-alogic [dtest drstn dclk] [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dd1v dd2v] seqio_logic
+.subckt seqio CLK RSTN TEST LAST VDD VSS PRE SEL RESET SHS SHR XBAR BS BR BSP BRN NRST PRST SL SB EN TST D1V D2V
+abridge [LAST TEST RSTN CLK] [dlast dtest drstn dclk] seqio_adc
+alogic [dlast dtest drstn dclk] [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dd1v dd2v] seqio_logic
 adrive [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dd1v dd2v]
 + [apre asel areset ashs ashr axbar abs abr absp abrn anrst aprst asl asb aen atst ad1v ad2v] seqio_dac
 xpre PRE apre VDD VSS sg13g2_buf_2

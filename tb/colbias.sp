@@ -3,12 +3,11 @@
 .include spice/column.spice
 
 * photo: photocurrent that takes the column more than the full 0.35 V below its reset level
-* fdidle: level of the idle rows' floating diffusions, set by the first run
 * tdesel: time SEL falls, which only the first run uses
-.param photo=25n fdidle=0.3 tdesel=1
+.param photo=25n tdesel=1
 * The selected FD starts at 0.3 V, as a row left from an earlier frame: from 0 V
 * the photodiode junction's series resistance held ngspice at sub-picosecond steps.
-.ic v(xcolumn.fdidle)={fdidle} v(fd)=0.3
+.ic v(fd)=0.3
 
 * SUPPLIES
 * every supply ramps from 0 V in 5 ns, so each run starts from the all-zero state
@@ -72,62 +71,38 @@ xsweep pixsweep ibsweep 0 colsweep 0 colbias
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 save v(fd) v(col) v(xcolumn.fdidle)
 
 * IDLE FLOATING DIFFUSIONS
 * A dark pixel reset and then deselected leaves its FD at the highest idle level,
-* where the 255 idle followers are closest to conducting.
+* where the 255 idle followers are closest to conducting. The column model holds
+* its idle rows at the level that this run finds.
 alterparam tdesel = 250n
 alterparam photo = 0
 reset
 tran 0.5n 400n 0 1n uic
-meas tran fdlow find v(fd) at=400n
-set fdlow = "$&fdlow"
+let fd = v(fd)
+wrdata idle.dat fd
 destroy all
 
 * READ
 alterparam tdesel = 1
 alterparam photo = 25n
-alterparam fdidle = $fdlow
 reset
 tran 0.5n 1700n 0 1n uic
-meas tran colsignal find v(col) at=1190n
-meas tran colreset find v(col) at=1690n
-meas tran fdreset find v(fd) at=1690n
-meas tran fdsignal find v(fd) at=1190n
-meas tran fdidleend find v(xcolumn.fdidle) at=1690n
-set colsignal = "$&colsignal"
-set colreset = "$&colreset"
-set fdreset = "$&fdreset"
-set fdsignal = "$&fdsignal"
-set fdidleend = "$&fdidleend"
+let col = v(col)
+let fd = v(fd)
+let fdidle = v(xcolumn.fdidle)
+wrdata read.dat col fd fdidle
 destroy all
 
 * SATURATION LIMIT
-* the column level at which the sunk current falls 5 % below its value at 1 V
+* the limit is where the sunk current falls 1 % below its value at 1 V
 dc vsweep 0 1.5 0.002
 let sunk = -i(vsweep)
-meas dc sunkref find sunk at=1
-let knee = 0.95 * sunkref
-meas dc limit find v(colsweep) when sunk=knee cross=1
-
-* FIGURES
-* The column at full swing is the reset level less the full 0.35 V. The
-* photocurrent takes the signal level below it (swing_v above 0.35), which shows
-* the follower and mirror still working there.
-let cfull = $colreset - 0.35
-let swing = $colreset - $colsignal
-let headroom = 1000 * (cfull - limit)
-let sunk_ua = 1e6 * sunkref
-echo "headroom_mv = $&headroom"
-echo "col_reset_v = $colreset"
-echo "col_signal_v = $colsignal"
-echo "swing_v = $&swing"
-echo "limit_v = $&limit"
-echo "fd_reset_v = $fdreset"
-echo "fd_signal_v = $fdsignal"
-echo "fd_idle_v = $fdlow"
-echo "fd_idle_end_v = $fdidleend"
-echo "sunk_ua = $&sunk_ua"
+wrdata sweep.dat sunk
 .endc
 .end

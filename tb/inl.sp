@@ -1,35 +1,35 @@
-* Linearity of the whole channel: eleven reads from a sourced column
+* Linearity of the whole channel: seven pixel reads across the output range
 
-.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1
+.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
+.ic v(fd)=0.3
 
 * SEQUENCER
 * two-column bus, as the reads use it
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
-* SOURCED COLUMN
-* The reset level stays at vres and the signal level steps so that D1 spans
-* 0.15 V to VDD - 0.15 V; the first row only primes the channel.
-.param tick=10n trow={150*tick} t0=45n tr={t0+46*tick} vres=0.9
-.param dlow=-0.025 dstep={((vdd-0.35)/2-dlow)/10}
-vcolumn colsrc 0 pwl(0 {vres}
-+ {tr+0*trow} {vres} {t0+1*trow} {vres} {t0+1*trow+1n} {vres-dlow-0*dstep} {tr+1*trow} {vres-dlow-0*dstep} {tr+1*trow+1n} {vres}
-+ {t0+2*trow} {vres} {t0+2*trow+1n} {vres-dlow-1*dstep} {tr+2*trow} {vres-dlow-1*dstep} {tr+2*trow+1n} {vres}
-+ {t0+3*trow} {vres} {t0+3*trow+1n} {vres-dlow-2*dstep} {tr+3*trow} {vres-dlow-2*dstep} {tr+3*trow+1n} {vres}
-+ {t0+4*trow} {vres} {t0+4*trow+1n} {vres-dlow-3*dstep} {tr+4*trow} {vres-dlow-3*dstep} {tr+4*trow+1n} {vres}
-+ {t0+5*trow} {vres} {t0+5*trow+1n} {vres-dlow-4*dstep} {tr+5*trow} {vres-dlow-4*dstep} {tr+5*trow+1n} {vres}
-+ {t0+6*trow} {vres} {t0+6*trow+1n} {vres-dlow-5*dstep} {tr+6*trow} {vres-dlow-5*dstep} {tr+6*trow+1n} {vres}
-+ {t0+7*trow} {vres} {t0+7*trow+1n} {vres-dlow-6*dstep} {tr+7*trow} {vres-dlow-6*dstep} {tr+7*trow+1n} {vres}
-+ {t0+8*trow} {vres} {t0+8*trow+1n} {vres-dlow-7*dstep} {tr+8*trow} {vres-dlow-7*dstep} {tr+8*trow+1n} {vres}
-+ {t0+9*trow} {vres} {t0+9*trow+1n} {vres-dlow-8*dstep} {tr+9*trow} {vres-dlow-8*dstep} {tr+9*trow+1n} {vres}
-+ {t0+10*trow} {vres} {t0+10*trow+1n} {vres-dlow-9*dstep} {tr+10*trow} {vres-dlow-9*dstep} {tr+10*trow+1n} {vres}
-+ {t0+11*trow} {vres} {t0+11*trow+1n} {vres-dlow-10*dstep} {tr+11*trow} {vres-dlow-10*dstep} {tr+11*trow+1n} {vres})
-rcolumn colsrc col 10k
+* PHOTOCURRENT
+* Six reads step the pixel up to the level that puts D1 near VDD - 0.135 V, each charge
+* landing in the readout part of the row before it. The last read takes its charge after the
+* RESET pulse instead, so its reset level lies below its signal level and D1 lands near
+* 0.135 V. The first row only resets the pixel.
+.param tick=10n trow={150*tick} t0=45n
+.param tq0={t0+100*tick} tq1={tq0+40*tick}
+.param utop={(vdd-0.33)/2/0.040} ulow=0.875
+.param tn0={t0+7*trow+60*tick} tn1={tn0+20*tick}
+iph fd 0 pwl(0 0
++ {tq0+0*trow} 0 {tq0+0*trow+1n} {utop*1/6*iunit} {tq1+0*trow} {utop*1/6*iunit} {tq1+0*trow+1n} 0
++ {tq0+1*trow} 0 {tq0+1*trow+1n} {utop*2/6*iunit} {tq1+1*trow} {utop*2/6*iunit} {tq1+1*trow+1n} 0
++ {tq0+2*trow} 0 {tq0+2*trow+1n} {utop*3/6*iunit} {tq1+2*trow} {utop*3/6*iunit} {tq1+2*trow+1n} 0
++ {tq0+3*trow} 0 {tq0+3*trow+1n} {utop*4/6*iunit} {tq1+3*trow} {utop*4/6*iunit} {tq1+3*trow+1n} 0
++ {tq0+4*trow} 0 {tq0+4*trow+1n} {utop*5/6*iunit} {tq1+4*trow} {utop*5/6*iunit} {tq1+4*trow+1n} 0
++ {tq0+5*trow} 0 {tq0+5*trow+1n} {utop*iunit} {tq1+5*trow} {utop*iunit} {tq1+5*trow+1n} 0
++ {tn0} 0 {tn0+1n} {2*ulow*iunit} {tn1} {2*ulow*iunit} {tn1+1n} 0)
 
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 18.05u uic
+tran 0.2n 12.05u uic
 .include tb/reads.inc
 .endc
 .end

@@ -39,40 +39,26 @@ ac dec 40 10k 3g
 let tv_d1 = -v(aout_d1v)/v(bus_d1v)
 let ti_d1 = i(vp_d1i)/(1-i(vp_d1i))
 let t_d1 = (tv_d1*ti_d1-1)/(tv_d1+ti_d1+2)
-let tdb_d1 = db(t_d1)
-let tph_d1 = 180/pi*cph(t_d1)
 let tv_ts = -v(aout_tsv)/v(bus_tsv)
 let ti_ts = i(vp_tsi)/(1-i(vp_tsi))
 let t_ts = (tv_ts*ti_ts-1)/(tv_ts+ti_ts+2)
-let tdb_ts = db(t_ts)
-let tph_ts = 180/pi*cph(t_ts)
-meas ac ugf_d1 when tdb_d1=0 fall=1
-meas ac ph_d1 find tph_d1 at=ugf_d1
-meas ac ugf_ts when tdb_ts=0 fall=1
-meas ac ph_ts find tph_ts at=ugf_ts
-* The margin is 180 degrees less the crossover phase wrapped into -180..180, so that an
-* extra inversion in the loop reads as a small margin rather than one above 180.
-meas ac ref_d1 find tph_d1 at=1e6
-meas ac ref_ts find tph_ts at=1e6
-let lag_d1 = ph_d1 - 360 * floor((ph_d1 + 180) / 360)
-let lag_ts = ph_ts - 360 * floor((ph_ts + 180) / 360)
-let pm_d1 = 180 - abs(lag_d1)
-let pm_ts = 180 - abs(lag_ts)
-let pm_deg = min(pm_d1, pm_ts)
-echo "pm_d1_deg = $&pm_d1"
-echo "pm_test_deg = $&pm_ts"
-echo "pm_deg = $&pm_deg"
-let ugf_mhz = ugf_d1/1e6
-echo "ugf_mhz = $&ugf_mhz"
 
-* FEEDBACK FACTOR AND GBW
-* Both are read at 1 MHz, on the single-pole slope and well above the DC paths.
-let beta_ac = mag((v(n_d1v)-v(p_d1v))/v(bus_d1v))
-let gain_ac = mag(v(aout_d1v)/(v(p_d1v)-v(n_d1v)))
-meas ac beta find beta_ac at=1e6
-meas ac gain_1m find gain_ac at=1e6
-let gbw_mhz = gain_1m
-echo "beta = $&beta"
-echo "gbw_mhz = $&gbw_mhz"
+* FEEDBACK FACTOR AND AMPLIFIER GAIN
+let beta = (v(n_d1v)-v(p_d1v))/v(bus_d1v)
+let gain = v(aout_d1v)/(v(p_d1v)-v(n_d1v))
+
+* RECORD
+let t_d1_re = real(t_d1)
+let t_d1_im = imag(t_d1)
+let t_ts_re = real(t_ts)
+let t_ts_im = imag(t_ts)
+let beta_re = real(beta)
+let beta_im = imag(beta)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.dat t_d1_re t_d1_im t_ts_re t_ts_im beta_re beta_im gain_re gain_im
 .endc
 .end

@@ -1,15 +1,16 @@
 * Offset of the whole channel with equal signal and reset levels
 
-.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1
+.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
+.ic v(fd)=0.3
 
 * SEQUENCER
 * two-column bus, as the reads use it
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
-* SOURCED COLUMN
-vcolumn colsrc 0 0.8
-rcolumn colsrc col 10k
+* DARK PIXEL
+* No photocurrent: each read's signal level is the reset level of the row before.
+iph fd 0 0
 
 .control
 set num_threads=1

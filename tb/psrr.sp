@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vgh vgh 0 {vgh}
 vamp vdda 0 dc {vdd} ac 1
 
-* INPUT GAIN
-* The sampled difference is driven across the two top plates through 1 kOhm.
+* DIFFERENTIAL GAIN
+* The sampled difference is driven across the two top plates through 1 kOhm, and the
+* amplifier's own gain is read from its islands P and N.
 xin vdd vdd vgh 0 out_in out_in p_in n_in ts_in tr_in d1_channel
 vin tsdrv_in tr_in dc 0 ac 1
 rin tsdrv_in ts_in 1k
@@ -18,18 +19,23 @@ xsup vdd vdda vgh 0 out_sup out_sup p_sup n_sup tops_sup tops_sup d1_channel
 
 .control
 set num_threads=1
-save v(out_in) v(ts_in) v(tr_in) v(out_sup)
+save v(out_in) v(p_in) v(n_in) v(out_sup) v(p_sup) v(n_sup)
 
 ac dec 20 1k 10meg
 
-let in_gain_ac = mag(v(out_in)/(v(ts_in)-v(tr_in)))
-let vdd_gain_ac = mag(v(out_sup))
-meas ac in_gain find in_gain_ac at=1e5
-meas ac vdd_gain find vdd_gain_ac at=1e5
-let vdd_gain_db = 20*log10(vdd_gain)
-let psrr_db = 20*log10(in_gain/vdd_gain)
-echo "in_gain = $&in_gain"
-echo "vdd_gain_db = $&vdd_gain_db"
-echo "psrr_db = $&psrr_db"
+* RECORD
+* the supply instance's VDD is driven with 1 V AC, so its output is already per volt
+let in_out_re = real(v(out_in))
+let in_out_im = imag(v(out_in))
+let in_diff_re = real(v(p_in)-v(n_in))
+let in_diff_im = imag(v(p_in)-v(n_in))
+let sup_out_re = real(v(out_sup))
+let sup_out_im = imag(v(out_sup))
+let sup_diff_re = real(v(p_sup)-v(n_sup))
+let sup_diff_im = imag(v(p_sup)-v(n_sup))
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata psrr.dat in_out_re in_out_im in_diff_re in_diff_im sup_out_re sup_out_im sup_diff_re sup_diff_im
 .endc
 .end

@@ -1,4 +1,4 @@
-* Waveform record and power of a whole-channel read, used after tran by the channel benches
+* Waveform record of a whole-channel read, written after tran by the channel benches
 let col = v(col)
 let bus = v(bus)
 let bs = v(bs)

@@ -1,25 +1,30 @@
-* Whole-channel rig shared by the channel benches: supplies, references, sequencer,
-* row drivers, the channel and its bus. The including deck sets the column drive,
-* the test input and the parameters below.
-*   vstep     height of the VDD step (V), tstep its time
-*   vtstlevel VTST level, ttest time the sequencer's test input rises
+* Whole-channel rig shared by the channel benches
 
 .include spice/dts_amp.spice
 .include spice/dts_core.spice
 .include spice/channel.spice
 .include spice/busload.spice
 .include spice/seqio.spice
+.include spice/column.spice
 
 * SUPPLIES
 * Every supply and bias current ramps up from 0 V in 5 ns, and the benches start
 * their transients from that all-zero state (uic), so no latch starts metastable
-* and no operating-point search is needed.
-vdda vdda 0 pwl(0 0 5n {vdd} {tstep} {vdd} {tstep+1n} {vdd+vstep})
+* and no operating-point search is needed. The analog and the driver 1.2 V supplies
+* take the same step, downwards where an upward one would leave the 1.32 V limit.
+.param vafter={vdd+vstep > 1.32 ? vdd-vstep : vdd+vstep}
+vdda vdda 0 pwl(0 0 5n {vdd} {tstep} {vdd} {tstep+1n} {vafter})
 vpixa vddpixa 0 pwl(0 0 5n {vddpix})
 vgha vgha 0 pwl(0 0 5n {vgh})
-vddd vddd 0 pwl(0 0 5n {vdd})
-vpixb vddpixb 0 pwl(0 0 5n {vddpix})
+vddd vddd 0 pwl(0 0 5n {vdd} {tstep} {vdd} {tstep+1n} {vafter})
 vghb vghb 0 pwl(0 0 5n {vgh})
+
+* UNIT PHOTOCHARGE
+* One unit moves the column by about 40 mV at every corner. The charges come from the
+* swing_v that the colbias bench printed for 12.5 fC (37.8 mV/fC at slow_hot, 40.8 at typ,
+* 43.3 at fast_hot), keyed on the corner's VDD. Benches spread a unit over 400 ns.
+.param qunit={vdd < 1.1 ? 1.055e-15 : (vdd > 1.3 ? 0.924e-15 : 0.982e-15)}
+.param iunit={qunit/400n}
 
 * BIAS CURRENTS
 iibcol vddpixa ibcol pwl(0 0 5n 2u)
@@ -42,7 +47,10 @@ vtest test_s 0 pwl(0 0 {ttest} 0 {ttest+1n} {vdd})
 rtest test_s test 50
 
 * SEQUENCER
-xseq clk rstn test vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst d1v d2v seqio
+* LAST moves the channel from the bus's first column to its last
+vlast last_s 0 pwl(0 0 {tlast} 0 {tlast+1n} {vdd})
+rlast last_s last 50
+xseq clk rstn test last vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst d1v d2v seqio
 
 * ROW DRIVERS
 xlssel vddd vghb sel sel_h 0 lvlshift
@@ -51,6 +59,12 @@ xlsrst vddd vghb reset reset_h 0 lvlshift
 * CHANNEL
 xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
 + pre shs shr xbar sb bs br bsp brn nrst prst sl tst en channel
+
+* PIXEL COLUMN
+* The including deck drives the selected FD with photocurrent and starts it at 0.3 V, as a
+* row left from an earlier frame: from 0 V the photodiode junction (17.9 kOhm series
+* resistance on 12 fF) held ngspice at sub-picosecond steps through the supply ramp.
+xcolumn vddpixa reset_h sel_h fd col 0 column
 
 * BUS
 xbusload bus vddd 0 busload

@@ -1,19 +1,20 @@
 * D1 settling of a 400 mV output step, and the bus capacitance
 
-.param tick=10n trow={170*tick} t0=45n tr={t0+46*tick}
-.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1
+.param tick=10n trow={170*tick} t0=45n
+.param vstep=0 tstep=1 vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
+.ic v(fd)=0.3
 
 * SEQUENCER
 * The D1 slot runs 15 ticks here instead of 5, so the bus has a final value to settle to.
 * The settling time is still counted from the enable edge.
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/settle2.vvp"]
 
-* SOURCED COLUMN
-* the first row primes with equal levels, the second reads 200 mV
-.param vres=0.9 vsig=0.7
-vcolumn colsrc 0 pwl(0 {vres} {t0+1*trow} {vres} {t0+1*trow+1n} {vsig} {tr+1*trow} {vsig} {tr+1*trow+1n} {vres})
-rcolumn colsrc col 10k
+* PHOTOCURRENT
+* The first row only resets the pixel. Five units, about 200 mV at the column, land in its
+* readout part, so the second row's D1 steps about 400 mV above D2.
+.param tq0={t0+100*tick} tq1={tq0+40*tick}
+iph fd 0 pwl(0 0 {tq0} 0 {tq0+1n} {5*iunit} {tq1} {5*iunit} {tq1+1n} 0)
 
 * BUS CAPACITANCE
 * A second bus carries the 31 idle channels and one more idle channel in place of the
@@ -29,13 +30,13 @@ xbusload2 bus2 vddd 0 busload
 
 .control
 set num_threads=1
-save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst) i(vprobe)
+save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst) i(vprobe) v(bus2)
 tran 0.1n 3.2u 0 0.2n uic
 .include tb/reads.inc
 
 * BUS
-meas tran qbus integ i(vprobe) from=310n to=390n
-let bus_pf = -1e12 * qbus / (0.6 * 80 / 100)
-echo "bus_pf = $&bus_pf"
+let probe = i(vprobe)
+let bus2 = v(bus2)
+wrdata bus.dat probe bus2
 .endc
 .end

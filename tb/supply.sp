@@ -1,20 +1,22 @@
-* Supply step: two equal reads, the second with a 30 mV, 1 ns VDD step
-* 20 ns before its reset sample
+* Supply step: two equal reads, the second with a 30 mV, 1 ns step of the whole 1.2 V
+* supply 20 ns before its reset sample
 
-.param tick=10n trow={150*tick} t0=45n tr={t0+46*tick}
-.param vstep=0.03 tstep={t0+2*trow+94*tick-20n} vtstlevel=0.05 ttest=1
+.param tick=10n trow={150*tick} t0=45n
+* BR falls at row tick 93; the step's midpoint is placed 20 ns before that edge
+.param vstep=0.03 tstep={t0+2*trow+93*tick-20.5n} vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
+.ic v(fd)=0.3
 
 * SEQUENCER
 * two-column bus, as the reads use it
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
-* SOURCED COLUMN
-.param vres=0.9 vsig=0.7
-vcolumn colsrc 0 pwl(0 {vres}
-+ {t0+1*trow} {vres} {t0+1*trow+1n} {vsig} {tr+1*trow} {vsig} {tr+1*trow+1n} {vres}
-+ {t0+2*trow} {vres} {t0+2*trow+1n} {vsig} {tr+2*trow} {vsig} {tr+2*trow+1n} {vres})
-rcolumn colsrc col 10k
+* PHOTOCURRENT
+* five units, about 200 mV at the column, for each of the two reads
+.param tq0={t0+100*tick} tq1={tq0+40*tick}
+iph fd 0 pwl(0 0
++ {tq0+0*trow} 0 {tq0+0*trow+1n} {5*iunit} {tq1+0*trow} {5*iunit} {tq1+0*trow+1n} 0
++ {tq0+1*trow} 0 {tq0+1*trow+1n} {5*iunit} {tq1+1*trow} {5*iunit} {tq1+1*trow+1n} 0)
 
 .control
 set num_threads=1

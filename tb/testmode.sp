@@ -1,20 +1,22 @@
 * Test mode against the normal path: two normal reads, then one test read
 
 * the sequencer's test input is raised for the last row only
-.param vstep=0 tstep=1 vtstlevel=0.35 ttest={t0+3*trow-50n}
-.param tick=10n trow={150*tick} t0=45n tr={t0+46*tick}
+.param vstep=0 tstep=1 vtstlevel=0.35 ttest={t0+3*trow-50n} tlast=1
+.param tick=10n trow={150*tick} t0=45n
 .include tb/rig.inc
+.ic v(fd)=0.3
 
 * SEQUENCER
 * two-column bus, as the reads use it
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
-* SOURCED COLUMN
-.param vres=0.9
-vcolumn colsrc 0 pwl(0 {vres}
-+ {t0+1*trow} {vres} {t0+1*trow+1n} {vres-0.05} {tr+1*trow} {vres-0.05} {tr+1*trow+1n} {vres}
-+ {t0+2*trow} {vres} {t0+2*trow+1n} {vres-0.3} {tr+2*trow} {vres-0.3} {tr+2*trow+1n} {vres})
-rcolumn colsrc col 10k
+* PHOTOCURRENT
+* one unit and seven units for the normal reads, about 40 mV and 280 mV at the column;
+* the test read's pixel is dark
+.param tq0={t0+100*tick} tq1={tq0+40*tick}
+iph fd 0 pwl(0 0
++ {tq0+0*trow} 0 {tq0+0*trow+1n} {1*iunit} {tq1+0*trow} {1*iunit} {tq1+0*trow+1n} 0
++ {tq0+1*trow} 0 {tq0+1*trow+1n} {7*iunit} {tq1+1*trow} {7*iunit} {tq1+1*trow+1n} 0)
 
 .control
 set num_threads=1

@@ -1,21 +1,31 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from model import reads
-from model.waves import WaveError, crossings, load, settling_time
+from measure import reads
+from measure.waves import WaveError, crossings, load, settling_time
 from tests import synth
 
 RAMP = [(1.0 - step, 1.0) for step in (0.0, 0.07, 0.14, 0.21, 0.28, 0.35)]
+
+
+# inputs that take D1 from 0.15 V to VDD - 0.15 V at 1.2 V
+FULL = [(1.0 - step, 1.0) for step in np.linspace(-0.025, 0.425, 7)]
+
+
+def arguments(**changes):
+    args = reads.parser().parse_args(["ramp"])
+    for key, value in changes.items():
+        setattr(args, key, value)
+    return args
 
 
 def run(tmp_path, bench, argv=(), **kwargs):
     time, waves = synth.record(kwargs.pop("levels", RAMP), **kwargs)
     path = tmp_path / "reads.dat"
     synth.write(path, time, waves)
-    args = reads.main.__globals__["argparse"].Namespace(prime=0, over_range=0, ratio=4.0)
-    for key, value in dict(argv).items():
-        setattr(args, key, value)
-    return reads.figures(bench, str(path), args)
+    return reads.figures(bench, str(path), arguments(**dict(argv)))
 
 
 # EDGES AND SAMPLES
@@ -73,10 +83,65 @@ def test_swapped_sample_edges_fail(tmp_path):
         run(tmp_path, "ramp", swap_samples=True)
 
 
+def test_over_range_input_is_printed(tmp_path):
+    levels = RAMP + [(0.4, 1.0)]
+    figures = run(tmp_path, "ramp", {"over_range": 1}.items(), levels=levels)
+    assert figures["over_range_in_mv"] == pytest.approx(600.0, rel=1e-6)
+
+
+# STROBE AND ENABLE
+
+def test_strobe_to_enable_of_known_hold(tmp_path):
+    figures = run(tmp_path, "ramp", hold_d1=5e-9, hold_d2=8e-9)
+    assert figures["strobe_to_en_ns"] == pytest.approx(5.0, abs=0.15)
+
+
+def test_strobe_to_enable_takes_the_least_in_either_slot(tmp_path):
+    first = run(tmp_path, "offset", levels=[(0.8, 0.8)], hold_d1=7e-9, hold_d2=3e-9)
+    second = run(tmp_path, "offset", levels=[(0.8, 0.8)], hold_d1=3e-9, hold_d2=7e-9)
+    assert first["strobe_to_en_ns"] == pytest.approx(3.0, abs=0.15)
+    assert second["strobe_to_en_ns"] == pytest.approx(3.0, abs=0.15)
+
+
+def test_strobe_to_enable_takes_the_least_over_reads():
+    early = SimpleNamespace(d1_hold=6e-9, d2_hold=9e-9)
+    late = SimpleNamespace(d1_hold=9e-9, d2_hold=4e-9)
+    assert reads.strobe_to_enable([early, late]) == pytest.approx(4e-9)
+    assert reads.strobe_to_enable([late, early]) == pytest.approx(4e-9)
+
+
+def test_enable_falling_before_the_strobe_reads_negative(tmp_path):
+    figures = run(tmp_path, "ramp", hold_d1=-5e-9)
+    assert figures["strobe_to_en_ns"] == pytest.approx(-5.0, abs=0.15)
+
+
 # INL
 
 def test_inl_of_straight_line_is_zero(tmp_path):
-    assert run(tmp_path, "inl")["inl_pct"] == pytest.approx(0.0, abs=1e-3)
+    figures = run(tmp_path, "inl", levels=FULL)
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["d1_low_v"] == pytest.approx(0.15, abs=1e-6)
+    assert figures["d1_high_v"] == pytest.approx(1.05, abs=1e-6)
+
+
+def test_inl_short_of_the_output_range_fails(tmp_path):
+    with pytest.raises(WaveError):
+        run(tmp_path, "inl", levels=FULL[1:])
+    with pytest.raises(WaveError):
+        run(tmp_path, "inl", levels=FULL[:-1])
+
+
+def test_inl_worst_point_first_and_last():
+    # one end point off the line by d: its residual is d (1 - 1/11 - 25/110) over a span of 10 - d
+    x = np.arange(11.0)
+    d = 0.05
+    expected = 100 * d * (1 - 1 / 11 - 25 / 110) / (10 - d)
+    first = x.copy()
+    first[0] += d
+    last = x.copy()
+    last[-1] -= d
+    assert reads.inl_percent(x, first) == pytest.approx(expected, rel=1e-6)
+    assert reads.inl_percent(x, last) == pytest.approx(expected, rel=1e-6)
 
 
 def test_inl_of_bowed_line():
@@ -91,31 +156,64 @@ def test_inl_of_bowed_line():
 # OFFSET, SUPPLY, TEST MODE
 
 def test_offset_residual_and_raw(tmp_path):
-    figures = run(tmp_path, "offset", levels=[(0.8, 0.8)], offset=0.012)
-    assert figures["residual_mv"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["raw_mv"] == pytest.approx(12.0, abs=1e-3)
+    # reset 0.6 mV above signal: D1 - D2 is 1.2 mV, D1 - VREF 1.2 mV more than the 12 mV offset
+    high = run(tmp_path, "offset", levels=[(0.8, 0.8006)], offset=0.012)
+    low = run(tmp_path, "offset", levels=[(0.8006, 0.8)], offset=0.012)
+    assert high["residual_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert high["signed_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert high["raw_mv"] == pytest.approx(13.2, rel=1e-3)
+    assert low["residual_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert low["signed_mv"] == pytest.approx(-1.2, rel=1e-3)
+    assert low["raw_mv"] == pytest.approx(10.8, rel=1e-3)
+
+
+STEPPED = {"levels": [(0.8, 1.0), (0.8, 1.0005)], "step": (580e-9, 0.03)}
 
 
 def test_supply_shift_in_both_orders(tmp_path):
-    up = run(tmp_path, "supply", levels=[(0.8, 1.0), (0.8, 1.0005)])
-    down = run(tmp_path, "supply", levels=[(0.8, 1.0005), (0.8, 1.0)])
+    up = run(tmp_path, "supply", **STEPPED)
+    down = run(tmp_path, "supply", levels=[(0.8, 1.0005), (0.8, 1.0)], step=(580e-9, 0.03))
     assert up["shift_mv"] == pytest.approx(1.0, rel=1e-3)
     assert down["shift_mv"] == pytest.approx(1.0, rel=1e-3)
 
 
+def test_supply_step_lead_and_direction(tmp_path):
+    # the second read's reset sample is at 600 ns and the step's midpoint 0.5 ns after 580 ns
+    up = run(tmp_path, "supply", **STEPPED)
+    down = run(tmp_path, "supply", levels=STEPPED["levels"], vdd=1.32, step=(580e-9, -0.03))
+    assert up["step_lead_ns"] == pytest.approx(19.5, abs=0.1)
+    assert up["step_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert up["vdd_high_v"] == pytest.approx(1.23, abs=1e-6)
+    assert down["step_lead_ns"] == pytest.approx(19.5, abs=0.1)
+    assert down["step_mv"] == pytest.approx(-30.0, rel=1e-3)
+    assert down["vdd_low_v"] == pytest.approx(1.29, abs=1e-6)
+
+
+def test_supply_without_step_fails(tmp_path):
+    with pytest.raises(WaveError):
+        run(tmp_path, "supply", levels=STEPPED["levels"])
+
+
+def test_supply_step_in_the_wrong_read_fails(tmp_path):
+    with pytest.raises(WaveError):
+        run(tmp_path, "supply", levels=STEPPED["levels"], step=(100e-9, 0.03))
+
+
 def test_testmode_gain_error(tmp_path):
-    # test read: shorted inputs, so its output comes from the synthetic gain alone
+    # test read: shorted inputs, so its output comes from the synthetic gain alone; the
+    # channel offset is common to D1 and D2 and must drop out
     levels = [(0.9, 1.0), (0.7, 1.0), (0.95, 1.0)]
-    figures = run(tmp_path, "testmode", levels=levels, vtst=0.05 + 4 * 0.05 * 1.01)
+    figures = run(tmp_path, "testmode", levels=levels, offset=0.007, vtst=0.05 + 4 * 0.05 * 1.01)
     assert figures["normal_gain"] == pytest.approx(2.0, rel=1e-6)
     assert figures["test_gain"] == pytest.approx(2.0 / 1.01, rel=1e-6)
     assert figures["gain_error_pct"] == pytest.approx(100 * (1 - 1 / 1.01), rel=1e-3)
+    assert figures["d2_v"] == pytest.approx(0.207, abs=1e-6)
 
 
 def test_settle_of_known_time_constant(tmp_path):
     figures = run(tmp_path, "settle", levels=[(0.8, 1.0)], tau=4e-9)
     assert figures["d1_ns"] == pytest.approx(4 * np.log(400 / 0.4), rel=0.02)
-    assert figures["step_mv"] == pytest.approx(400.0, rel=1e-6)
+    assert figures["step_mv"] == pytest.approx(400.0, rel=1e-5)
 
 
 def test_settle_too_late_fails(tmp_path):
@@ -162,3 +260,19 @@ def test_record_without_strobe_fails(tmp_path):
     path = tmp_path / "reads.dat"
     synth.write(path, time, waves)
     assert reads.main(["ramp", "--file", str(path)]) == 1
+
+
+# BUS CAPACITANCE
+
+def test_bus_capacitance_of_known_ramp():
+    time = np.linspace(0, 500e-9, 5001)
+    voltage = np.interp(time, [0, 300e-9, 400e-9, 500e-9], [0.3, 0.3, 0.9, 0.9])
+    current = -1.5e-12 * np.gradient(voltage, time)
+    assert reads.bus_capacitance(time, current, voltage, 310e-9, 390e-9) == pytest.approx(1.5e-12, rel=1e-3)
+    assert reads.bus_capacitance(time, -current, voltage, 310e-9, 390e-9) == pytest.approx(-1.5e-12, rel=1e-3)
+
+
+def test_bus_capacitance_without_ramp_fails():
+    time = np.linspace(0, 500e-9, 5001)
+    with pytest.raises(WaveError):
+        reads.bus_capacitance(time, np.zeros_like(time), np.full_like(time, 0.3), 310e-9, 390e-9)

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.waves import WaveError, crossings, load, sample, settling_time, slewing_interval
+from measure.power import power_figures
+from measure.waves import WaveError, crossings, load, sample, settling_time, slewing_interval
 
 SIGNALS = ["col", "bus", "bs", "br", "en", "d1v", "d2v", "vdd", "vref", "vcm", "vtst"]
 
@@ -20,9 +21,14 @@ class Read:
     d2: float
     start: float    # D1 slot start (enable edge)
     end: float      # D1 strobe
+    d2_strobe: float
+    d1_hold: float  # strobe to the fall of the enable that it strobes, D1 slot
+    d2_hold: float  # the same for the D2 slot
+    reset_sample: float
     vtst: float
     vcm: float
     vref: float
+    vdd: float
 
     @property
     def input(self):
@@ -33,12 +39,24 @@ class Read:
         return self.d1 - self.d2
 
 
+def hold(strobe, rises, falls):
+    """Time from a strobe to the fall of the enable pulse that holds it (negative if it fell first)."""
+    rise = rises[rises < strobe]
+    if rise.size == 0:
+        raise WaveError("a strobe comes before any enable")
+    fall = falls[falls > rise[-1]]
+    if fall.size == 0:
+        raise WaveError("an enable pulse never falls")
+    return float(fall[0] - strobe)
+
+
 def extract(time, waves):
     """One Read for each D1 strobe, paired with the samples and the D2 strobe that belong to it."""
     logic = 0.5 * float(np.median(waves["vdd"]))
     signal_edges = crossings(time, waves["bs"], logic, "fall")
     reset_edges = crossings(time, waves["br"], logic, "fall")
     enable_edges = crossings(time, waves["en"], logic, "rise")
+    enable_falls = crossings(time, waves["en"], logic, "fall")
     d1_edges = crossings(time, waves["d1v"], logic, "fall")
     d2_edges = crossings(time, waves["d2v"], logic, "fall")
     if d1_edges.size == 0:
@@ -54,7 +72,7 @@ def extract(time, waves):
             raise WaveError(f"read {index} lacks a sample, an enable or its D2 strobe")
         if signal[-1] > reset[-1] + 1e-12:
             raise WaveError(f"read {index} has its signal sample after its reset sample")
-        values = {name: float(sample(time, waves[name], strobe)) for name in ("vtst", "vcm", "vref")}
+        values = {name: float(sample(time, waves[name], strobe)) for name in ("vtst", "vcm", "vref", "vdd")}
         reads.append(Read(
             signal=float(sample(time, waves["col"], signal[-1])),
             reset=float(sample(time, waves["col"], reset[-1])),
@@ -62,6 +80,10 @@ def extract(time, waves):
             d2=float(sample(time, waves["bus"], d2[0])),
             start=float(enable[-1]),
             end=float(strobe),
+            d2_strobe=float(d2[0]),
+            d1_hold=hold(strobe, enable_edges, enable_falls),
+            d2_hold=hold(d2[0], enable_edges, enable_falls),
+            reset_sample=float(reset[-1]),
             **values,
         ))
     return reads
@@ -86,6 +108,11 @@ def inl_percent(x, y):
     return 100.0 * float(np.max(np.abs(residual))) / span
 
 
+def strobe_to_enable(reads):
+    """Least time from a D1 or D2 strobe to the fall of its enable, over the reads."""
+    return min(min(r.d1_hold, r.d2_hold) for r in reads)
+
+
 def monotonic(x, y):
     order = np.argsort(x)
     return bool(np.all(np.diff(np.asarray(y)[order]) > 0))
@@ -101,6 +128,8 @@ def ramp(reads, args):
     slope, intercept, _ = fit([r.input for r in normal], [r.output for r in normal])
     whole = monotonic([r.input for r in used], [r.output for r in used])
     figures = {"gain": slope, "intercept_mv": 1e3 * intercept, "monotonic": int(whole)}
+    if args.over_range:
+        figures["over_range_in_mv"] = 1e3 * min(r.input for r in used[len(normal):])
     for index, read in enumerate(used):
         figures[f"read{index}_in_mv"] = 1e3 * read.input
         figures[f"read{index}_d1_v"] = read.d1
@@ -113,8 +142,14 @@ def inl(reads, args):
     x = [r.input for r in used]
     y = [r.output for r in used]
     slope, _, _ = fit(x, y)
-    return {"inl_pct": inl_percent(x, y), "gain": slope, "d1_low_v": min(r.d1 for r in used),
-            "d1_high_v": max(r.d1 for r in used)}
+    low = min(r.d1 for r in used)
+    high = max(r.d1 for r in used)
+    vdd = used[0].vdd
+    # The reads must reach both ends of the row's output range, 0.15 V to VDD - 0.15 V.
+    if low > args.edge + args.reach or high < vdd - args.edge - args.reach:
+        raise WaveError(f"D1 spans {low:.3f} V to {high:.3f} V, short of {args.edge} V to "
+                        f"{vdd - args.edge:.3f} V")
+    return {"inl_pct": inl_percent(x, y), "gain": slope, "d1_low_v": low, "d1_high_v": high}
 
 
 def offset(reads, args):
@@ -123,13 +158,35 @@ def offset(reads, args):
             "raw_mv": 1e3 * (read.d1 - read.vref), "input_mv": 1e3 * read.input}
 
 
-def supply(reads, args):
+def supply_step(time, vdd):
+    """Instant, height and extremes of the one step on the supply record after power-up."""
+    settled = time > time[0] + 0.02 * (time[-1] - time[0])
+    t, v = time[settled], vdd[settled]
+    if t.size < 3:
+        raise WaveError("the supply record is too short")
+    before, after = float(v[0]), float(v[-1])
+    height = after - before
+    if abs(height) < 1e-3:
+        raise WaveError("the supply takes no step")
+    direction = "rise" if height > 0 else "fall"
+    edges = crossings(t, v, before + 0.5 * height, direction)
+    if edges.size != 1:
+        raise WaveError(f"the supply crosses its step midpoint {edges.size} times")
+    return float(edges[0]), height, float(v.min()), float(v.max())
+
+
+def supply(reads, args, time, waves):
     if len(reads) < 2:
         raise WaveError("the supply bench needs a read before and a read after the step")
     quiet, stepped = reads[-2], reads[-1]
+    instant, height, low, high = supply_step(time, waves["vdd"])
+    if not quiet.end < instant < stepped.reset_sample:
+        raise WaveError("the supply step does not fall between the two reads' reset samples")
     return {"shift_mv": 1e3 * abs(stepped.output - quiet.output),
             "quiet_mv": 1e3 * quiet.output, "stepped_mv": 1e3 * stepped.output,
-            "input_change_mv": 1e3 * (stepped.input - quiet.input)}
+            "input_change_mv": 1e3 * (stepped.input - quiet.input),
+            "step_lead_ns": 1e9 * (stepped.reset_sample - instant), "step_mv": 1e3 * height,
+            "vdd_low_v": low, "vdd_high_v": high}
 
 
 def testmode(reads, args):
@@ -143,6 +200,23 @@ def testmode(reads, args):
     test_gain = test.output * args.ratio / charge
     return {"gain_error_pct": 100.0 * abs(test_gain / normal - 1.0), "normal_gain": normal,
             "test_gain": test_gain, "dtest_v": test.d1, "d2_v": test.d2}
+
+
+def bus_capacitance(time, current, voltage, start, stop):
+    """Capacitance that a source charges over a window, C = -integral(i dt) / dV.
+
+    ngspice gives a source's current from its plus terminal through the source, so the
+    current that charges the bus is negative.
+    """
+    window = (time >= start) & (time <= stop)
+    t, i = time[window], current[window]
+    if t.size < 3:
+        raise WaveError("the bus ramp window holds too few samples")
+    change = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    if abs(change) < 1e-3:
+        raise WaveError("the bus probe does not move in its window")
+    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+    return -charge / change
 
 
 def settle(reads, args, time, waves):
@@ -160,29 +234,50 @@ def settle(reads, args, time, waves):
 
 BENCHES = {"ramp": ramp, "inl": inl, "offset": offset, "supply": supply, "testmode": testmode,
            "settle": settle}
+WITH_WAVES = ("settle", "supply")
 
 
 def figures(bench, path, args):
     time, waves = load(path, SIGNALS)
     reads = extract(time, waves)
-    if bench == "settle":
-        return settle(reads, args, time, waves)
-    return BENCHES[bench](reads, args)
+    if bench in WITH_WAVES:
+        result = BENCHES[bench](reads, args, time, waves)
+    else:
+        result = BENCHES[bench](reads, args)
+    result["strobe_to_en_ns"] = 1e9 * strobe_to_enable(reads)
+    if args.power:
+        result.update(power_figures(os.path.join(os.path.dirname(path), args.power), args))
+    if args.bus:
+        bus_time, bus = load(os.path.join(os.path.dirname(path), args.bus), ["probe", "bus2"])
+        capacitance = bus_capacitance(bus_time, bus["probe"], bus["bus2"], *args.bus_window)
+        result["bus_pf"] = 1e12 * capacitance
+    return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="model.reads")
+def parser():
+    parser = argparse.ArgumentParser(prog="measure.reads")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--file", default=None, help="waveform table, default $SIGNOFF_DIR/reads.dat")
     parser.add_argument("--prime", type=int, default=0, help="leading reads that only set the pixel")
     parser.add_argument("--over-range", type=int, default=0, help="trailing reads beyond full scale")
     parser.add_argument("--ratio", type=float, default=4.0, help="CS over CTP in units")
-    args = parser.parse_args(argv)
+    parser.add_argument("--edge", type=float, default=0.15, help="output range inset from the rails (V)")
+    parser.add_argument("--reach", type=float, default=0.005, help="allowed shortfall at each end (V)")
+    parser.add_argument("--power", default=None, help="supply and hv gate table beside the waveforms")
+    parser.add_argument("--bus", default=None, help="bus probe table beside the waveforms")
+    parser.add_argument("--bus-window", type=float, nargs=2, default=[310e-9, 390e-9],
+                        help="part of the probe ramp to integrate over (s)")
+    parser.add_argument("--average-from", type=float, default=100e-9, help="power average start (s)")
+    return parser
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "reads.dat")
     try:
         result = figures(args.bench, path, args)
     except WaveError as error:
-        print(f"model.reads {args.bench}: {error}", file=sys.stderr)
+        print(f"measure.reads {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
