@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set u
 VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl read test signoff clean
+.PHONY: all setup netlist rtl read test signoff longwait mismatch clean
 
 all: netlist rtl
 
@@ -28,6 +28,18 @@ test: setup all
 
 signoff: setup all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# LONG RUNS
+# Too long for CI. The configuration under signoff/long/ adds its bench to the channel's.
+JOBS ?= 2
+
+# last column of a 32-channel bus after the full wait, at the corner with the most leakage
+longwait: setup all
+	signoff sim signoff/long/longwait.toml longwait --corner fast_hot
+
+# offset over 200 fixed seeds
+mismatch: setup all
+	signoff sim signoff/channel.toml offset --corner typ --samples 200 -j $(JOBS) --out $(BUILD)/signoff/mismatch
 
 netlist: $(NETLISTS)
 

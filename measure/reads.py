@@ -153,9 +153,16 @@ def inl(reads, args):
 
 
 def offset(reads, args):
+    """D1 - D2 of a dark pixel, referred back to equal levels.
+
+    Soft reset leaves a dark pixel's reset level a few mV away from the previous one, so the
+    measured difference of the levels is taken out at the nominal gain.
+    """
     read = reads[-1]
-    return {"residual_mv": 1e3 * abs(read.output), "signed_mv": 1e3 * read.output,
-            "raw_mv": 1e3 * (read.d1 - read.vref), "input_mv": 1e3 * read.input}
+    residual = read.output - args.gain * read.input
+    return {"residual_mv": 1e3 * abs(residual), "signed_mv": 1e3 * residual,
+            "raw_mv": 1e3 * (read.d1 - args.gain * read.input - read.vref),
+            "input_mv": 1e3 * read.input}
 
 
 def supply_step(time, vdd):
@@ -182,7 +189,10 @@ def supply(reads, args, time, waves):
     instant, height, low, high = supply_step(time, waves["vdd"])
     if not quiet.end < instant < stepped.reset_sample:
         raise WaveError("the supply step does not fall between the two reads' reset samples")
-    return {"shift_mv": 1e3 * abs(stepped.output - quiet.output),
+    # the pixel's levels move a little from row to row, and that part is taken out at the
+    # nominal gain, since the step reaches the column only through the channel
+    shift = (stepped.output - quiet.output) - args.gain * (stepped.input - quiet.input)
+    return {"shift_mv": 1e3 * abs(shift), "signed_shift_mv": 1e3 * shift,
             "quiet_mv": 1e3 * quiet.output, "stepped_mv": 1e3 * stepped.output,
             "input_change_mv": 1e3 * (stepped.input - quiet.input),
             "step_lead_ns": 1e9 * (stepped.reset_sample - instant), "step_mv": 1e3 * height,
@@ -219,6 +229,19 @@ def bus_capacitance(time, current, voltage, start, stop):
     return -charge / change
 
 
+def longwait(reads, args):
+    """The last slot's read of a bus against the same pixel read in the first slot of the row before."""
+    if len(reads) < args.prime + 2:
+        raise WaveError("the long-wait bench needs a first-slot read and a last-slot read")
+    first, last = reads[-2], reads[-1]
+    return {"first_mv": 1e3 * first.output, "last_mv": 1e3 * last.output,
+            "change_mv": 1e3 * (last.output - first.output),
+            "change_pct": 100.0 * (last.output / first.output - 1.0),
+            "first_in_mv": 1e3 * first.input, "last_in_mv": 1e3 * last.input,
+            "first_wait_us": 1e6 * (first.end - first.reset_sample),
+            "last_wait_us": 1e6 * (last.end - last.reset_sample)}
+
+
 def settle(reads, args, time, waves):
     read = reads[-1]
     step = read.output
@@ -233,7 +256,7 @@ def settle(reads, args, time, waves):
 
 
 BENCHES = {"ramp": ramp, "inl": inl, "offset": offset, "supply": supply, "testmode": testmode,
-           "settle": settle}
+           "settle": settle, "longwait": longwait}
 WITH_WAVES = ("settle", "supply")
 
 
@@ -261,6 +284,7 @@ def parser():
     parser.add_argument("--prime", type=int, default=0, help="leading reads that only set the pixel")
     parser.add_argument("--over-range", type=int, default=0, help="trailing reads beyond full scale")
     parser.add_argument("--ratio", type=float, default=4.0, help="CS over CTP in units")
+    parser.add_argument("--gain", type=float, default=2.0, help="nominal gain CS over CF")
     parser.add_argument("--edge", type=float, default=0.15, help="output range inset from the rails (V)")
     parser.add_argument("--reach", type=float, default=0.005, help="allowed shortfall at each end (V)")
     parser.add_argument("--power", default=None, help="supply and hv gate table beside the waveforms")

@@ -9,13 +9,14 @@
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
 * DARK PIXEL
-* No photocurrent: each read's signal level is the reset level of the row before.
+* No photocurrent: each read's signal level is the reset level of the row before. The first
+* two rows only settle the pixel, whose first reset starts from the all-zero state.
 iph fd 0 0
 
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 3.05u uic
+tran 0.2n 4.55u uic
 .include tb/reads.inc
 .endc
 .end

@@ -10,17 +10,19 @@
 
 * PHOTOCURRENT
 * Each read's charge lands in the readout part of the row before it, after the pixel reset.
-* The first row only resets the pixel. The last read's 20 units take the column about
-* 0.8 V down, well past the 0.35 V swing, to show that an over-range pixel reads white.
+* The first row only resets the pixel. The over-range read's 20 units, about 0.7 V at the
+* column and well past the 0.35 V swing, land early in its own signal phase instead: with
+* SEL low they would take FD below ground.
 .param tick=10n trow={150*tick} t0=45n
 .param tq0={t0+100*tick} tq1={tq0+40*tick}
+.param tover={t0+7*trow+6*tick}
 iph fd 0 pwl(0 0
 + {tq0+1*trow} 0 {tq0+1*trow+1n} {1*iunit} {tq1+1*trow} {1*iunit} {tq1+1*trow+1n} 0
 + {tq0+2*trow} 0 {tq0+2*trow+1n} {2*iunit} {tq1+2*trow} {2*iunit} {tq1+2*trow+1n} 0
 + {tq0+3*trow} 0 {tq0+3*trow+1n} {3*iunit} {tq1+3*trow} {3*iunit} {tq1+3*trow+1n} 0
 + {tq0+4*trow} 0 {tq0+4*trow+1n} {4*iunit} {tq1+4*trow} {4*iunit} {tq1+4*trow+1n} 0
 + {tq0+5*trow} 0 {tq0+5*trow+1n} {5*iunit} {tq1+5*trow} {5*iunit} {tq1+5*trow+1n} 0
-+ {tq0+6*trow} 0 {tq0+6*trow+1n} {20*iunit} {tq1+6*trow} {20*iunit} {tq1+6*trow+1n} 0)
++ {tover} 0 {tover+1n} {80*iunit} {tover+100n} {80*iunit} {tover+101n} 0)
 
 .control
 set num_threads=1

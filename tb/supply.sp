@@ -2,8 +2,9 @@
 * supply 20 ns before its reset sample
 
 .param tick=10n trow={150*tick} t0=45n
-* BR falls at row tick 93; the step's midpoint is placed 20 ns before that edge
-.param vstep=0.03 tstep={t0+2*trow+93*tick-20.5n} vtstlevel=0.05 ttest=1 tlast=1
+* BR falls about 2.3 ns after the row tick 93 clock edge at typ (ramp bench waveforms), so
+* the step's midpoint is placed 17.7 ns before that edge
+.param vstep=0.03 tstep={t0+3*trow+93*tick-18.2n} vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
 .ic v(fd)=0.3
 
@@ -12,16 +13,18 @@
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
 * PHOTOCURRENT
-* five units, about 200 mV at the column, for each of the two reads
+* Five units, about 200 mV at the column, for every read. The first read only brings the
+* pixel to the same levels as the two that are compared.
 .param tq0={t0+100*tick} tq1={tq0+40*tick}
 iph fd 0 pwl(0 0
 + {tq0+0*trow} 0 {tq0+0*trow+1n} {5*iunit} {tq1+0*trow} {5*iunit} {tq1+0*trow+1n} 0
-+ {tq0+1*trow} 0 {tq0+1*trow+1n} {5*iunit} {tq1+1*trow} {5*iunit} {tq1+1*trow+1n} 0)
++ {tq0+1*trow} 0 {tq0+1*trow+1n} {5*iunit} {tq1+1*trow} {5*iunit} {tq1+1*trow+1n} 0
++ {tq0+2*trow} 0 {tq0+2*trow+1n} {5*iunit} {tq1+2*trow} {5*iunit} {tq1+2*trow+1n} 0)
 
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 4.55u uic
+tran 0.2n 6.05u uic
 .include tb/reads.inc
 .endc
 .end

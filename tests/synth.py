@@ -7,11 +7,12 @@ NAMES = ["time", "col", "bus", "bs", "br", "en", "d1v", "d2v", "vdd", "vref", "v
 
 
 def record(reads, vdd=1.2, vref=0.2, vcm=0.05, vtst=0.05, gain=2.0, offset=0.0, period=400e-9,
-           tau=2e-9, swap_samples=False, hold_d1=5e-9, hold_d2=5e-9, step=None):
+           tau=2e-9, swap_samples=False, hold_d1=5e-9, hold_d2=5e-9, step=None, residual=0.0):
     """Waveforms of consecutive reads; each read is (signal, reset) column levels.
 
     Each D1 strobe comes 50 ns after its enable rises, and each enable falls hold_d1 or hold_d2
-    after its strobe. step is (instant, height) of a 1 ns supply step.
+    after its strobe. step is (instant, height) of a 1 ns supply step. residual is added to
+    every D1 and to no D2.
     """
     time = np.arange(0.0, period * len(reads) + 50e-9, STEP)
     waves = {name: np.zeros_like(time) for name in NAMES[1:]}
@@ -36,7 +37,7 @@ def record(reads, vdd=1.2, vref=0.2, vcm=0.05, vtst=0.05, gain=2.0, offset=0.0, 
         waves["col"][window & (time >= base + 150e-9)] = reset
         waves["bs"][window & (time < t_signal)] = vdd
         waves["br"][window & (time < t_reset)] = vdd
-        d1 = vref + offset + gain * (reset - signal)
+        d1 = vref + offset + gain * (reset - signal) + (residual[index] if np.ndim(residual) else residual)
         d2 = vref + offset
         first = window & (time >= t_d1) & (time < t_d1 + 100e-9)
         start = time[first][0]

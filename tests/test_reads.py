@@ -156,25 +156,37 @@ def test_inl_of_bowed_line():
 # OFFSET, SUPPLY, TEST MODE
 
 def test_offset_residual_and_raw(tmp_path):
-    # reset 0.6 mV above signal: D1 - D2 is 1.2 mV, D1 - VREF 1.2 mV more than the 12 mV offset
-    high = run(tmp_path, "offset", levels=[(0.8, 0.8006)], offset=0.012)
-    low = run(tmp_path, "offset", levels=[(0.8006, 0.8)], offset=0.012)
-    assert high["residual_mv"] == pytest.approx(1.2, rel=1e-3)
-    assert high["signed_mv"] == pytest.approx(1.2, rel=1e-3)
-    assert high["raw_mv"] == pytest.approx(13.2, rel=1e-3)
-    assert low["residual_mv"] == pytest.approx(1.2, rel=1e-3)
-    assert low["signed_mv"] == pytest.approx(-1.2, rel=1e-3)
-    assert low["raw_mv"] == pytest.approx(10.8, rel=1e-3)
+    # reset 0.6 mV above signal and a 0.9 mV residual: the levels' part goes, the residual stays
+    high = run(tmp_path, "offset", levels=[(0.8, 0.8006)], offset=0.012, residual=0.0009)
+    low = run(tmp_path, "offset", levels=[(0.8006, 0.8)], offset=0.012, residual=-0.0009)
+    assert high["residual_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert high["signed_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert high["raw_mv"] == pytest.approx(12.9, rel=1e-3)
+    assert high["input_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert low["residual_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert low["signed_mv"] == pytest.approx(-0.9, rel=1e-3)
+    assert low["raw_mv"] == pytest.approx(11.1, rel=1e-3)
+    assert low["input_mv"] == pytest.approx(-0.6, rel=1e-3)
 
 
 STEPPED = {"levels": [(0.8, 1.0), (0.8, 1.0005)], "step": (580e-9, 0.03)}
 
 
 def test_supply_shift_in_both_orders(tmp_path):
-    up = run(tmp_path, "supply", **STEPPED)
-    down = run(tmp_path, "supply", levels=[(0.8, 1.0005), (0.8, 1.0)], step=(580e-9, 0.03))
-    assert up["shift_mv"] == pytest.approx(1.0, rel=1e-3)
-    assert down["shift_mv"] == pytest.approx(1.0, rel=1e-3)
+    up = run(tmp_path, "supply", **STEPPED, residual=[0.0, 0.0007])
+    down = run(tmp_path, "supply", **STEPPED, residual=[0.0007, 0.0])
+    assert up["shift_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert up["signed_shift_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert down["shift_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert down["signed_shift_mv"] == pytest.approx(-0.7, rel=1e-3)
+
+
+def test_supply_shift_leaves_out_the_pixel_levels(tmp_path):
+    # the second read's input is 0.5 mV larger, which moves D1 - D2 by 1 mV but is no shift
+    figures = run(tmp_path, "supply", **STEPPED)
+    assert figures["input_change_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["stepped_mv"] - figures["quiet_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["shift_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_supply_step_lead_and_direction(tmp_path):
@@ -276,3 +288,20 @@ def test_bus_capacitance_without_ramp_fails():
     time = np.linspace(0, 500e-9, 5001)
     with pytest.raises(WaveError):
         reads.bus_capacitance(time, np.zeros_like(time), np.full_like(time, 0.3), 310e-9, 390e-9)
+
+
+# LONG WAIT
+
+def test_longwait_change_and_wait(tmp_path):
+    # second read 1 mV larger at the input, so its output is 2 mV larger
+    figures = run(tmp_path, "longwait", levels=[(0.8, 1.0), (0.8, 1.001)])
+    assert figures["change_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["first_mv"] == pytest.approx(400.0, rel=1e-6)
+    assert figures["last_wait_us"] == pytest.approx(0.1, abs=1e-3)
+    reverse = run(tmp_path, "longwait", levels=[(0.8, 1.001), (0.8, 1.0)])
+    assert reverse["change_mv"] == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_longwait_needs_two_reads(tmp_path):
+    with pytest.raises(WaveError):
+        run(tmp_path, "longwait", levels=[(0.8, 1.0)])
