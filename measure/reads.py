@@ -234,9 +234,9 @@ def longwait(reads, args):
     if len(reads) < args.prime + 2:
         raise WaveError("the long-wait bench needs a first-slot read and a last-slot read")
     first, last = reads[-2], reads[-1]
+    change = (last.output - first.output) - args.gain * (last.input - first.input)
     return {"first_mv": 1e3 * first.output, "last_mv": 1e3 * last.output,
-            "change_mv": 1e3 * (last.output - first.output),
-            "change_pct": 100.0 * (last.output / first.output - 1.0),
+            "change_mv": 1e3 * change, "change_pct": 100.0 * change / first.output,
             "first_in_mv": 1e3 * first.input, "last_in_mv": 1e3 * last.input,
             "first_wait_us": 1e6 * (first.end - first.reset_sample),
             "last_wait_us": 1e6 * (last.end - last.reset_sample)}

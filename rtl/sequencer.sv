@@ -65,6 +65,8 @@ module sequencer #(
   localparam int D2_SL_OFF = 5;
   localparam int D2_SB_ON = 6;
   localparam int D2_EN_ON = 7;
+  // D2V strobes in tick DONE - 2 and EN opens a tick before DONE, so with its half-tick hold
+  // this EN has fallen half a tick before the next column's EN rises. D2 settles for 70 ns.
 
   logic [WIDTH-1:0] row_tick;
   logic started;                     // first readout reached since reset

@@ -74,7 +74,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(fd) v(col) v(xcolumn.fdidle)
+save v(fd) v(col) v(xcolumn.fdidle) i(vsweep)
+
+* SATURATION LIMIT
+* the limit is where the sunk current falls 1 % below its value at 1 V
+dc vsweep 0 1.5 0.002
+let sunk = -i(vsweep)
+wrdata sweep.dat sunk
+destroy all
 
 * IDLE FLOATING DIFFUSIONS
 * A dark pixel reset and then deselected leaves its FD at the highest idle level,
@@ -99,10 +106,5 @@ let fdidle = v(xcolumn.fdidle)
 wrdata read.dat col fd fdidle
 destroy all
 
-* SATURATION LIMIT
-* the limit is where the sunk current falls 1 % below its value at 1 V
-dc vsweep 0 1.5 0.002
-let sunk = -i(vsweep)
-wrdata sweep.dat sunk
 .endc
 .end

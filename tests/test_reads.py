@@ -293,13 +293,14 @@ def test_bus_capacitance_without_ramp_fails():
 # LONG WAIT
 
 def test_longwait_change_and_wait(tmp_path):
-    # second read 1 mV larger at the input, so its output is 2 mV larger
-    figures = run(tmp_path, "longwait", levels=[(0.8, 1.0), (0.8, 1.001)])
-    assert figures["change_mv"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["first_mv"] == pytest.approx(400.0, rel=1e-6)
+    # the last read's input is 1 mV larger, which is no change, and it has 3 mV more at D1
+    figures = run(tmp_path, "longwait", levels=[(0.8, 1.0), (0.8, 1.001)], residual=[0.0, 0.003])
+    assert figures["change_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["change_pct"] == pytest.approx(0.75, rel=1e-3)
+    assert figures["last_mv"] - figures["first_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["last_wait_us"] == pytest.approx(0.1, abs=1e-3)
-    reverse = run(tmp_path, "longwait", levels=[(0.8, 1.001), (0.8, 1.0)])
-    assert reverse["change_mv"] == pytest.approx(-2.0, rel=1e-3)
+    reverse = run(tmp_path, "longwait", levels=[(0.8, 1.001), (0.8, 1.0)], residual=[0.003, 0.0])
+    assert reverse["change_mv"] == pytest.approx(-3.0, rel=1e-3)
 
 
 def test_longwait_needs_two_reads(tmp_path):
