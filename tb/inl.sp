@@ -9,13 +9,15 @@
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
 * PHOTOCURRENT
-* Six reads step the pixel up to the level that puts D1 near VDD - 0.135 V, each charge
+* Six reads step the pixel up to the level that puts D1 near VDD - 0.13 V, each charge
 * landing in the readout part of the row before it. The last read takes its charge after the
 * RESET pulse instead, so its reset level lies below its signal level and D1 lands near
-* 0.135 V. The first row only resets the pixel.
+* 0.14 V. The pixel's FD droops by 5 mV (typ) to 16 mV (fast_hot) between a reset sample and
+* the next row's signal sample, which adds to every read's input and sets both charges.
+* The first row only resets the pixel.
 .param tick=10n trow={150*tick} t0=45n
 .param tq0={t0+100*tick} tq1={tq0+40*tick}
-.param utop={(vdd-0.33)/2/0.040} ulow=0.875
+.param utop={(vdd-0.36)/2/0.040} ulow=1.35
 .param tn0={t0+7*trow+60*tick} tn1={tn0+20*tick}
 iph fd 0 pwl(0 0
 + {tq0+0*trow} 0 {tq0+0*trow+1n} {utop*1/6*iunit} {tq1+0*trow} {utop*1/6*iunit} {tq1+0*trow+1n} 0
