@@ -153,16 +153,22 @@ def inl(reads, args):
 
 
 def offset(reads, args):
-    """D1 - D2 of a dark pixel, referred back to equal levels.
+    """D1 - D2 and D1 - VREF at equal signal and reset levels.
 
-    Soft reset leaves a dark pixel's reset level a few mV away from the previous one, so the
-    measured difference of the levels is taken out at the nominal gain.
+    Soft reset and droop leave a dark pixel's levels 10 mV to 20 mV apart, so the figures are
+    the intercepts at zero input of the lines through a brighter read and the dark read.
     """
-    read = reads[-1]
-    residual = read.output - args.gain * read.input
-    return {"residual_mv": 1e3 * abs(residual), "signed_mv": 1e3 * residual,
-            "raw_mv": 1e3 * (read.d1 - args.gain * read.input - read.vref),
-            "input_mv": 1e3 * read.input}
+    if len(reads) < args.prime + 2:
+        raise WaveError("the offset bench needs a brighter read and a dark read")
+    bright, dark = reads[-2], reads[-1]
+    if abs(bright.input - dark.input) < 0.05:
+        raise WaveError("the offset bench's two reads lie less than 50 mV apart")
+    gain = (bright.output - dark.output) / (bright.input - dark.input)
+    residual = dark.output - gain * dark.input
+    d1_slope = (bright.d1 - dark.d1) / (bright.input - dark.input)
+    raw = dark.d1 - d1_slope * dark.input - dark.vref
+    return {"residual_mv": 1e3 * abs(residual), "signed_mv": 1e3 * residual, "raw_mv": 1e3 * raw,
+            "input_mv": 1e3 * dark.input, "gain": gain}
 
 
 def supply_step(time, vdd):

@@ -7,7 +7,9 @@
 .param photo=25n tdesel=1
 * The selected FD starts at 0.3 V, as a row left from an earlier frame: from 0 V
 * the photodiode junction's series resistance held ngspice at sub-picosecond steps.
+* The mirror sweep is a DC analysis in which both FDs float, so they get a starting guess.
 .ic v(fd)=0.3
+.nodeset v(fd)=0.3 v(xcolumn.fdidle)=0.9
 
 * SUPPLIES
 * every supply ramps from 0 V in 5 ns, so each run starts from the all-zero state

@@ -1,4 +1,4 @@
-* Offset of the whole channel with equal signal and reset levels
+* Offset of the whole channel at equal signal and reset levels, from a dark and a brighter read
 
 .param vstep=0 tstep=1 vtstlevel=0.05 ttest=1 tlast=1
 .include tb/rig.inc
@@ -8,10 +8,13 @@
 * two-column bus, as the reads use it
 .model seqio_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq2.vvp"]
 
-* DARK PIXEL
-* No photocurrent: each read's signal level is the reset level of the row before. The first
-* two rows only settle the pixel, whose first reset starts from the all-zero state.
-iph fd 0 0
+* PHOTOCURRENT
+* The first row only resets the pixel. Three units, about 120 mV at the column, land in its
+* readout part for the brighter read, and the last read is dark: its signal level is the
+* reset level of the row before, less the pixel's droop.
+.param tick=10n trow={150*tick} t0=45n
+.param tq0={t0+100*tick} tq1={tq0+40*tick}
+iph fd 0 pwl(0 0 {tq0} 0 {tq0+1n} {3*iunit} {tq1} {3*iunit} {tq1+1n} 0)
 
 .control
 set num_threads=1

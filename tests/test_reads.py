@@ -97,8 +97,8 @@ def test_strobe_to_enable_of_known_hold(tmp_path):
 
 
 def test_strobe_to_enable_takes_the_least_in_either_slot(tmp_path):
-    first = run(tmp_path, "offset", levels=[(0.8, 0.8)], hold_d1=7e-9, hold_d2=3e-9)
-    second = run(tmp_path, "offset", levels=[(0.8, 0.8)], hold_d1=3e-9, hold_d2=7e-9)
+    first = run(tmp_path, "ramp", hold_d1=7e-9, hold_d2=3e-9)
+    second = run(tmp_path, "ramp", hold_d1=3e-9, hold_d2=7e-9)
     assert first["strobe_to_en_ns"] == pytest.approx(3.0, abs=0.15)
     assert second["strobe_to_en_ns"] == pytest.approx(3.0, abs=0.15)
 
@@ -156,17 +156,28 @@ def test_inl_of_bowed_line():
 # OFFSET, SUPPLY, TEST MODE
 
 def test_offset_residual_and_raw(tmp_path):
-    # reset 0.6 mV above signal and a 0.9 mV residual: the levels' part goes, the residual stays
-    high = run(tmp_path, "offset", levels=[(0.8, 0.8006)], offset=0.012, residual=0.0009)
-    low = run(tmp_path, "offset", levels=[(0.8006, 0.8)], offset=0.012, residual=-0.0009)
-    assert high["residual_mv"] == pytest.approx(0.9, rel=1e-3)
-    assert high["signed_mv"] == pytest.approx(0.9, rel=1e-3)
-    assert high["raw_mv"] == pytest.approx(12.9, rel=1e-3)
-    assert high["input_mv"] == pytest.approx(0.6, rel=1e-3)
-    assert low["residual_mv"] == pytest.approx(0.9, rel=1e-3)
-    assert low["signed_mv"] == pytest.approx(-0.9, rel=1e-3)
-    assert low["raw_mv"] == pytest.approx(11.1, rel=1e-3)
-    assert low["input_mv"] == pytest.approx(-0.6, rel=1e-3)
+    # a gain of 1.9 and a 0.9 mV residual on every D1: the intercepts at zero input remain,
+    # whichever read comes first and whichever way the dark read's levels lie
+    levels = [(0.8, 0.92), (0.8, 0.8006)]
+    first = run(tmp_path, "offset", levels=levels, gain=1.9, offset=0.012, residual=0.0009)
+    second = run(tmp_path, "offset", levels=[(0.8006, 0.8), (0.8, 0.92)], gain=1.9, offset=0.012,
+                 residual=-0.0009)
+    assert first["residual_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert first["signed_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert first["raw_mv"] == pytest.approx(12.9, rel=1e-3)
+    assert first["input_mv"] == pytest.approx(0.6, rel=1e-3)
+    assert first["gain"] == pytest.approx(1.9, rel=1e-6)
+    assert second["residual_mv"] == pytest.approx(0.9, rel=1e-3)
+    assert second["signed_mv"] == pytest.approx(-0.9, rel=1e-3)
+    assert second["raw_mv"] == pytest.approx(11.1, rel=1e-3)
+    assert second["input_mv"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_offset_without_a_brighter_read_fails(tmp_path):
+    with pytest.raises(WaveError):
+        run(tmp_path, "offset", levels=[(0.8, 0.8006)])
+    with pytest.raises(WaveError):
+        run(tmp_path, "offset", levels=[(0.8, 0.81), (0.8, 0.8006)])
 
 
 STEPPED = {"levels": [(0.8, 1.0), (0.8, 1.0005)], "step": (580e-9, 0.03)}
