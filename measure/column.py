@@ -44,11 +44,11 @@ def headroom(col_signal, col_reset, limit):
 def figures(directory, args):
     time, idle = load(os.path.join(directory, "idle.dat"), ["fd"])
     read_time, read = load(os.path.join(directory, "read.dat"), ["col", "fd", "fdidle"])
-    column, sweep = load(os.path.join(directory, "sweep.dat"), ["sunk"])
+    _, sweep = load(os.path.join(directory, "sweep.dat"), ["level", "sunk"])
     for name, instant, record in (("idle", args.idle_at, time), ("read", args.reset_at, read_time)):
         if not record[0] <= instant <= record[-1]:
             raise WaveError(f"the {name} record ends before {instant:g} s")
-    limit, current = saturation_limit(column, sweep["sunk"], args.drop)
+    limit, current = saturation_limit(sweep["level"], sweep["sunk"], args.drop)
     col_signal = float(sample(read_time, read["col"], args.signal_at))
     col_reset = float(sample(read_time, read["col"], args.reset_at))
     result = headroom(col_signal, col_reset, limit)

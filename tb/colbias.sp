@@ -7,9 +7,7 @@
 .param photo=25n tdesel=1
 * The selected FD starts at 0.3 V, as a row left from an earlier frame: from 0 V
 * the photodiode junction's series resistance held ngspice at sub-picosecond steps.
-* The mirror sweep is a DC analysis in which both FDs float, so they get a starting guess.
 .ic v(fd)=0.3
-.nodeset v(fd)=0.3 v(xcolumn.fdidle)=0.9
 
 * SUPPLIES
 * every supply ramps from 0 V in 5 ns, so each run starts from the all-zero state
@@ -63,12 +61,13 @@ xcr4 tr 0 cap_cmim w=9.95u l=9.95u m=1
 xchr tr 0 cap_cmim w=8.2u l=8.2u m=1
 
 * MIRROR SWEEP
-* A second mirror, its output swept for the saturation limit. Its supply and
-* current ramp with the others in the transients and hold their full values in
-* the DC sweep, where a ramp would read its 0 V start.
-vpixsweep pixsweep 0 dc {vddpix} pwl(0 0 5n {vddpix})
-ibsweep pixsweep ibsweep dc 2u pwl(0 0 5n 2u)
-vsweep colsweep 0 1
+* A second mirror, its output swept from 0 V to 1.5 V in 150 us for the saturation limit.
+* The sweep is a transient: a DC analysis could not find the operating point of the floating
+* pixel at slow_cold. At 10 mV/us the output capacitance carries about 0.1 nA against 2 uA.
+.param tsweep=150u
+vpixsweep pixsweep 0 pwl(0 0 5n {vddpix})
+ibsweep pixsweep ibsweep pwl(0 0 5n 2u)
+vsweep colsweep 0 pwl(0 0 {tsweep} 1.5)
 xsweep pixsweep ibsweep 0 colsweep 0 colbias
 
 .control
@@ -76,13 +75,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(fd) v(col) v(xcolumn.fdidle) i(vsweep)
+save v(fd) v(col) v(xcolumn.fdidle) v(colsweep) i(vsweep)
 
 * SATURATION LIMIT
 * the limit is where the sunk current falls 1 % below its value at 1 V
-dc vsweep 0 1.5 0.002
+tran 50n 150u 0 200n uic
+let level = v(colsweep)
 let sunk = -i(vsweep)
-wrdata sweep.dat sunk
+wrdata sweep.dat level sunk
 destroy all
 
 * IDLE FLOATING DIFFUSIONS

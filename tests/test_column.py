@@ -51,7 +51,7 @@ def write_records(directory, col_signal=0.55, col_reset=1.0):
     synth.write_table(directory / "idle.dat", np.linspace(0, 400e-9, 401), {"fd": np.full(401, 0.5)})
     synth.write_table(directory / "read.dat", time,
                       {"col": level, "fd": level + 1.0, "fdidle": np.full_like(time, 0.5)})
-    synth.write_table(directory / "sweep.dat", SWEEP, {"sunk": mirror()}, scale_name="v-sweep")
+    synth.write_table(directory / "sweep.dat", SWEEP * 1e-5, {"level": SWEEP, "sunk": mirror()})
 
 
 def arguments(directory):
