@@ -33,6 +33,22 @@ def saturation_limit(column, sunk, drop, reference=1.0):
     return float(column[i] + fraction * (column[i + 1] - column[i])), current
 
 
+def sweep_average(level, sunk):
+    """Sunk current against level from a sweep up and back down, the capacitive part cancelled."""
+    level = np.asarray(level, dtype=float)
+    sunk = np.asarray(sunk, dtype=float)
+    top = int(np.argmax(level))
+    up_level, up_sunk = level[:top + 1], sunk[:top + 1]
+    down_level, down_sunk = level[top:][::-1], sunk[top:][::-1]
+    if up_level.size < 3 or down_level.size < 3:
+        raise WaveError("the mirror sweep needs a rising and a falling part")
+    if not (np.all(np.diff(up_level) > 0) and np.all(np.diff(down_level) > 0)):
+        raise WaveError("the mirror sweep is not monotonic in each direction")
+    if down_level[0] > up_level[0] + 1e-3:
+        raise WaveError("the mirror sweep does not come back down")
+    return up_level, 0.5 * (up_sunk + np.interp(up_level, down_level, down_sunk))
+
+
 def headroom(col_signal, col_reset, limit):
     swing = col_reset - col_signal
     if swing < FULL_SWING:
@@ -48,7 +64,7 @@ def figures(directory, args):
     for name, instant, record in (("idle", args.idle_at, time), ("read", args.reset_at, read_time)):
         if not record[0] <= instant <= record[-1]:
             raise WaveError(f"the {name} record ends before {instant:g} s")
-    limit, current = saturation_limit(sweep["level"], sweep["sunk"], args.drop)
+    limit, current = saturation_limit(*sweep_average(sweep["level"], sweep["sunk"]), args.drop)
     col_signal = float(sample(read_time, read["col"], args.signal_at))
     col_reset = float(sample(read_time, read["col"], args.reset_at))
     result = headroom(col_signal, col_reset, limit)

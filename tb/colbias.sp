@@ -61,13 +61,15 @@ xcr4 tr 0 cap_cmim w=9.95u l=9.95u m=1
 xchr tr 0 cap_cmim w=8.2u l=8.2u m=1
 
 * MIRROR SWEEP
-* A second mirror, its output swept from 0 V to 1.5 V in 150 us for the saturation limit.
-* The sweep is a transient: a DC analysis could not find the operating point of the floating
-* pixel at slow_cold. At 10 mV/us the output capacitance carries about 0.1 nA against 2 uA.
-.param tsweep=150u
+* A second mirror, its output swept from 0 V to 1.5 V in 15 us and back for the saturation
+* limit. The sweep is a transient because a DC analysis could not find the operating point of
+* the floating pixel at slow_cold. At 0.1 V/us the output capacitance carries about 1 nA,
+* which the post script cancels by averaging the two directions. A slower sweep let the idle
+* FDs leak down into the photodiodes' forward region at 70 C.
+.param tsweep=15u
 vpixsweep pixsweep 0 pwl(0 0 5n {vddpix})
 ibsweep pixsweep ibsweep pwl(0 0 5n 2u)
-vsweep colsweep 0 pwl(0 0 {tsweep} 1.5)
+vsweep colsweep 0 pwl(0 0 {tsweep} 1.5 {2*tsweep} 0)
 xsweep pixsweep ibsweep 0 colsweep 0 colbias
 
 .control
@@ -79,7 +81,7 @@ save v(fd) v(col) v(xcolumn.fdidle) v(colsweep) i(vsweep)
 
 * SATURATION LIMIT
 * the limit is where the sunk current falls 1 % below its value at 1 V
-tran 50n 150u 0 200n uic
+tran 5n 30u 0 20n uic
 let level = v(colsweep)
 let sunk = -i(vsweep)
 wrdata sweep.dat level sunk

@@ -27,6 +27,23 @@ def test_limit_scales_with_the_knee():
     assert limit == pytest.approx(0.1 * np.arctanh(0.99), abs=5e-4)
 
 
+def test_sweep_average_cancels_the_capacitive_current():
+    # a capacitance that grows at low levels adds to the current going up and takes it going down
+    charge = 50e-9 * (1 + 1 / (0.05 + SWEEP))
+    level = np.concatenate([SWEEP, SWEEP[-2::-1]])
+    sunk = np.concatenate([mirror() + charge, (mirror() - charge)[-2::-1]])
+    averaged = column.sweep_average(level, sunk)
+    limit, _ = column.saturation_limit(*averaged, 0.01)
+    assert limit == pytest.approx(0.05 * np.arctanh(0.99), abs=5e-4)
+    biased, _ = column.saturation_limit(SWEEP, mirror() + charge, 0.01)
+    assert biased < limit - 0.005
+
+
+def test_sweep_without_return_fails():
+    with pytest.raises(WaveError):
+        column.sweep_average(SWEEP, mirror())
+
+
 def test_headroom_of_known_levels():
     result = column.headroom(0.55, 1.0, 0.13)
     assert result["headroom_mv"] == pytest.approx(1e3 * (1.0 - 0.35 - 0.13))
@@ -51,7 +68,9 @@ def write_records(directory, col_signal=0.55, col_reset=1.0):
     synth.write_table(directory / "idle.dat", np.linspace(0, 400e-9, 401), {"fd": np.full(401, 0.5)})
     synth.write_table(directory / "read.dat", time,
                       {"col": level, "fd": level + 1.0, "fdidle": np.full_like(time, 0.5)})
-    synth.write_table(directory / "sweep.dat", SWEEP * 1e-5, {"level": SWEEP, "sunk": mirror()})
+    level = np.concatenate([SWEEP, SWEEP[-2::-1]])
+    sunk = np.concatenate([mirror(), mirror()[-2::-1]])
+    synth.write_table(directory / "sweep.dat", np.arange(level.size) * 1e-8, {"level": level, "sunk": sunk})
 
 
 def arguments(directory):
