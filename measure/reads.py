@@ -218,21 +218,26 @@ def testmode(reads, args):
             "test_gain": test_gain, "dtest_v": test.d1, "d2_v": test.d2}
 
 
-def bus_capacitance(time, current, voltage, start, stop):
-    """Capacitance that a source charges over a window, C = -integral(i dt) / dV.
-
-    ngspice gives a source's current from its plus terminal through the source, so the
-    current that charges the bus is negative.
-    """
+def charge(time, current, start, stop):
     window = (time >= start) & (time <= stop)
     t, i = time[window], current[window]
     if t.size < 3:
-        raise WaveError("the bus ramp window holds too few samples")
-    change = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
-    if abs(change) < 1e-3:
-        raise WaveError("the bus probe does not move in its window")
-    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
-    return -charge / change
+        raise WaveError("a bus ramp window holds too few samples")
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def bus_capacitance(time, current, voltage, rise, fall):
+    """Capacitance that a source charges on a ramp up and back, C = -(Q_up - Q_down) / (dV_up - dV_down).
+
+    ngspice gives a source's current from its plus terminal through the source, so the
+    current that charges the bus is negative. A leakage current adds the same charge in both
+    windows and cancels.
+    """
+    change = [float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+              for start, stop in (rise, fall)]
+    if change[0] < 1e-3 or change[1] > -1e-3:
+        raise WaveError("the bus probe does not rise and fall in its windows")
+    return -(charge(time, current, *rise) - charge(time, current, *fall)) / (change[0] - change[1])
 
 
 def longwait(reads, args):
@@ -278,7 +283,7 @@ def figures(bench, path, args):
         result.update(power_figures(os.path.join(os.path.dirname(path), args.power), args))
     if args.bus:
         bus_time, bus = load(os.path.join(os.path.dirname(path), args.bus), ["probe", "bus2"])
-        capacitance = bus_capacitance(bus_time, bus["probe"], bus["bus2"], *args.bus_window)
+        capacitance = bus_capacitance(bus_time, bus["probe"], bus["bus2"], args.bus_rise, args.bus_fall)
         result["bus_pf"] = 1e12 * capacitance
     return result
 
@@ -295,8 +300,10 @@ def parser():
     parser.add_argument("--reach", type=float, default=0.005, help="allowed shortfall at each end (V)")
     parser.add_argument("--power", default=None, help="supply and hv gate table beside the waveforms")
     parser.add_argument("--bus", default=None, help="bus probe table beside the waveforms")
-    parser.add_argument("--bus-window", type=float, nargs=2, default=[310e-9, 390e-9],
-                        help="part of the probe ramp to integrate over (s)")
+    parser.add_argument("--bus-rise", type=float, nargs=2, default=[310e-9, 390e-9],
+                        help="part of the rising probe ramp to integrate over (s)")
+    parser.add_argument("--bus-fall", type=float, nargs=2, default=[410e-9, 490e-9],
+                        help="part of the falling probe ramp to integrate over (s)")
     parser.add_argument("--average-from", type=float, default=100e-9, help="power average start (s)")
     return parser
 

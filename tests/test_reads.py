@@ -287,18 +287,38 @@ def test_record_without_strobe_fails(tmp_path):
 
 # BUS CAPACITANCE
 
+def probe(capacitance=1.5e-12, leakage=0.0):
+    time = np.linspace(0, 600e-9, 6001)
+    voltage = np.interp(time, [0, 300e-9, 400e-9, 500e-9, 600e-9], [0.3, 0.3, 0.9, 0.3, 0.3])
+    # leakage out of the bus that grows with its level, as the idle PMOS pairs' does
+    current = -capacitance * np.gradient(voltage, time) + leakage * voltage / 0.9
+    return time, current, voltage
+
+
 def test_bus_capacitance_of_known_ramp():
-    time = np.linspace(0, 500e-9, 5001)
-    voltage = np.interp(time, [0, 300e-9, 400e-9, 500e-9], [0.3, 0.3, 0.9, 0.9])
-    current = -1.5e-12 * np.gradient(voltage, time)
-    assert reads.bus_capacitance(time, current, voltage, 310e-9, 390e-9) == pytest.approx(1.5e-12, rel=1e-3)
-    assert reads.bus_capacitance(time, -current, voltage, 310e-9, 390e-9) == pytest.approx(-1.5e-12, rel=1e-3)
+    time, current, voltage = probe()
+    rise, fall = (310e-9, 390e-9), (410e-9, 490e-9)
+    assert reads.bus_capacitance(time, current, voltage, rise, fall) == pytest.approx(1.5e-12, rel=1e-3)
+    time, current, voltage = probe(capacitance=0.75e-12)
+    assert reads.bus_capacitance(time, current, voltage, rise, fall) == pytest.approx(0.75e-12, rel=1e-3)
+
+
+def test_bus_capacitance_leaves_out_leakage():
+    time, current, voltage = probe(leakage=2e-6)
+    capacitance = reads.bus_capacitance(time, current, voltage, (310e-9, 390e-9), (410e-9, 490e-9))
+    assert capacitance == pytest.approx(1.5e-12, rel=1e-3)
+    one_way = -reads.charge(time, current, 310e-9, 390e-9) / 0.48
+    assert one_way < 1.4e-12
 
 
 def test_bus_capacitance_without_ramp_fails():
-    time = np.linspace(0, 500e-9, 5001)
+    time = np.linspace(0, 600e-9, 6001)
+    flat = np.full_like(time, 0.3)
     with pytest.raises(WaveError):
-        reads.bus_capacitance(time, np.zeros_like(time), np.full_like(time, 0.3), 310e-9, 390e-9)
+        reads.bus_capacitance(time, np.zeros_like(time), flat, (310e-9, 390e-9), (410e-9, 490e-9))
+    _, current, voltage = probe()
+    with pytest.raises(WaveError):
+        reads.bus_capacitance(time, current, voltage, (410e-9, 490e-9), (310e-9, 390e-9))
 
 
 # LONG WAIT
