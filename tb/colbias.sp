@@ -89,8 +89,8 @@ destroy all
 
 * IDLE FLOATING DIFFUSIONS
 * A dark pixel reset and then deselected leaves its FD at the highest idle level,
-* where the 255 idle followers are closest to conducting. The column model holds
-* its idle rows at the level that this run finds.
+* where the 255 idle followers are closest to conducting. The column model starts
+* its idle rows at the highest level that this run finds over the corners.
 alterparam tdesel = 250n
 alterparam photo = 0
 reset
