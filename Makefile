@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set u
 VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl read test signoff longwait mismatch clean
+.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings clean
 
 all: netlist rtl
 
@@ -40,6 +40,18 @@ longwait: setup all
 # offset over 200 fixed seeds
 mismatch: setup all
 	signoff sim signoff/channel.toml offset --corner typ --samples 200 -j $(JOBS) --out $(BUILD)/signoff/mismatch
+
+# each block's shortest bench at the crossings of the ranges, logs in build/crossings
+CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := colbias loop psrr noise settle
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
+
+crossings: setup all
+	$(MAKE) $(CROSSING_RUNS)
+
+$(BUILD)/crossings/%.log:
+	@mkdir -p $(BUILD)/crossings
+	signoff sim signoff/long/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 --out $(BUILD)/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
 
 netlist: $(NETLISTS)
 

@@ -18,9 +18,11 @@ xbus bus vdd 0 busload
 
 * DC PATHS
 * Stand in for the charge that the floating islands and tops hold in D1. They put the
-* output at VREF for the operating point and are open above 10 kHz.
-rtop tr vcm 1G
-rpdc p vcm 1G
-rfbdc bus n 3G
-rndc n 0 1G
+* output at VREF for the operating point and are open above 10 kHz. The divider on N
+* holds N at VCM (0.12 V) with the bus at VREF (0.2 V). At 1 GOhm the off switches'
+* leakage took the output to 0.09 V at fast_hot, so the paths are 100 to 300 MOhm.
+rtop tr vcm 100meg
+rpdc p vcm 100meg
+rfbdc bus n 200meg
+rndc n 0 300meg
 .ends d1_channel

@@ -1,38 +1,46 @@
 # Column readout channel
 
-A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It samples a pixel's signal and reset levels onto bottom-plate sampled cap_cmim capacitors, forms their doubled difference in a pseudo-differential switched-capacitor DTS amplifier (folded cascode with a class-AB output), and settles it onto a shared 1.5 pF bus as D1, then its own offset as D2. The pixel value is D1 - D2.
+A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It samples a pixel's signal and reset levels onto bottom-plate sampled cap_cmim capacitors, forms their doubled difference in a pseudo-differential switched-capacitor DTS amplifier (folded cascode with Ahuja compensation and a class-AB output), and settles it onto a shared 1.5 pF bus as D1, then its own offset as D2. The pixel value is D1 - D2.
 
 ```
  pixel 2T --COL--+- colbias (hv cascode mirror + PRE)
-                 +- SHS - TS -|CS|- BS/BSP - P -+- folded cascode - class AB (EN) - BUS
-                 +- SHR - TR -|CR|- BR/BRN - N -+   CF to BUS, CFP to VREF, CTN, CTP
+ + 255 idle rows +- SHS - TS -+                     drawn core dts_core (layout/dts_core.tcl)
+                 +- SHR - TR -+--> |CS|- BS/BSP - P -+- folded cascode - class AB (EN) -+- BUS (1.5 pF,
+                    XBAR ties     |CR|- BR/BRN - N -+   CF to BUS, CFP to VREF, CTN, CTP |   32 channels)
  sequencer (SystemVerilog, d_cosim) -> lv switches, hv switches through level shifters
 ```
 
-## Results (schematic)
+## Results
 
-Every figure below comes from the whole sign-off run, `signoff run signoff/channel.toml`, in the clean-clone CI run of 2026-12-22, on the schematic netlists: no layout is drawn or extracted yet. Worst is over the four corners (typ, slow_cold, slow_hot, fast_hot); noise is at 70 C.
+Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Figures are from the schematic netlists in the whole sign-off run `signoff run signoff/channel.toml` of 2026-12-23, except phase margin and PSRR, which come from single-bench runs (`signoff sim`) after the loop benches' DC paths were changed to hold the output at VREF. The drawn core is signed off alone (below), but the channel still simulates its schematic leaves.
 
 | row | limit | typ | worst (corner) | status |
 |---|---|---|---|---|
-| gain of D1 - D2, whole channel ramp | 1.94 to 2.06 V/V | 2.001 | 1.995 (slow_hot), 2.009 (fast_hot) | met |
-| phase margin | at least 60 deg | 72.9 | 66.8 (slow_cold) | met |
-| D1 settling, 400 mV to 0.1 % | at most 50 ns | 43.3 | 43.8 (fast_hot) | met |
-| D1 settling, stretch | at most 30 ns | 43.3 | 43.8 (fast_hot) | missed |
-| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.041 | 0.21 (fast_hot) | met |
-| offset after subtraction, 20 seeds | at most 1.5 mV | 0.37 at most | | met |
-| supply step shift | at most 1 mV | 0.084 | 0.35 (fast_hot) | met |
-| input-referred noise | at most 300 uV rms | 501 | 503 (fast_hot) | missed |
-| test-mode gain error | at most 1 % | 0.073 | 1.81 (fast_hot) | missed |
-| power | at most 800 uW | 266 | | met |
-| PSRR at 100 kHz, stretch | at least 45 dB | 38.7 | 37.3 (slow_hot) | missed |
-| column headroom | at least 100 mV | 922 | 587 (slow_cold) | met |
+| gain of D1 - D2, whole channel ramp | 1.94 to 2.06 V/V | 2.0005 | 1.9996 (slow_hot) | met |
+| phase margin | at least 60 deg | 82.7 | 76.1 (slow_cold) | met |
+| D1 settling, 400 mV to 0.1 % | at most 50 ns | 35.3 | 37.6 (slow_hot) | met on the schematic, not yet on the extracted core |
+| D1 settling, stretch | at most 30 ns | 35.3 | 37.6 (slow_hot) | missed (stretch) |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.061 | 0.061 (typ) | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | | 1.12 (seed 2) | met |
+| offset after subtraction, no mismatch | at most 1.5 mV | 0.39 | 0.55 (fast_hot) | met |
+| supply step shift | at most 1 mV | 0.048 | 0.16 (fast_hot) | met on the schematic, not yet on the extracted core |
+| input-referred noise at 70 C, estimate from .noise | at most 300 uV rms | 326 | 338 (fast_hot) | missed, pending |
+| test-mode gain error | at most 1 % | 0.38 | 0.41 (fast_hot) | met |
+| power, every supply | at most 800 uW | 660 | | met |
+| amplifier PSRR at 100 kHz, stretch | at least 45 dB | 47.7 | 45.1 (slow_hot) | met (stretch) |
+| column headroom | at least 100 mV | 746 | 414 (slow_cold) | met |
 
-Printed beside the rows at typ: bus 1.51 pF, slewing 6.3 ns, feedback factor 0.243, amplifier quiescent current 271 uA, largest hv gate 3.33 V, over-range pixel monotonic. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the two stretch rows, which gate nothing and which the sign-off does not let the list hold.
+Printed beside the rows: bus 1.49 pF at typ (1.39 to 1.59 pF elsewhere), feedback factor 0.254 to 0.262, amplifier quiescent current 556 uA at typ, strobe to EN falling 5.0 ns, largest hv gate 3.33 V, over-range pixel 628 to 734 mV past its reset level and monotonic. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the stretch rows, which gate nothing.
+
+The drawn core passes its own sign-off, `signoff run signoff/dts_core.toml`: DRC and LVS clean, 77,849 um2, 1,580 fF of extracted wiring, and core phase margin 73.8 deg at worst on the extracted netlist. The crossings of the specification's ranges are in doc/crossings.md, the long runs in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Icarus Verilog, Magic and KLayout. Only a last line of SIGNOFF PASS is signed off.
 
-    make read    # sets up and runs the whole-channel ramp read at typical (D1, D2, gain)
-    make test    # sets up and passes the tests
+    make read       # sets up and runs the whole-channel ramp read at typical (D1, D2, gain)
+    make test       # sets up and passes the tests
+    make layout     # draws the core into build/dts_core.gds and doc/dts_core_layout.png
+    make crossings  # each block's shortest bench at the crossings of the ranges
+    make longwait   # last channel of a 32-channel bus after the full wait, fast_hot
+    make mismatch   # offset over 200 fixed seeds

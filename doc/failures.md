@@ -3,9 +3,26 @@
 - **Pixel FD below ground.** The first pixel coupled 0.65 of the select step onto FD, so a deselected bright pixel went below 0 V and the photodiode junction stopped the ramp transient with a time step too small. The select capacitor was cut from 22 fF to 10 fF (coupling about 0.45).
 - **Offset of 3 mV after subtraction.** With the top plates floating after sampling, SHS and SHR turn-off charge moved TS and TR, and the floating bottom plates SP and SN with them, 110 mV to 200 mV below VCM. BS and BR then conducted in weak inversion during the wait, differently on each side. A 100 fF hold capacitor from each top plate to ground keeps the bottom plates near VCM. The residual fell to 0.39 mV at most over 20 seeds at typ.
 - **Failed operating points.** Three of twenty mismatch seeds found no operating point. Every supply of the whole-channel rig now ramps from 0 V in 5 ns so that the operating point is the trivial one.
-- **Loop margin above 180 degrees.** The loop bench took 180 degrees plus the continuous phase, so a loop with an extra inversion read 316 degrees. The margin is now 180 degrees less the wrapped crossover phase.
+- **Loop margin above 180 degrees.** The loop bench took 180 degrees plus the continuous phase, so a loop with an extra inversion read 316 degrees. The next formula, 180 degrees less the wrapped crossover phase, never looked at the low-frequency phase, so an inverted loop with a lag under 120 degrees still passed, and the planted compensation fault (136 degrees at crossover, +89 degrees at 1 MHz) was caught only by that accident. The margin now comes from measure/loop.py, which unwraps the phase from its lag at 1 MHz taken in 0 to 360 degrees, so an inverted loop keeps its extra 180 degrees and reads a negative margin. The fault reads -40 degrees at slow_hot on the first-cut amplifier.
 - **Extra sequencer ticks at slow_cold.** The bridge into the sequencer read the clock as unknown between 0.45 V and 0.65 V. When a time point fell inside a clock edge the RTL saw two rising edges (0 to x, then x to 1), so the row ran up to three ticks early and the reads lost their D2 strobe. The bridge now has one threshold at half the supply.
-- **Ramp transient stalled at power-up.** With the supplies ramping from 0 V, the selected pixel's floating diffusion sat near 0 V, where the kit photodiode junction (17.9 kOhm series resistance on about 12 fF) held ngspice at sub-picosecond steps; in a copy of the typ ramp deck, 1 ns of simulated time took over a minute, and in CI the read hit the 30-minute limit. The selected FD now starts at 0.3 V like the idle rows (a row left from an earlier frame), and every whole-channel transient starts from the all-zero state with its bias currents ramped too. The same copy then ran the whole ramp read in 4.7 minutes.
+- **Ramp transient stalled at power-up.** With the supplies ramping from 0 V, the selected pixel's floating diffusion sat near 0 V, where the kit photodiode junction (17.9 kOhm series resistance on about 12 fF) held ngspice at sub-picosecond steps; in a copy of the typ ramp deck, 1 ns of simulated time took over a minute, and in CI the read hit the 30-minute limit. The decks then set .ic v(fd)=0.3 on the selected FD, and every whole-channel transient starts from the all-zero state with its bias currents ramped too. A later look at the waveforms showed FD at 0.04 to 0.08 V at the first step, so the node .ic does not hold the FD level; what helps is the initial condition it gives the photodiode junction. The same copy then ran the whole ramp read in 4.7 minutes.
 - **Column bench mirror sweep on a ramped supply.** The DC sweep of the second mirror used the ramped VDDPIX, which reads 0 V in a DC analysis, so the mirror sank 0.1 pA and the limit came out wrong. The swept mirror has its own steady supply.
 - **Sampling noise far below kT/C.** The noise bench drove the column through a noiseless 20 kOhm resistor, so only the switch's share of each sample's kT/C was counted (6 uV in a single-bench run at typ). The resistor, standing for the follower's output resistance, is now noisy, and each sample reads 111 uV at typ and 70 C in the sign-off run of the clean-clone CI.
 - **D2 moved with the signal at the slow corners.** The 0.3 um island resets settled the islands (about 0.5 pF with the bottoms connected) with a 4 ns time constant at slow_hot, so the 20 ns D2 reset pulse left about 1 % of the D1 excursion on P and N (island waveforms of the slow_hot ramp read). D2 then rose with the signal, by 17 mV over the ramp, and the gain of D1 - D2 read 1.904 at slow_hot and 1.932 at slow_cold in a local sign-off run; test mode missed by the same error. NRST and PRST are now 0.8 um wide. In the sign-off run of the clean-clone CI the ramp reads 1.995 at slow_hot, test mode 0.20 % there, and the offset over 20 seeds stays at 0.37 mV at most.
+- **Whole-channel transients stalled at fast_hot.** With the column driven from the pixel column in every bench, an initial condition on the idle select capacitors alone (behind the kit's series resistance), or none on the idle floating diffusions, held ngspice at femtosecond steps at power-up. spice/column.spice now sets both the node .ic on FDIDLE and the capacitor's own ic, at the idle level of the fast_hot colbias run (0.90 V).
+- **Ramp stopped at 10.3 us at typ.** The over-range charge landed while SEL was low and took FD below ground. It now lands in the read's own signal phase, with 20 units of charge, which takes the column 627 to 734 mV down over the corners (first ramp runs of the pixel-driven benches, schematic, first-cut amplifier).
+- **Column DC point failed at slow_cold.** The floating pixel photodiode stopped the DC sweep of the mirror. The mirror is now swept in a slow transient, up and back, and the two directions are averaged, because a one-way sweep read the limit about 9 mV low from the output capacitance current.
+- **Dark pixel levels 10 to 22 mV apart.** Soft-reset lag and droop separate a dark pixel's signal and reset levels, so its raw D1 - D2 is not the offset. The offset bench takes the zero-input intercept through a brighter read and a dark read, and the supply and long-wait changes are referred back at the nominal gain of 2.
+- **INL's lowest read fell short.** The floating diffusion droops 5 mV (typ) to 16 mV (fast_hot) between rows, so the inl charges now allow for it.
+- **Bus capacitance read 1.663 pF at fast_hot.** Idle PMOS leakage was counted as capacitance by the one-way probe ramp. The settle bench now ramps the probe up and back.
+- **Large input pair loaded the islands.** A 140u/0.2u pair put about 200 fF of gate on each island and the noise read 413 uV at typ. The pair is now 70u/0.13u at gm/Id 16.
+- **Miller compensation unstable at the slow corners.** Cc from the output to XN (3 to 4 pF) left 23 degrees of margin at slow_cold, because the VBFP stack is starved at 1.08 V, and D1 took 60 ns at typ. The amplifier went back to Ahuja compensation on F2 with 3.5 pF.
+- **Bias filters starved the first stage.** Filters of about 0.5 MOhm on VBN and VBP took about 1 us to charge, so F2 sat at 0 V through the first read and the loop was open. They are now about 0.1 MOhm, and the internal mirrors take the unfiltered diode nodes.
+- **Floating-gate kick with large decoupling.** 1 pF on VBFN and VBFP let the enable kick ring for about 50 ns and D1 settled in 72 ns at slow_cold. They are 0.1 pF now, VBCP 0.25 pF, and EN parks only the output gates behind pass gates, so the floating pair stays biased.
+- **Half-unit test capacitors.** CT at half a unit put the -0.5 mV residual offset on a 57 mV test step and the test gain read 0.95 % off at typ. CT is a whole unit again.
+- **Column mirror at L of 16 um lost its DC point.** With the gate capacitor added, the colbias sweep failed at slow_hot and fast_hot. The mirror is at L of 8 um.
+- **Noise bench operating point in the transfer state.** The tied tops had no DC path, so .noise had no operating point. Noiseless 1 GOhm holders now sit on TS and TR, and P is held at VCM.
+- **Drawn core, halved lengths.** Tcl integer division of a 1 um length placed the L = 1 um units half a length off, so their drains and sources floated in LVS. Every halving in layout/dts_core.tcl is a real division.
+- **Drawn core, DRC on short units and guard rings.** The kit generator's via1 on gates and full-length contact columns broke M2.b, V1.b and M1.d on short units, and a guard ring drawn as one contact strip broke Cnt.c, Cnt.g2 and M1.c1. Drains and sources take one via at the column top, gates come down on metal 1, and the ring is a diffusion strip with a contact strip down its middle.
+- **Drawn core, margin and gain from wiring.** Long drain and source stubs and far spines cut the extracted margin to 51 degrees at slow_cold (first-cut amplifier). FB beside island P (10.7 fF) was positive feedback worth about 3.5 % of gain, and the CS and CR tops beside the islands added up to 12 fF. Fast nodes now take the inner tracks, VSS separates FB from P, the tops are kept away from the islands, and matched pairs run equal track lengths, which cut the P and N difference from 10 fF to 5.5 fF.
+- **Slewing interval misread (not mended).** The settle bench's slewing_ns takes the time until the bus slope falls below half of its peak for good. The peak comes from the 60 mV jump just after EN rises, so the 18 ns ramp at slow_hot (about 23 V/us) reads as 1.1 ns. The figure gates no row, and the settling row is measured from the band entry, which is right.
