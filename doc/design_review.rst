@@ -5,8 +5,8 @@ The plan was reviewed before design work, and a second review of the plan added 
 channel was then reviewed against its waveforms (R3-1 to R3-14), and the revised budgets once more (R4-1 to R4-5).
 The table keeps each finding with its failing case, its fix, the test or run that covers it, and the result
 measured so far. Results are from the schematic, from the whole sign-off run ``signoff run signoff/channel.toml``
-of 2026-12-23, except the loop and PSRR figures, which come from single-bench runs (``signoff sim``) after the D1
-bench's DC paths were changed, and the crossings (doc/crossings.md). Where a result says 'not run', no run was made.
+in the clean-clone CI run of 2026-12-23, except the crossings (doc/crossings.md) and the long-wait read
+(doc/long_runs.md). Where a result says 'not run', no run was made.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ bench's DC paths were changed, and the crossings (doc/crossings.md). Where a res
      - major
      - negative feedback required at low frequency, margin from the unwrapped phase
      - tests on known loops (healthy, inverted, 45 degrees); the fault still fails phase_margin
-     - margin from measure/loop.py with tests on healthy, inverted and 45-degree loops; the planted fault reads 47 degrees at slow_hot on the redesigned amplifier and fails phase_margin
+     - margin from measure/loop.py with tests on healthy, inverted and 45-degree loops; the planted fault reads -48 to -52 degrees (an inverted loop) at the four corners and fails phase_margin
    * - R3-7
      - the supply step landed 12 ns before BR opened, stepped only the analog supply, and took VDD to 1.35 V at fast_hot
      - major
@@ -202,7 +202,7 @@ bench's DC paths were changed, and the crossings (doc/crossings.md). Where a res
 What sets each met row
 ----------------------
 
-We looked at the waveform behind each of these figures at its worst corner, in the run folders of the sign-off run.
+We looked at the waveform behind each of these figures at its worst corner, in the run folders of a local sign-off run of the same design, whose figures equal the CI run's.
 
 - Settling (37.6 ns, slow_hot) is set first by slewing. The bus ramps from VREF to D1 (0.63 V) in about 18 ns,
   about 23 V/us, because the Ahuja branch carries about 56 uA into 3.5 pF, well below the tail's 400 uA. A ringing

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import WaveError, load, sample
+from measure.waves import WaveError, load, sample, print_figures
 
 FULL_SWING = 0.35                  # V, the pixel's full swing
 
@@ -84,14 +84,7 @@ def main(argv=None):
     parser.add_argument("--idle-at", type=float, required=True, help="idle FD instant (s)")
     parser.add_argument("--drop", type=float, default=0.01, help="current drop that marks the limit")
     args = parser.parse_args(argv)
-    try:
-        result = figures(args.dir, args)
-    except WaveError as error:
-        print(f"measure.column: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.column", lambda: figures(args.dir, args))
 
 
 if __name__ == "__main__":

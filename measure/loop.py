@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import WaveError, load
+from measure.waves import WaveError, load, print_figures
 
 CONFIGURATIONS = {"d1": "pm_d1_deg", "ts": "pm_test_deg"}
 SIGNALS = ["t_d1_re", "t_d1_im", "t_ts_re", "t_ts_im", "beta_re", "beta_im", "gain_re", "gain_im"]
@@ -80,14 +80,7 @@ def main(argv=None):
                         help="frequency on the single-pole slope, above the DC paths (Hz)")
     args = parser.parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.dat")
-    try:
-        result = figures(path, args.reference)
-    except WaveError as error:
-        print(f"measure.loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.loop", lambda: figures(path, args.reference))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import WaveError, load
+from measure.waves import WaveError, load, print_figures
 
 SIGNALS = ["in_out_re", "in_out_im", "in_diff_re", "in_diff_im",
            "sup_out_re", "sup_out_im", "sup_diff_re", "sup_diff_im"]
@@ -53,14 +53,7 @@ def main(argv=None):
     parser.add_argument("--at", type=float, default=1e5, help="frequency (Hz)")
     args = parser.parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "psrr.dat")
-    try:
-        result = figures(path, args.at)
-    except WaveError as error:
-        print(f"measure.psrr: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.psrr", lambda: figures(path, args.at))
 
 
 if __name__ == "__main__":

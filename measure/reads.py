@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure.power import power_figures
-from measure.waves import WaveError, crossings, load, sample, settling_time, slewing_interval
+from measure.waves import WaveError, crossings, load, sample, settling_time, slewing_interval, print_figures
 
 SIGNALS = ["col", "bus", "bs", "br", "en", "d1v", "d2v", "vdd", "vref", "vcm", "vtst"]
 
@@ -311,14 +311,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "reads.dat")
-    try:
-        result = figures(args.bench, path, args)
-    except WaveError as error:
-        print(f"measure.reads {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"measure.reads {args.bench}", lambda: figures(args.bench, path, args))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Waveform reading and edge timing for the channel benches."""
 
+import sys
+
 import numpy as np
 
 
@@ -86,3 +88,15 @@ def slewing_interval(time, value, start, end):
         return 0.0
     fast = np.nonzero(slope >= 0.5 * peak)[0]
     return float(t[fast[-1]] - start)
+
+
+def print_figures(program, compute):
+    """Print each figure as 'name = value', or the error and exit status 1."""
+    try:
+        result = compute()
+    except WaveError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -12,7 +12,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 ## Results
 
-Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Figures are from the schematic netlists in the whole sign-off run `signoff run signoff/channel.toml` of 2026-12-23, except phase margin and PSRR, which come from single-bench runs (`signoff sim`) after the loop benches' DC paths were changed to hold the output at VREF. The drawn core is signed off alone (below), but the channel still simulates its schematic leaves.
+Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Figures are from the schematic netlists in the whole sign-off run `signoff run signoff/channel.toml` of the clean-clone CI run of 2026-12-23. The drawn core is signed off alone (below), but the channel still simulates its schematic leaves.
 
 | row | limit | typ | worst (corner) | status |
 |---|---|---|---|---|

@@ -3,7 +3,7 @@
 - **Pixel FD below ground.** The first pixel coupled 0.65 of the select step onto FD, so a deselected bright pixel went below 0 V and the photodiode junction stopped the ramp transient with a time step too small. The select capacitor was cut from 22 fF to 10 fF (coupling about 0.45).
 - **Offset of 3 mV after subtraction.** With the top plates floating after sampling, SHS and SHR turn-off charge moved TS and TR, and the floating bottom plates SP and SN with them, 110 mV to 200 mV below VCM. BS and BR then conducted in weak inversion during the wait, differently on each side. A 100 fF hold capacitor from each top plate to ground keeps the bottom plates near VCM. The residual fell to 0.39 mV at most over 20 seeds at typ.
 - **Failed operating points.** Three of twenty mismatch seeds found no operating point. Every supply of the whole-channel rig now ramps from 0 V in 5 ns so that the operating point is the trivial one.
-- **Loop margin above 180 degrees.** The loop bench took 180 degrees plus the continuous phase, so a loop with an extra inversion read 316 degrees. The next formula, 180 degrees less the wrapped crossover phase, never looked at the low-frequency phase, so an inverted loop with a lag under 120 degrees still passed, and the planted compensation fault (136 degrees at crossover, +89 degrees at 1 MHz) was caught only by that accident. The margin now comes from measure/loop.py, which unwraps the phase from its lag at 1 MHz taken in 0 to 360 degrees, so an inverted loop keeps its extra 180 degrees and reads a negative margin. The fault reads -40 degrees at slow_hot on the first-cut amplifier.
+- **Loop margin above 180 degrees.** The loop bench took 180 degrees plus the continuous phase, so a loop with an extra inversion read 316 degrees. The next formula, 180 degrees less the wrapped crossover phase, never looked at the low-frequency phase, so an inverted loop with a lag under 120 degrees still passed, and the planted compensation fault (136 degrees at crossover, +89 degrees at 1 MHz) was caught only by that accident. The margin now comes from measure/loop.py, which unwraps the phase from its lag at 1 MHz taken in 0 to 360 degrees, so an inverted loop keeps its extra 180 degrees and reads a negative margin. The fault read -40 degrees at slow_hot on the first-cut amplifier, and -48 to -52 degrees at the four corners on the redesigned one (clean-clone CI run of 2026-12-23).
 - **Extra sequencer ticks at slow_cold.** The bridge into the sequencer read the clock as unknown between 0.45 V and 0.65 V. When a time point fell inside a clock edge the RTL saw two rising edges (0 to x, then x to 1), so the row ran up to three ticks early and the reads lost their D2 strobe. The bridge now has one threshold at half the supply.
 - **Ramp transient stalled at power-up.** With the supplies ramping from 0 V, the selected pixel's floating diffusion sat near 0 V, where the kit photodiode junction (17.9 kOhm series resistance on about 12 fF) held ngspice at sub-picosecond steps; in a copy of the typ ramp deck, 1 ns of simulated time took over a minute, and in CI the read hit the 30-minute limit. The decks then set .ic v(fd)=0.3 on the selected FD, and every whole-channel transient starts from the all-zero state with its bias currents ramped too. A later look at the waveforms showed FD at 0.04 to 0.08 V at the first step, so the node .ic does not hold the FD level; what helps is the initial condition it gives the photodiode junction. The same copy then ran the whole ramp read in 4.7 minutes.
 - **Column bench mirror sweep on a ramped supply.** The DC sweep of the second mirror used the ramped VDDPIX, which reads 0 V in a DC analysis, so the mirror sank 0.1 pA and the limit came out wrong. The swept mirror has its own steady supply.
@@ -26,3 +26,4 @@
 - **Drawn core, DRC on short units and guard rings.** The kit generator's via1 on gates and full-length contact columns broke M2.b, V1.b and M1.d on short units, and a guard ring drawn as one contact strip broke Cnt.c, Cnt.g2 and M1.c1. Drains and sources take one via at the column top, gates come down on metal 1, and the ring is a diffusion strip with a contact strip down its middle.
 - **Drawn core, margin and gain from wiring.** Long drain and source stubs and far spines cut the extracted margin to 51 degrees at slow_cold (first-cut amplifier). FB beside island P (10.7 fF) was positive feedback worth about 3.5 % of gain, and the CS and CR tops beside the islands added up to 12 fF. Fast nodes now take the inner tracks, VSS separates FB from P, the tops are kept away from the islands, and matched pairs run equal track lengths, which cut the P and N difference from 10 fF to 5.5 fF.
 - **Slewing interval misread (not mended).** The settle bench's slewing_ns takes the time until the bus slope falls below half of its peak for good. The peak comes from the 60 mV jump just after EN rises, so the 18 ns ramp at slow_hot (about 23 V/us) reads as 1.1 ns. The figure gates no row, and the settling row is measured from the band entry, which is right.
+- **Loop and PSRR benches off their operating point.** With VCM raised to 0.12 V, the D1 bench's DC divider on N (3 GOhm over 1 GOhm) held the output at 0.50 to 0.72 V instead of VREF, and at fast_hot the off switches' leakage through 1 GOhm paths pulled it to 0.09 V. The divider now holds N at VCM with the bus at VREF (200 MOhm over 300 MOhm, 100 MOhm on the tops and P), so the output sits at 0.17 to 0.20 V. The worst margin went from 79.0 to 76.1 degrees at slow_cold (single-bench runs, then the clean-clone CI run of 2026-12-23).
