@@ -80,15 +80,15 @@ $(BUILD)/settle2.vvp: $(RTL)
 	iverilog -g2012 -Wall -s seq_cosim -P seq_cosim.COLUMNS=2 -P seq_cosim.D1_TICKS=15 -o $@ $(RTL)
 
 # DRAWN CORE
-# The schematic of the drawn core is its leaves under the two upper levels. Its wire
-# estimates are left out, because the extracted core carries its own wiring.
+# The schematic of the drawn core is its leaves under the two upper levels. It has no
+# wire estimates: every bench simulates the extracted core, which carries its own wiring.
 CORE_PARTS := $(BUILD)/dtsnet.spice $(BUILD)/foldcascode.spice $(BUILD)/classab.spice $(BUILD)/ampbias.spice spice/dts_amp.spice spice/dts_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 netlist: $(BUILD)/dts_core.spice
 
 $(BUILD)/dts_core.spice: $(CORE_PARTS)
-	cat $^ | sed '/ cparasitic /d' > $@
+	cat $^ > $@
 
 all: layout
 

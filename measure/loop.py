@@ -1,4 +1,5 @@
-"""Phase margin, crossover and feedback factor of the DTS loop from its AC record."""
+"""Phase margin, crossover and feedback factor of the DTS loop from its AC record of three
+injections a configuration."""
 
 import argparse
 import os
@@ -9,7 +10,39 @@ import numpy as np
 from measure.waves import WaveError, load, print_figures
 
 CONFIGURATIONS = {"d1": "pm_d1_deg", "ts": "pm_test_deg"}
-SIGNALS = ["t_d1_re", "t_d1_im", "t_ts_re", "t_ts_im", "beta_re", "beta_im", "gain_re", "gain_im"]
+RUNS = ("b", "p", "n")
+NODES = ("bus", "p", "n")
+
+
+def signals(configurations):
+    """Column names of the record: each configuration's three runs (current injected at BUS,
+    at island P, at island N), each with its bus and island voltages."""
+    return [f"{c}_{run}_{node}_{part}" for c in configurations for run in RUNS for node in NODES
+            for part in ("re", "im")]
+
+
+def return_ratio(bus_run, p_run, n_run):
+    """Return ratio of the DTS loop, its feedback factor and the amplifier's gain.
+
+    Each run is a (bus, p, n) triple of complex voltages. The run injected at BUS gives the
+    network's transfer from the bus to the islands, bp = p / bus and bn = n / bus. The runs
+    injected at the islands carry no current at BUS, so there bus = ap p + an n, and the two
+    solve for the amplifier's partial gains ap and an. The loop product is ap bp + an bn and
+    the return ratio t is its negative, so negative feedback gives t > 0 at low frequency.
+    """
+    bus_b, p_b, n_b = (np.asarray(v, dtype=complex) for v in bus_run)
+    bus_1, p_1, n_1 = (np.asarray(v, dtype=complex) for v in p_run)
+    bus_2, p_2, n_2 = (np.asarray(v, dtype=complex) for v in n_run)
+    if np.any(bus_b == 0):
+        raise WaveError("the run injected at BUS has no bus voltage")
+    determinant = p_1 * n_2 - n_1 * p_2
+    if np.any(np.abs(determinant) <= 1e-12 * np.abs(p_1 * n_2)):
+        raise WaveError("the two island runs do not tell P from N")
+    ap = (bus_1 * n_2 - n_1 * bus_2) / determinant
+    an = (p_1 * bus_2 - bus_1 * p_2) / determinant
+    bp = p_b / bus_b
+    bn = n_b / bus_b
+    return -(ap * bp + an * bn), bn - bp, 0.5 * (ap - an)
 
 
 def log_interp(frequency, target, values):
@@ -53,23 +86,30 @@ def margin(frequency, loop, reference):
     return 180.0 - log_interp(frequency, crossover, lag), crossover, lag_reference
 
 
-def figures(path, reference):
-    frequency, waves = load(path, SIGNALS)
+def figures(path, reference, configurations=tuple(CONFIGURATIONS)):
+    frequency, waves = load(path, signals(configurations))
+
+    def run(configuration, injection):
+        return tuple(waves[f"{configuration}_{injection}_{node}_re"]
+                     + 1j * waves[f"{configuration}_{injection}_{node}_im"] for node in NODES)
+
     result = {}
     crossovers = {}
-    for name, label in CONFIGURATIONS.items():
-        loop = waves[f"t_{name}_re"] + 1j * waves[f"t_{name}_im"]
+    for name in configurations:
+        label = CONFIGURATIONS[name]
+        loop, beta, gain = return_ratio(*(run(name, injection) for injection in RUNS))
         pm, crossover, lag = margin(frequency, loop, reference)
         result[label] = pm
         result[f"lag_ref_{name}_deg"] = lag
         crossovers[name] = crossover
-    result["pm_deg"] = min(result[label] for label in CONFIGURATIONS.values())
-    result["ugf_mhz"] = 1e-6 * crossovers["d1"]
-    result["ugf_test_mhz"] = 1e-6 * crossovers["ts"]
-    beta = np.abs(waves["beta_re"] + 1j * waves["beta_im"])
-    gain = np.abs(waves["gain_re"] + 1j * waves["gain_im"])
-    result["beta"] = log_interp(frequency, reference, beta)
-    result["gbw_mhz"] = 1e-6 * reference * log_interp(frequency, reference, gain)
+        if name == configurations[0]:
+            result["beta"] = log_interp(frequency, reference, np.abs(beta))
+            result["gbw_mhz"] = 1e-6 * reference * log_interp(frequency, reference, np.abs(gain))
+            result["lowgain_db"] = 20.0 * np.log10(np.abs(loop[0]))
+    result["pm_deg"] = min(result[CONFIGURATIONS[name]] for name in configurations)
+    result["ugf_mhz"] = 1e-6 * crossovers[configurations[0]]
+    if "ts" in crossovers:
+        result["ugf_test_mhz"] = 1e-6 * crossovers["ts"]
     return result
 
 
@@ -78,9 +118,15 @@ def main(argv=None):
     parser.add_argument("--file", default=None, help="AC table, default $SIGNOFF_DIR/loop.dat")
     parser.add_argument("--reference", type=float, default=1e6,
                         help="frequency on the single-pole slope, above the DC paths (Hz)")
+    parser.add_argument("--configurations", default="d1,ts",
+                        help="comma-separated configurations in the record, the first one D1")
     args = parser.parse_args(argv)
+    configurations = tuple(args.configurations.split(","))
+    unknown = [name for name in configurations if name not in CONFIGURATIONS]
+    if unknown:
+        parser.error(f"unknown configuration {', '.join(unknown)}")
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.dat")
-    return print_figures("measure.loop", lambda: figures(path, args.reference))
+    return print_figures("measure.loop", lambda: figures(path, args.reference, configurations))
 
 
 if __name__ == "__main__":

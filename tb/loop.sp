@@ -1,4 +1,4 @@
-DTS amplifier loop gain with the bus load, D1 and test configurations
+DTS core loop gain with the bus load, D1 and test configurations
 
 .include tb/d1channel.inc
 
@@ -9,56 +9,84 @@ vamp vdda 0 {vdd}
 vtsthi tsthi 0 {vdd}
 
 * PROBES
-* Each configuration runs twice, once with voltage and once with current injected
-* at the amplifier output, and the two are combined after Middlebrook. XBAR ties the
-* two top plates of every instance.
-xd1v vdd vdda vgh 0 aout_d1v bus_d1v p_d1v n_d1v tops_d1v tops_d1v d1_channel
-vp_d1v bus_d1v aout_d1v dc 0 ac 1
-xd1i vdd vdd vgh 0 aout_d1i bus_d1i p_d1i n_d1i tops_d1i tops_d1i d1_channel
-vp_d1i bus_d1i aout_d1i dc 0
-ip_d1i 0 bus_d1i dc 0 ac 1
-xtsv vdd vdd vgh tsthi aout_tsv bus_tsv p_tsv n_tsv tops_tsv tops_tsv d1_channel
-vp_tsv bus_tsv aout_tsv dc 0 ac 1
-xtsi vdd vdd vgh tsthi aout_tsi bus_tsi p_tsi n_tsi tops_tsi tops_tsi d1_channel
-vp_tsi bus_tsi aout_tsi dc 0
-ip_tsi 0 bus_tsi dc 0 ac 1
+* The amplifier output and SB share the net BUS inside the drawn core, so the loop
+* cannot be cut at the output from outside. Each configuration runs three copies that
+* each take one unit current: at BUS, at island P and at island N. measure.loop solves
+* the return ratio from their bus and island voltages. XBAR ties the two top plates of
+* every copy. Only the first copy runs from vdda, so that its current is the core's.
+xd1b vdd vdda vgh 0 bus_d1b tops_d1b tops_d1b d1_channel
+ib_d1 0 bus_d1b dc 0 ac 1
+xd1p vdd vdd vgh 0 bus_d1p tops_d1p tops_d1p d1_channel
+ip_d1 0 xd1p.xcore.p dc 0 ac 1
+xd1n vdd vdd vgh 0 bus_d1n tops_d1n tops_d1n d1_channel
+in_d1 0 xd1n.xcore.n dc 0 ac 1
+xtsb vdd vdd vgh tsthi bus_tsb tops_tsb tops_tsb d1_channel
+ib_ts 0 bus_tsb dc 0 ac 1
+xtsp vdd vdd vgh tsthi bus_tsp tops_tsp tops_tsp d1_channel
+ip_ts 0 xtsp.xcore.p dc 0 ac 1
+xtsn vdd vdd vgh tsthi bus_tsn tops_tsn tops_tsn d1_channel
+in_ts 0 xtsn.xcore.n dc 0 ac 1
 
 .control
 set num_threads=1
-save v(aout_d1v) v(bus_d1v) v(p_d1v) v(n_d1v) v(aout_tsv) v(bus_tsv) i(vp_d1i) i(vp_tsi) i(vamp)
+save v(bus_d1b) v(xd1b.xcore.p) v(xd1b.xcore.n) v(bus_d1p) v(xd1p.xcore.p) v(xd1p.xcore.n)
++ v(bus_d1n) v(xd1n.xcore.p) v(xd1n.xcore.n) v(bus_tsb) v(xtsb.xcore.p) v(xtsb.xcore.n)
++ v(bus_tsp) v(xtsp.xcore.p) v(xtsp.xcore.n) v(bus_tsn) v(xtsn.xcore.p) v(xtsn.xcore.n) i(vamp)
 
 op
 let iq_ua = -i(vamp)*1e6
 echo "iq_ua = $&iq_ua"
-let out_dc_v = v(aout_d1v)
+let out_dc_v = v(bus_d1b)
 echo "out_dc_v = $&out_dc_v"
 
 ac dec 40 10k 3g
 
-* LOOP GAIN
-let tv_d1 = -v(aout_d1v)/v(bus_d1v)
-let ti_d1 = i(vp_d1i)/(1-i(vp_d1i))
-let t_d1 = (tv_d1*ti_d1-1)/(tv_d1+ti_d1+2)
-let tv_ts = -v(aout_tsv)/v(bus_tsv)
-let ti_ts = i(vp_tsi)/(1-i(vp_tsi))
-let t_ts = (tv_ts*ti_ts-1)/(tv_ts+ti_ts+2)
-
-* FEEDBACK FACTOR AND AMPLIFIER GAIN
-let beta = (v(n_d1v)-v(p_d1v))/v(bus_d1v)
-let gain = v(aout_d1v)/(v(p_d1v)-v(n_d1v))
-
 * RECORD
-let t_d1_re = real(t_d1)
-let t_d1_im = imag(t_d1)
-let t_ts_re = real(t_ts)
-let t_ts_im = imag(t_ts)
-let beta_re = real(beta)
-let beta_im = imag(beta)
-let gain_re = real(gain)
-let gain_im = imag(gain)
+* bus, P and N of each copy (injection b, p or n), real and imaginary parts
+let d1_b_bus_re = real(v(bus_d1b))
+let d1_b_bus_im = imag(v(bus_d1b))
+let d1_b_p_re = real(v(xd1b.xcore.p))
+let d1_b_p_im = imag(v(xd1b.xcore.p))
+let d1_b_n_re = real(v(xd1b.xcore.n))
+let d1_b_n_im = imag(v(xd1b.xcore.n))
+let d1_p_bus_re = real(v(bus_d1p))
+let d1_p_bus_im = imag(v(bus_d1p))
+let d1_p_p_re = real(v(xd1p.xcore.p))
+let d1_p_p_im = imag(v(xd1p.xcore.p))
+let d1_p_n_re = real(v(xd1p.xcore.n))
+let d1_p_n_im = imag(v(xd1p.xcore.n))
+let d1_n_bus_re = real(v(bus_d1n))
+let d1_n_bus_im = imag(v(bus_d1n))
+let d1_n_p_re = real(v(xd1n.xcore.p))
+let d1_n_p_im = imag(v(xd1n.xcore.p))
+let d1_n_n_re = real(v(xd1n.xcore.n))
+let d1_n_n_im = imag(v(xd1n.xcore.n))
+let ts_b_bus_re = real(v(bus_tsb))
+let ts_b_bus_im = imag(v(bus_tsb))
+let ts_b_p_re = real(v(xtsb.xcore.p))
+let ts_b_p_im = imag(v(xtsb.xcore.p))
+let ts_b_n_re = real(v(xtsb.xcore.n))
+let ts_b_n_im = imag(v(xtsb.xcore.n))
+let ts_p_bus_re = real(v(bus_tsp))
+let ts_p_bus_im = imag(v(bus_tsp))
+let ts_p_p_re = real(v(xtsp.xcore.p))
+let ts_p_p_im = imag(v(xtsp.xcore.p))
+let ts_p_n_re = real(v(xtsp.xcore.n))
+let ts_p_n_im = imag(v(xtsp.xcore.n))
+let ts_n_bus_re = real(v(bus_tsn))
+let ts_n_bus_im = imag(v(bus_tsn))
+let ts_n_p_re = real(v(xtsn.xcore.p))
+let ts_n_p_im = imag(v(xtsn.xcore.p))
+let ts_n_n_re = real(v(xtsn.xcore.n))
+let ts_n_n_im = imag(v(xtsn.xcore.n))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata loop.dat t_d1_re t_d1_im t_ts_re t_ts_im beta_re beta_im gain_re gain_im
+wrdata loop.dat d1_b_bus_re d1_b_bus_im d1_b_p_re d1_b_p_im d1_b_n_re d1_b_n_im
++ d1_p_bus_re d1_p_bus_im d1_p_p_re d1_p_p_im d1_p_n_re d1_p_n_im
++ d1_n_bus_re d1_n_bus_im d1_n_p_re d1_n_p_im d1_n_n_re d1_n_n_im
++ ts_b_bus_re ts_b_bus_im ts_b_p_re ts_b_p_im ts_b_n_re ts_b_n_im
++ ts_p_bus_re ts_p_bus_im ts_p_p_re ts_p_p_im ts_p_n_re ts_p_n_im
++ ts_n_bus_re ts_n_bus_im ts_n_p_re ts_n_p_im ts_n_n_re ts_n_n_im
 .endc
 .end

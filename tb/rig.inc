@@ -1,7 +1,5 @@
 * Whole-channel rig shared by the channel benches
 
-.include spice/dts_amp.spice
-.include spice/dts_core.spice
 .include spice/channel.spice
 .include spice/busload.spice
 .include spice/seqio.spice

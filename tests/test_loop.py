@@ -22,13 +22,60 @@ def expected_margin(dc_gain, first, second):
     return 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second)), crossover
 
 
-def write(path, t_d1, t_ts=None):
+# feedback network from the bus to the islands, and the share of the loop through P
+BP, BN, SHARE_P = 0.1, 0.35, 0.3
+
+
+def runs(t, gain_check=False):
+    """Bus and island voltages of the three injections of a loop with return ratio t.
+
+    The amplifier's partial gains are chosen so that -(ap BP + an BN) = t, with a share of
+    -0.3 t through P; the island runs drive P and N in unequal mixes.
+    """
+    ap = SHARE_P * t / BP
+    an = -(1 + SHARE_P) * t / BN
+    impedance = 1 / (2j * np.pi * FREQUENCY * 1.5e-12)
+    bus_run = (impedance, BP * impedance, BN * impedance)
+    p_1, n_1 = 1.0 + 0.2j, 0.3
+    p_2, n_2 = -0.1, 0.8 - 0.1j
+    p_run = (ap * p_1 + an * n_1, p_1 * np.ones_like(t), n_1 * np.ones_like(t))
+    n_run = (ap * p_2 + an * n_2, p_2 * np.ones_like(t), n_2 * np.ones_like(t))
+    return bus_run, p_run, n_run, 0.5 * (ap - an)
+
+
+def write(path, t_d1, t_ts=None, configurations=("d1", "ts")):
     t_ts = t_d1 if t_ts is None else t_ts
-    ones = np.ones_like(FREQUENCY)
-    synth.write_table(path, FREQUENCY, {
-        "t_d1_re": t_d1.real, "t_d1_im": t_d1.imag, "t_ts_re": t_ts.real, "t_ts_im": t_ts.imag,
-        "beta_re": 0.25 * ones, "beta_im": 0 * ones,
-        "gain_re": 150 * ones, "gain_im": 0 * ones}, scale_name="frequency")
+    columns = {}
+    for name, t in (("d1", t_d1), ("ts", t_ts)):
+        if name not in configurations:
+            continue
+        for injection, run in zip(("b", "p", "n"), runs(t)[:3]):
+            for node, value in zip(("bus", "p", "n"), run):
+                value = value * np.ones_like(FREQUENCY)
+                columns[f"{name}_{injection}_{node}_re"] = value.real
+                columns[f"{name}_{injection}_{node}_im"] = value.imag
+    synth.write_table(path, FREQUENCY, columns, scale_name="frequency")
+
+
+def test_return_ratio_of_known_loop():
+    t = two_pole(1e4, 5e3, 80e6)
+    bus_run, p_run, n_run, gain = runs(t)
+    found, beta, amplifier = loop.return_ratio(bus_run, p_run, n_run)
+    assert np.allclose(found, t, rtol=1e-9)
+    assert np.allclose(beta, BN - BP)
+    assert np.allclose(amplifier, gain)
+    # P and N swapped in the network turns the feedback positive
+    swapped = (bus_run[0], bus_run[2], bus_run[1])
+    inverted, _, _ = loop.return_ratio(swapped, p_run, n_run)
+    assert not np.allclose(inverted, t)
+    assert np.real(inverted[0]) < 0 < np.real(t[0])
+
+
+def test_island_runs_that_cannot_be_told_apart_fail():
+    t = two_pole(1e4, 5e3, 80e6)
+    bus_run, p_run, _, _ = runs(t)
+    with pytest.raises(WaveError):
+        loop.return_ratio(bus_run, p_run, p_run)
 
 
 def test_two_pole_margin_and_crossover():
@@ -86,8 +133,9 @@ def test_worst_configuration_in_both_orders(tmp_path):
     assert second["pm_deg"] == pytest.approx(low, abs=0.1)
     assert first["pm_test_deg"] == pytest.approx(high, abs=0.1)
     assert second["pm_d1_deg"] == pytest.approx(high, abs=0.1)
-    assert first["beta"] == pytest.approx(0.25)
-    assert first["gbw_mhz"] == pytest.approx(150.0)
+    assert first["beta"] == pytest.approx(BN - BP)
+    gain = abs(np.interp(np.log(1e6), np.log(FREQUENCY), np.abs(runs(two_pole(1e4, 5e3, 50e6))[3])))
+    assert first["gbw_mhz"] == pytest.approx(gain, rel=1e-3)
 
 
 def test_loop_without_crossover_fails():
@@ -112,7 +160,6 @@ def test_missing_and_garbled_records_fail(tmp_path):
 
 def test_record_without_test_configuration_fails(tmp_path):
     path = tmp_path / "loop.dat"
-    t = two_pole(1e4, 5e3, 80e6)
-    synth.write_table(path, FREQUENCY, {"t_d1_re": t.real, "t_d1_im": t.imag},
-                      scale_name="frequency")
+    write(path, two_pole(1e4, 5e3, 80e6), configurations=("d1",))
     assert loop.main(["--file", str(path)]) == 1
+    assert loop.main(["--file", str(path), "--configurations", "d1"]) == 0
