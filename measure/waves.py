@@ -76,18 +76,25 @@ def settling_time(time, value, start, final_at, tolerance):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
-def slewing_interval(time, value, start, end):
-    """Time from start until the slope falls below half of its peak for good."""
-    window = (time >= start) & (time <= end)
-    t, v = time[window], value[window]
-    if t.size < 3:
-        raise WaveError("too few samples to find a slope")
-    slope = np.abs(np.gradient(v, t))
+def slewing_interval(time, value, start, end, span=5e-9):
+    """Time from start until the slope, taken over span, falls below half of its peak for good.
+
+    The slope over a 5 ns span passes the steady ramp of a slewing output and flattens a step of
+    about a nanosecond (charge from a switch edge) to a fifth, so that such a step does not set
+    the peak. The span makes the end read up to half a span late.
+    """
+    if end - start < 4 * span:
+        raise WaveError("the window is too short to find a slope")
+    grid = np.arange(start, end, span / 20)
+    v = np.interp(grid, time, value)
+    shift = 10
+    slope = np.abs(v[2 * shift:] - v[:-2 * shift]) / span
+    centre = grid[shift:-shift]
     peak = slope.max()
     if peak == 0:
         return 0.0
     fast = np.nonzero(slope >= 0.5 * peak)[0]
-    return float(t[fast[-1]] - start)
+    return float(centre[fast[-1]] - start)
 
 
 def print_figures(program, compute):

@@ -1,7 +1,5 @@
 * Input-referred noise of D1 - D2, an estimate from .noise and island equipartition in each sampling, reset and transfer state
 
-.include spice/dts_amp.spice
-.include spice/dts_core.spice
 .include spice/channel.spice
 .include spice/busload.spice
 
@@ -98,7 +96,7 @@ foreach setting $sample_signal
   alterparam $setting
 end
 reset
-noise v(xch.ts, xch.xcore.xnet.sp) vcolumn dec 10 100k 100g
+noise v(xch.ts, xch.xcore.xnet_sp) vcolumn dec 10 100k 100g
 set cs_sampling = "$&onoise_total"
 destroy all
 
@@ -107,7 +105,7 @@ foreach setting $sample_reset
   alterparam $setting
 end
 reset
-noise v(xch.tr, xch.xcore.xnet.sn) vcolumn dec 10 100k 100g
+noise v(xch.tr, xch.xcore.xnet_sn) vcolumn dec 10 100k 100g
 set cr_sampling = "$&onoise_total"
 destroy all
 
@@ -124,65 +122,12 @@ destroy all
 
 * AMPLIFIER AND TRANSFER SWITCHES
 * D1 and D2 end in the same state, so one run stands for both slots. With one point a
-* summary the integrated plot keeps every noise generator. The kit's PSP devices report
-* a wrong total of their own, so each group sums its devices' generators.
+* summary the integrated plot keeps every noise generator, and it is written whole for
+* measure.noise, which sums each group's devices.
 noise v(bus) vcolumn dec 10 100k 100g 1
 set slot_bus = "$&onoise_total"
-set generators = ( flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell )
-
-set pair = ( xch.xcore.xamp.xfold.xm2.nsg13_lv_pmos xch.xcore.xamp.xfold.xm3.nsg13_lv_pmos )
-let pair_sq = 0
-foreach device $pair
-  foreach generator $generators
-    let pair_sq = pair_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set pair_sq = "$&pair_sq"
-
-set sinks = ( xch.xcore.xamp.xfold.xm1.nsg13_lv_pmos xch.xcore.xamp.xfold.xm4.nsg13_lv_nmos xch.xcore.xamp.xfold.xm5.nsg13_lv_nmos )
-let sinks_sq = 0
-foreach device $sinks
-  foreach generator $generators
-    let sinks_sq = sinks_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set sinks_sq = "$&sinks_sq"
-
-set loads = ( xch.xcore.xamp.xfold.xm6.nsg13_lv_nmos xch.xcore.xamp.xfold.xm7.nsg13_lv_nmos xch.xcore.xamp.xfold.xm8.nsg13_lv_pmos xch.xcore.xamp.xfold.xm9.nsg13_lv_pmos xch.xcore.xamp.xfold.xm10.nsg13_lv_pmos xch.xcore.xamp.xfold.xm11.nsg13_lv_pmos )
-let loads_sq = 0
-foreach device $loads
-  foreach generator $generators
-    let loads_sq = loads_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set loads_sq = "$&loads_sq"
-
-set stage = ( xch.xcore.xamp.xout.xm1.nsg13_lv_pmos xch.xcore.xamp.xout.xm2.nsg13_lv_nmos xch.xcore.xamp.xout.xm3.nsg13_lv_nmos xch.xcore.xamp.xout.xm4.nsg13_lv_pmos )
-let stage_sq = 0
-foreach device $stage
-  foreach generator $generators
-    let stage_sq = stage_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set stage_sq = "$&stage_sq"
-
-set bias = ( xch.xcore.xamp.xbias.xm1.nsg13_lv_nmos xch.xcore.xamp.xbias.xm2.nsg13_lv_nmos xch.xcore.xamp.xbias.xm3.nsg13_lv_nmos xch.xcore.xamp.xbias.xm4.nsg13_lv_nmos xch.xcore.xamp.xbias.xm5.nsg13_lv_pmos xch.xcore.xamp.xbias.xm6.nsg13_lv_nmos xch.xcore.xamp.xbias.xm7.nsg13_lv_nmos xch.xcore.xamp.xbias.xm8.nsg13_lv_pmos xch.xcore.xamp.xbias.xm9.nsg13_lv_pmos xch.xcore.xamp.xbias.xm10.nsg13_lv_nmos xch.xcore.xamp.xbias.xm11.nsg13_lv_pmos xch.xcore.xamp.xbias.xm12.nsg13_lv_nmos xch.xcore.xamp.xbias.xm13.nsg13_lv_nmos xch.xcore.xamp.xbias.xm14.nsg13_lv_nmos xch.xcore.xamp.xbias.xm15.nsg13_lv_nmos xch.xcore.xamp.xbias.xm16.nsg13_lv_pmos xch.xcore.xamp.xbias.xm17.nsg13_lv_pmos xch.xcore.xamp.xbias.xm18.nsg13_lv_nmos xch.xcore.xamp.xbias.xm19.nsg13_lv_pmos )
-let bias_sq = 0
-foreach device $bias
-  foreach generator $generators
-    let bias_sq = bias_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set bias_sq = "$&bias_sq"
-
-set switches = ( xch.xsample.xmxbar.nsg13_hv_nmos xch.xcore.xnet.xmsb.nsg13_hv_nmos xch.xcore.xnet.xmbsp.nsg13_lv_nmos xch.xcore.xnet.xmbrn.nsg13_lv_nmos xch.xcore.xamp.xfold.xm12.nsg13_hv_nmos xch.xcore.xamp.xout.xm9.nsg13_lv_nmos xch.xcore.xamp.xout.xm10.nsg13_lv_pmos xch.xcore.xamp.xout.xm11.nsg13_lv_nmos xch.xcore.xamp.xout.xm12.nsg13_lv_pmos )
-let switches_sq = 0
-foreach device $switches
-  foreach generator $generators
-    let switches_sq = switches_sq + onoise_total_n.{$device}_{$generator}^2
-  end
-end
-set switches_sq = "$&switches_sq"
+set filetype=ascii
+write slot.raw
 destroy all
 
 * ISLAND RESETS
@@ -210,51 +155,14 @@ let kt = 1.380649e-23 * (@rvcm[temp] + 273.15)
 set kt = "$&kt"
 destroy all
 
-* INPUT-REFERRED SUM
-* bus referred to the input by the channel gain of 2
-let cs_sampling = $cs_sampling
-let cr_sampling = $cr_sampling
-let transfer = $transfer
-let reset1 = sqrt(4 * $kt * $cdm1) * transfer / 2
-let reset2 = sqrt(4 * $kt * $cdm2) * transfer / 2
-let slots = sqrt(2) * $slot_bus / 2
-let total = sqrt(cs_sampling^2 + cr_sampling^2 + reset1^2 + reset2^2 + slots^2)
-let cs_uv = 1e6 * cs_sampling
-let cr_uv = 1e6 * cr_sampling
-let d1_reset_uv = 1e6 * reset1
-let d2_reset_uv = 1e6 * reset2
-let slots_uv = 1e6 * slots
-let input_uv = 1e6 * total
-let cdm1_ff = 1e15 * $cdm1
-let cdm2_ff = 1e15 * $cdm2
-let cf_ff = 1e15 / transfer
-echo "cs_sampling_uv = $&cs_uv"
-echo "cr_sampling_uv = $&cr_uv"
-echo "d1_reset_uv = $&d1_reset_uv"
-echo "d2_reset_uv = $&d2_reset_uv"
-echo "amplifier_slots_uv = $&slots_uv"
-echo "island_dm_d1_ff = $&cdm1_ff"
-echo "island_dm_d2_ff = $&cdm2_ff"
-echo "charge_to_bus_ff = $&cf_ff"
-echo "input_uv = $&input_uv"
-
-* AMPLIFIER SHARE BY GROUP
-* input-referred like the slots; other is the rest of the slot noise (references,
-* idle bus, column side)
-let amp_pair_uv = 1e6 * sqrt(2 * $pair_sq) / 2
-let amp_sinks_uv = 1e6 * sqrt(2 * $sinks_sq) / 2
-let amp_loads_uv = 1e6 * sqrt(2 * $loads_sq) / 2
-let amp_output_uv = 1e6 * sqrt(2 * $stage_sq) / 2
-let amp_bias_uv = 1e6 * sqrt(2 * $bias_sq) / 2
-let amp_switches_uv = 1e6 * sqrt(2 * $switches_sq) / 2
-let grouped = amp_pair_uv^2 + amp_sinks_uv^2 + amp_loads_uv^2 + amp_output_uv^2 + amp_bias_uv^2 + amp_switches_uv^2
-let amp_other_uv = sqrt(abs(slots_uv^2 - grouped))
-echo "amp_pair_uv = $&amp_pair_uv"
-echo "amp_sinks_uv = $&amp_sinks_uv"
-echo "amp_loads_uv = $&amp_loads_uv"
-echo "amp_output_uv = $&amp_output_uv"
-echo "amp_bias_uv = $&amp_bias_uv"
-echo "amp_switches_uv = $&amp_switches_uv"
-echo "amp_other_uv = $&amp_other_uv"
+* RECORD
+* measure.noise refers every term to the input and sums them.
+echo "cs_sampling_v = $cs_sampling" > noise.kv
+echo "cr_sampling_v = $cr_sampling" >> noise.kv
+echo "transfer_per_f = $transfer" >> noise.kv
+echo "island_dm_d1_f = $cdm1" >> noise.kv
+echo "island_dm_d2_f = $cdm2" >> noise.kv
+echo "kt_j = $kt" >> noise.kv
+echo "slot_bus_v = $slot_bus" >> noise.kv
 .endc
 .end

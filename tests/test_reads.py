@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import reads
-from measure.waves import WaveError, crossings, load, settling_time
+from measure.waves import WaveError, crossings, load, settling_time, slewing_interval
 from tests import synth
 
 RAMP = [(1.0 - step, 1.0) for step in (0.0, 0.07, 0.14, 0.21, 0.28, 0.35)]
@@ -337,3 +337,33 @@ def test_longwait_change_and_wait(tmp_path):
 def test_longwait_needs_two_reads(tmp_path):
     with pytest.raises(WaveError):
         run(tmp_path, "longwait", levels=[(0.8, 1.0)])
+
+
+def slewing_step(sign, kick=0.06, rate=23e6, ramp=18e-9, tau=4e-9):
+    """A kick of 60 mV in 0.3 ns, a ramp at 23 V/us for 18 ns, then an exponential tail."""
+    time = np.arange(0.0, 150e-9, 0.05e-9)
+    kicked = kick * np.clip(time / 0.3e-9, 0.0, 1.0)
+    ramped = rate * np.clip(time, 0.0, ramp)
+    tail = np.where(time > ramp, rate * tau * (1 - np.exp(-(time - ramp) / tau)), 0.0)
+    return time, 0.2 + sign * (kicked + ramped + tail)
+
+
+def test_slewing_interval_of_known_ramp():
+    for sign in (1, -1):
+        time, value = slewing_step(sign)
+        # the ramp ends at 18 ns; the tail's slope is half of the ramp's 4 ln 2 = 2.8 ns later,
+        # and the 5 ns span reads the bend up to 2.5 ns late
+        found = slewing_interval(time, value, 0.0, 150e-9)
+        assert 18e-9 < found < 23.5e-9
+
+
+def test_slewing_interval_scales_with_the_ramp():
+    short = slewing_interval(*slewing_step(1, ramp=9e-9), 0.0, 150e-9)
+    long = slewing_interval(*slewing_step(1, ramp=18e-9), 0.0, 150e-9)
+    assert long - short == pytest.approx(9e-9, abs=0.5e-9)
+
+
+def test_slewing_interval_of_short_window_fails():
+    time, value = slewing_step(1)
+    with pytest.raises(WaveError):
+        slewing_interval(time, value, 0.0, 5e-9)
