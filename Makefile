@@ -45,6 +45,9 @@ mismatch: setup all
 CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := colbias loop psrr noise settle
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
+# The ramp's unit photocharge is keyed on VDD, so fast transistors at low VDD take the slow
+# corners' charge; the inl bench there shows whether the reads still span the bus range.
+CROSSING_RUNS += $(BUILD)/crossings/inl.fast_hot_low.log
 
 crossings: setup all
 	$(MAKE) $(CROSSING_RUNS)

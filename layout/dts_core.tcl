@@ -70,6 +70,7 @@ set capacitors {
     CF         9.95   9.95   N       FB
     CTP        9.95   9.95   P       T
     CTN        9.95   9.95   N       VCM
+    CBAL       3      3      P       VSS
     CHS        8.2    8.2    TS      VSS
     CHR        8.2    8.2    TR      VSS
     fold.CC    48.2   48.2   CCTOP   F2
@@ -107,8 +108,9 @@ proc repeat {device count} {
     return [lrepeat $count $device]
 }
 
+# The hv row (SB and the Cc switch) sits between the N and P output rows, so that BUS
+# runs over three short tracks.
 set floorplan [list \
-    [list mos hv nhv VSS [concat MSB [repeat fold.M12 2]]] \
     [list caps [list fold.CC bias.C3]] \
     [list mos sinks nlv VSS [concat d [abba fold.M4 fold.M5 7] d]] \
     [list mos sinks nlv VSS [concat d [abba fold.M5 fold.M4 6] fold.M4 fold.M5 d]] \
@@ -116,6 +118,7 @@ set floorplan [list \
         out.M9 out.M11 d [abba fold.M6 fold.M7 4] d \
         bias.M1 bias.M2 bias.M18 bias.M3 bias.M4 bias.M6 bias.M7 bias.M10 bias.M12 \
         bias.M13 bias.M14 bias.M15]] \
+    [list mos hv nhv VSS [concat MSB [repeat fold.M12 2]]] \
     [list mos loads plv VDD [concat [repeat out.M1 2] [repeat out.M4 4] out.M7 out.M5 \
         out.M10 out.M12 d [abba fold.M10 fold.M11 2] d d [abba fold.M8 fold.M9 1] d \
         bias.M5 bias.M19 bias.M8 bias.M9 bias.M11 bias.M16 bias.M17]] \
@@ -134,7 +137,7 @@ set floorplan [list \
 # their outer side.
 lappend floorplan \
     {caps {d   d    d    d    d    d}} \
-    {caps {d   d    CTP  CTN  d    d} {T VSS P N VCM}} \
+    {caps {CBAL d    CTP  CTN  d    d} {T VSS P N VCM}} \
     {caps {d   CFP  CFP  CF   CF   d}} \
     {caps {d   CS   CR   CS   CR   d}} \
     {caps {d   CR   CS   CR   CS   d}} \
@@ -461,7 +464,9 @@ proc capacitor_row {y names {order {}}} {
 
 # BUILD
 load dts_core
-foreach net $critical {
+# BUS takes the spine next to the core, so that the bus, which 32 channels share, carries
+# as little of each channel's wiring as it can.
+foreach net [concat BUS $critical] {
     spine_x $net
 }
 set y 0.0

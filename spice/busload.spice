@@ -13,12 +13,18 @@ xmn BUS VSS VSS VSS sg13_lv_nmos w=6u l=1u ng=2 m=31
 xsb BUS VSS VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=31
 xcc BUS VSS VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=31
 
+* IDLE WIRING
+* Each idle channel also brings the wiring of BUS inside its drawn core: 21 fF in the
+* extraction of layout/dts_core.tcl (to VSS, VDD, FB, Cc's top and the bias and gate
+* lines, all quiet in an idle channel), 31 times.
+xidlewire BUS VSS cparasitic c=651f
+
 * WIRE
 * 32 channels at the 6.3 um column pitch make 200 um of metal 4, and the run to the
 * next stage about 100 um more, at about 0.2 fF/um.
 xwire BUS VSS cparasitic c=60f
 
 * NEXT STAGE
-* sampling capacitor of the stage that reads the bus, the rest of the 1.5 pF bus
-xnext BUS VSS cap_cmim w=22.4u l=22.4u m=1
+* sampling capacitor of the stage that reads the bus, the rest of the 1.5 pF bus at typ
+xnext BUS VSS cap_cmim w=7.4u l=7.4u m=1
 .ends busload
