@@ -70,7 +70,7 @@ set capacitors {
     CF         9.95   9.95   N       FB
     CTP        9.95   9.95   P       T
     CTN        9.95   9.95   N       VCM
-    CBAL       3      3      P       VSS
+    CBAL       2.4    2.4    P       VSS
     CHS        8.2    8.2    TS      VSS
     CHR        8.2    8.2    TR      VSS
     fold.CC    48.2   48.2   CCTOP   F2

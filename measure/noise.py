@@ -46,13 +46,17 @@ GROUPS = {
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 
 
-def read_kv(path):
-    """Read 'name = value' lines; every name of KV_NAMES must be there as a finite number."""
+def read_text(path):
     try:
         with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
+            return handle.read()
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
+
+
+def read_kv(path):
+    """Read 'name = value' lines; every name of KV_NAMES must be there as a finite number."""
+    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
     values = {}
     for line in lines:
         name, equals, value = line.partition("=")
@@ -71,11 +75,7 @@ def read_kv(path):
 
 def read_raw(path):
     """Read a one-point ngspice ASCII raw file into {vector name: value}."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
+    lines = read_text(path).splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
@@ -108,11 +108,7 @@ def read_raw(path):
 
 def read_subcircuits(path):
     """{name: (ports, element lines)} of every .subckt in a SPICE file, lower case."""
-    try:
-        with open(path) as handle:
-            text = handle.read().lower()
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
+    text = read_text(path).lower()
     joined = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip() if not line.startswith("*") else ""

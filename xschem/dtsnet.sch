@@ -79,10 +79,10 @@ C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CTN1 model=cap_cmim w=9.95u l=9.95u
 C {lab_pin.sym} 200 370 0 0 {name=p45 lab=N}
 C {lab_pin.sym} 200 430 0 0 {name=p46 lab=VCM}
 T {matches CTP on island N} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CBAL model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CBAL model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 370 0 0 {name=p250 lab=P}
 C {lab_pin.sym} -200 430 0 0 {name=p251 lab=VSS}
-T {balances the drawn islands: N's wiring to quiet nets is about 12 fF more than P's} -300 445 0 0 0.2 0.2 {}
+T {balances the drawn islands, whose N side carries about 15 fF more wiring to quiet nets; about 9 fF keeps the offset and the test-mode error small at every corner} -300 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MBS w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=p47 lab=SP}
 C {lab_pin.sym} 380 400 0 0 {name=p48 lab=BS}

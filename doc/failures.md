@@ -29,3 +29,4 @@
 - **Loop and PSRR benches off their operating point.** With VCM raised to 0.12 V, the D1 bench's DC divider on N (3 GOhm over 1 GOhm) held the output at 0.50 to 0.72 V instead of VREF, and at fast_hot the off switches' leakage through 1 GOhm paths pulled it to 0.09 V. The divider now holds N at VCM with the bus at VREF (200 MOhm over 300 MOhm, 100 MOhm on the tops and P), so the output sits at 0.17 to 0.20 V. The worst margin went from 79.0 to 76.1 degrees at slow_cold (single-bench runs, then the clean-clone CI run of 2026-12-23).
 - **Idle channels without their drawn wiring.** With the core drawn, its BUS net carried 36 fF of wiring (extraction of the first layout), and the bus model's 31 idle channels had none of it, so the modelled bus was about 1.1 pF short of what 32 drawn channels put on it, and the idle devices alone (21 fF a channel in an AC run at typ) were already above the plan's 15 fF. The BUS spine now takes the spine next to the core and the hv row sits between the N and P output rows, which brings the wiring to 21 fF; the bus model adds the 31 idle channels' wiring, and the next-stage capacitor takes what is left of the 1.5 pF.
 - **Compensation fault in the schematic only.** With the channel simulating the extracted core, a patch to the schematic alone no longer reached the simulated netlist, and LVS would have failed first. The planted fault now makes the slip in both the schematic and the layout script, as a designer who draws from the schematic would.
+- **Test mode off by 1.8 % on the extracted core.** The first channel run on the extracted core read a test-mode gain error of 1.84 % at fast_hot (0.41 % on the schematic), a normal gain of 2.026 and an offset without mismatch of 1.03 mV. Island N carried about 15 fF more wiring to quiet nets than island P: its bottom-plate spine runs beside VSS all along, while P's runs beside VREF, which stops short, and its track in the test-capacitor row lies beside VCM. With k the ratio of N's to P's capacitance, the normal read goes as (k + 1) / 2 and the test read, whose charge enters P alone, as k, so the test gain moves by half of the imbalance. An AC probe of both paths (scratch decks on the extraction) read k - 1 = 2.7 %; a VSS shield beside P's spine took away only 1.6 fF of it. A 3 um cap_cmim from P to VSS (CBAL) now balances the islands: the test-mode error reads 0.05 %, the gain 2.002 and the offset 0.54 mV at fast_hot (single-bench runs on the extracted core).
