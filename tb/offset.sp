@@ -19,7 +19,7 @@ iph fd 0 pwl(0 0 {tq0} 0 {tq0+1n} {3*iunit} {tq1} {3*iunit} {tq1+1n} 0)
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 4.55u uic
+tran 0.2n 4.55u 0 1n uic
 .include tb/reads.inc
 .endc
 .end
