@@ -26,7 +26,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - blocking
      - 32-channel buses, Cc off the bus through an hv switch when EN is low, idle load at most 15 fF
      - settle bench prints bus_pf; loop and settle with 31 idle channels as scaled devices
-     - bus 1.49 pF at typ, 1.39 to 1.59 pF at the other corners (settle bench, extracted core); an idle channel puts 42 fF on the bus, 21 fF of devices and 21 fF of its drawn BUS wiring, against the plan's 15 fF, so the next-stage capacitor left in the bus model is about 90 fF
+     - bus 1.49 pF at typ, 1.39 to 1.59 pF at the other corners (settle bench, extracted core); an idle channel puts 42 fF on the bus, 21 fF of devices and 21 fF of its drawn BUS wiring, against the plan's 15 fF, so the next-stage capacitor left in the bus model is 83 fF
    * - DR-2
      - turn-off charge of SHS, SHR and XBAR on the tied tops enters D1 only, 2.4 to 5 mV
      - blocking
@@ -152,7 +152,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - minor
      - idle devices at their real sizes, wire from its length, power from every supply
      - settle prints bus_pf; ramp power
-     - idle output pair, SB and Cc switch at their real sizes, their drawn BUS wiring (21 fF a channel) from the extraction, wire 60 fF from 300 um of metal, next stage about 90 fF; bus 1.49 pF at typ, 1.39 to 1.59 pF elsewhere; power 661 uW at typ from every supply
+     - idle output pair, SB and Cc switch at their real sizes, their drawn BUS wiring (21 fF a channel) from the extraction, wire 60 fF from 300 um of metal, next stage 83 fF; bus 1.49 pF at typ, 1.39 to 1.59 pF elsewhere; power 661 uW at typ from every supply
    * - R3-12
      - measurement tests that a constant function passes; no test of the measures computed inside the decks
      - major
@@ -212,7 +212,7 @@ in failures.md.
   did not have; with 21 fF of idle devices that is 57 fF a channel, so 32 drawn channels could not make a 1.5 pF
   bus. BUS now takes the spine next to the core and the hv row sits between the output rows (21 fF), and the bus
   model carries the idle channels' wiring. An idle channel puts 42 fF on the bus against the plan's 15 fF, and the
-  next stage is left about 90 fF of the 1.5 pF.
+  next stage is left 83 fF of the 1.5 pF.
 - The islands. Island N carried about 15 fF more wiring to quiet nets than island P. With k the ratio of N's to P's
   capacitance, a read goes as (k + 1) / 2 and a test read, whose charge enters P alone, as k, and the same
   imbalance turns the islands' common-mode reset charge into offset. The test-mode error read 1.84 % at fast_hot
@@ -225,8 +225,10 @@ in failures.md.
 What sets each met row
 ----------------------
 
-We looked at the waveform behind each of these figures at its worst corner on the extracted core, in the run
-folders named above.
+The settling (fast_hot), supply-step (slow_hot), offset (typ) and test-mode (fast_hot) waveforms were read on
+the extracted core in the run folders named above, the test-mode one with the island balance at 3 um. The
+accounts of the margin, INL and headroom come from the schematic's waveforms in the earlier sign-off run and
+were not read again on the extracted core.
 
 - Settling (39.3 ns, fast_hot). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
   50 mV at 12 ns and rings once more by 20 ns. From about 4 mV short at 26 ns it closes with the loop's own time
@@ -237,8 +239,10 @@ folders named above.
   against the output pole of the class-AB stage on the 1.5 pF bus.
 - INL (0.12 % FS, slow_hot) is a bow over the eleven reads, largest at the lowest read, which lies just below the
   row's 0.15 V, where the output NMOS nears triode.
-- Offset without mismatch (0.56 mV, typ). D1 and D2 both sit about 6 mV below VREF at typ (14 mV at fast_hot), the
-  amplifier's own offset, and D1 - D2 takes all but 0.56 mV of it out. What is left is the part of the island
+- Offset without mismatch (0.56 mV, typ). In the dark read D1 (225.6 mV) is flat from 15 ns after EN rises and D2
+  (194.5 mV) from 20 ns after EN rises again, so the residual is a charge difference, not settling. D1 and D2 both sit
+  about 6 mV below VREF at typ (14 mV at fast_hot), the amplifier's own offset, and D1 - D2 takes all but 0.56 mV
+  of it out. What is left is the part of the island
   charge that differs between the D1 read and the D2 reset, as the islands' balance showed: moving CBAL from
   14 fF to 9 fF moved it from -0.95 to -0.56 mV at typ.
 - Test mode (0.50 %, fast_hot). The test read's D1 - D2 (115 mV for a 0.23 V test step) carries the island

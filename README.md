@@ -12,7 +12,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 ## Results
 
-Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics. Figures are from the whole sign-off run `signoff run signoff/channel.toml` of the clean-clone CI run of 2026-12-23 (source: extracted core).
+Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics. Figures are from the extracted core. Most are from the local whole sign-off run `signoff run signoff/channel.toml` of 2026-12-23 on the core with its island balance capacitor at 3 um; offset without mismatch and test mode are from single-bench runs (`signoff sim`) of the final core, with the balance at 2.4 um, and the 20-seed offset is the first 20 seeds of the 200-seed run in doc/long_runs.md. doc/design_review.rst says what sets each row.
 
 | row | limit | typ | worst (corner) | status |
 |---|---|---|---|---|
@@ -21,7 +21,7 @@ Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 
 | D1 settling, 400 mV to 0.1 % | at most 50 ns | 36.5 | 39.3 (fast_hot) | met |
 | D1 settling, stretch | at most 30 ns | 36.5 | 39.3 (fast_hot) | missed (stretch) |
 | INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.081 | 0.123 (slow_hot) | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | | OFFSET20 | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | | 1.15 (seed 2) | met |
 | offset after subtraction, no mismatch | at most 1.5 mV | 0.56 | 0.56 (typ) | met |
 | supply step shift | at most 1 mV | 0.040 | 0.088 (slow_hot) | met |
 | input-referred noise at 70 C, estimate from .noise | at most 300 uV rms | 332 | 344 (fast_hot) | missed, pending |
