@@ -5,11 +5,11 @@ The plan was reviewed before design work, and a second review of the plan added 
 channel was then reviewed against its waveforms (R3-1 to R3-14), and the revised budgets once more (R4-1 to R4-5).
 The table keeps each finding with its failing case, its fix, the test or run that covers it, and the result
 measured so far. Every channel bench now simulates the extracted netlist of the drawn core (Magic, capacitance
-only) with the other blocks from their schematics. Results are from the whole sign-off run
-``signoff run signoff/channel.toml`` made locally on 2026-12-23 on the drawn core with the island balance at 3 um,
-except offset and test mode, which are from single-bench runs (``signoff sim``) of the final core with the balance
-at 2.4 um, and the crossings (doc/crossings.md) and the long-wait read (doc/long_runs.md), which were run on the
-schematic before the core was drawn into the channel. Where a result says 'not run', no run was made.
+only) with the other blocks from their schematics. Results are from the whole sign-off run in the clean-clone
+``.ci/run`` of 2026-12-23 on commit 95a31bc (extracted core, island balance at 2.4 um), except where a result
+names the local sign-off run of the same day with the balance at 3 um, and except the crossings (doc/crossings.md)
+and the long-wait read (doc/long_runs.md), which were run on the schematic before the core was drawn into the
+channel. Where a result says 'not run', no run was made.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - blocking
      - pseudo-differential islands, CS to P and CR to N, CF matched by CFP and CTN by CTP
      - offset bench at 20 seeds; mismatch off at four corners under 0.3 mV
-     - 20 seeds at typ within the row (see R3-3); without mismatch 0.08 to 0.56 mV over the four corners on the extracted core (typ worst), above this test's 0.3 mV target at typ but inside the 1.5 mV row
+     - 20 seeds at typ 1.15 mV at worst (seed 2); 200 seeds -0.37 mV mean, 0.51 mV standard deviation, one seed (86) at 1.57 mV; without mismatch 0.08 to 0.56 mV over the four corners on the extracted core (typ worst), above this test's 0.3 mV target at typ but inside the 1.5 mV row
    * - DR-3
      - the D2 replay imprinted the offset or read 1.09 (VR - VS); an over-range pixel folded back to dark
      - blocking
@@ -62,7 +62,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - major
      - first stage about 200 uA, at least 20 uA a folded branch
      - settle bench at slow_hot prints the slewing interval
-     - first stage 400 uA; the bus slews for 7 to 20 ns (slow_hot longest, about 23 V/us from the Ahuja branch current into Cc); D1 35.0 to 39.3 ns on the extracted core, fast_hot worst
+     - first stage 400 uA; the bus slews for 7 to 20 ns (slow_hot longest, about 23 V/us from the Ahuja branch current into Cc); D1 35.0 to 39.5 ns on the extracted core, fast_hot worst
    * - DR-8
      - column headroom at slow_cold overstated by about 0.2 V
      - major
@@ -104,7 +104,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - major
      - locked row offset_corners, the same figure at every corner with no mismatch
      - offset_corners row
-     - offset_corners met at every corner on the extracted core, 0.56 mV at worst (typ); the 20 seeds at typ are in the sign-off run (README)
+     - offset_corners met at every corner on the extracted core, 0.56 mV at worst (typ); 20 seeds at typ 1.15 mV at worst; over 200 seeds one of 200 lies at 1.57 mV (doc/long_runs.md)
    * - R3-4
      - D1V and D2V fell on the same clock edge as EN, and the bus dropped 37 mV within 1 ns of EN falling
      - major
@@ -116,7 +116,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - major
      - EN parks only the output gates, or the floating-pair bias is stiff
      - settle prints overshoot and ringing; settling and the stretch row at every corner
-     - EN parks only the output gates behind pass gates and the floating pair stays biased; on the extracted core D1 settles in 35.0 to 39.3 ns (fast_hot worst): slewing, one ring of about 50 mV that is gone by 22 ns, then the loop's own time constant of about 6 ns; the stretch row misses 30 ns and gates nothing
+     - EN parks only the output gates behind pass gates and the floating pair stays biased; on the extracted core D1 settles in 35.0 to 39.5 ns (fast_hot worst): slewing, one ring of about 50 mV that is gone by 22 ns, then the loop's own time constant of about 6 ns; the stretch row misses 30 ns and gates nothing
    * - R3-6
      - the margin formula never used the low-frequency phase, so an inverted loop inside 120 degrees passed; the planted fault was caught by accident
      - major
@@ -128,7 +128,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - major
      - the whole 1.2 V supply steps 20 ns before the reset sample, the interval is printed, and the step goes down at fast_hot
      - supply bench at every corner
-     - the analog and driver supplies step together; the step leads BR by 19.95 to 20.01 ns and goes down at fast_hot (1.32 to 1.29 V); shift 0.040 to 0.088 mV on the extracted core (slow_hot worst)
+     - the analog and driver supplies step together; the step leads BR by 19.95 to 20.01 ns and goes down at fast_hot (1.32 to 1.29 V); shift 0.035 to 0.088 mV on the extracted core (slow_hot worst)
    * - R3-8
      - PSRR was referred to the channel input (gain 2)
      - minor
@@ -164,7 +164,7 @@ schematic before the core was drawn into the channel. Where a result says 'not r
      - major
      - make targets for the long-wait read and the crossings, with recorded results
      - make longwait, make crossings
-     - make crossings and make longwait exist; crossings recorded in doc/crossings.md and the long-wait read in doc/long_runs.md, both on the schematic; the 200-seed offset run is recorded in doc/long_runs.md; the largest hv gate reads 3.33 V at typ and fast_hot and is printed, with no row
+     - make crossings and make longwait exist; crossings recorded in doc/crossings.md and the long-wait read in doc/long_runs.md, both on the schematic; make mismatch ran its 200 seeds on the extracted core (doc/long_runs.md, one seed past 1.5 mV); the largest hv gate reads 3.33 V at typ and fast_hot and is printed, with no row
    * - R3-14
      - the over-range pixel read 344.6 mV at slow_hot, inside the 0.35 V swing
      - minor
@@ -230,7 +230,7 @@ the extracted core in the run folders named above, the test-mode one with the is
 accounts of the margin, INL and headroom come from the schematic's waveforms in the earlier sign-off run and
 were not read again on the extracted core.
 
-- Settling (39.3 ns, fast_hot). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
+- Settling (39.5 ns, fast_hot; 39.3 ns in the local run the waveform was read from). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
   50 mV at 12 ns and rings once more by 20 ns. From about 4 mV short at 26 ns it closes with the loop's own time
   constant of about 6 ns (crossover 32 MHz, feedback factor 0.196) and enters the 0.42 mV band at 39 ns. At
   slow_hot (35.0 ns) slewing lasts longer (19.5 ns) and the ringing less. The slewing interval now reads 7 to

@@ -17,4 +17,18 @@ Run: `make longwait` on 2026-12-23, schematic netlists, redesigned amplifier. Th
 
 ## Mismatch over 200 seeds
 
-`make mismatch` runs the offset bench over 200 fixed seeds at typ. It was not run to the end. Each sample simulates 4.55 us of the whole channel in about 2 minutes, so 200 samples take about an hour on 8 cores. The 20 seeds of the sign-off run of 2026-12-23 gave 1.12 mV at worst against the 1.5 mV row.
+`make mismatch JOBS=8` runs the offset bench over 200 fixed seeds at typ, on the extracted core with the island balance at 2.4 um (commit 3d644e5, 2026-12-23). Each sample simulates 4.55 us of the whole channel.
+
+| figure | value |
+|---|---|
+| samples | 200 of 200 |
+| signed D1 - D2 residual, mean | -0.37 mV |
+| standard deviation | 0.51 mV |
+| range | -1.57 mV to +1.31 mV |
+| worst magnitude | 1.57 mV (seed 86) |
+| seeds past 1.5 mV | 1 (seed 86) |
+| worst of seeds 1 to 20 | 1.15 mV (seed 2), as in the 20-seed row of the sign-off run |
+
+The offset row judges 20 seeds and is met. Over 200 seeds one lies past 1.5 mV. The spread comes from mismatch: 0.51 mV standard deviation around a systematic -0.37 mV mean. The systematic part without mismatch is -0.56 mV at typ. It is the island charge that differs between the D1 read and the D2 reset (doc/design_review.rst), and the island balance moves it. With mean and spread as they are, about 1 channel in 200 misses 1.5 mV.
+
+The long-wait read above ran on the schematic netlists before the core was drawn into the channel, and it was not run again on the extracted core.
