@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-We ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, with `make crossings` on 2026-12-23. The corners are in signoff/long/crossings.toml and add to the locked ones. Every figure in the table is from the schematic netlists, run before the channel was moved onto the drawn core's extraction; the crossings were not run again on the extracted core. The noise bench runs at 70 C at every corner, as its row asks.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` on 2026-12-23. The corners are in signoff/long/crossings.toml and add to the locked ones. Every figure in the table is from the schematic netlists, run before the channel was moved onto the drawn core's extraction; the crossings were not run again on the extracted core. The noise bench runs at 70 C at every corner, as its row asks.
 
 | corner | process | VDD | temperature | passives | VDDPIX, VGH |
 |---|---|---|---|---|---|

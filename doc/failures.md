@@ -25,8 +25,9 @@
 - **Drawn core, halved lengths.** Tcl integer division of a 1 um length placed the L = 1 um units half a length off, so their drains and sources floated in LVS. Every halving in layout/dts_core.tcl is a real division.
 - **Drawn core, DRC on short units and guard rings.** The kit generator's via1 on gates and full-length contact columns broke M2.b, V1.b and M1.d on short units, and a guard ring drawn as one contact strip broke Cnt.c, Cnt.g2 and M1.c1. Drains and sources take one via at the column top, gates come down on metal 1, and the ring is a diffusion strip with a contact strip down its middle.
 - **Drawn core, margin and gain from wiring.** Long drain and source stubs and far spines cut the extracted margin to 51 degrees at slow_cold (first-cut amplifier). FB beside island P (10.7 fF) was positive feedback worth about 3.5 % of gain, and the CS and CR tops beside the islands added up to 12 fF. Fast nodes now take the inner tracks, VSS separates FB from P, the tops are kept away from the islands, and matched pairs run equal track lengths, which cut the P and N difference from 10 fF to 5.5 fF.
-- **Slewing interval misread.** The settle bench's slewing_ns took the time until the bus slope fell below half of its peak for good. The peak came from the 60 mV jump just after EN rises, so the 18 ns ramp at slow_hot (about 23 V/us) read as 1.1 ns. The slope is now taken over 5 ns, which passes the ramp and cuts such a jump to a fifth; at typ the figure reads 10.5 ns on the extracted core, where the waveform ramps from 0.15 V to 0.57 V in about 10 ns. The settling row was always measured from the band entry.
+- **Slewing interval misread.** The settle bench's slewing_ns took the time until the bus slope fell below half of its peak for good. The peak came from the 60 mV jump just after EN rises, so the 18 ns ramp at slow_hot (about 23 V/us) read as 1.1 ns. The slope is now taken over 5 ns, which passes the ramp and cuts such a jump to a fifth; at typ the figure reads 10.5 ns on the extracted core (single settle run at typ, first bus layout), where the waveform ramps from 0.15 V to 0.57 V in about 10 ns. The settling row was always measured from the band entry.
 - **Loop and PSRR benches off their operating point.** With VCM raised to 0.12 V, the D1 bench's DC divider on N (3 GOhm over 1 GOhm) held the output at 0.50 to 0.72 V instead of VREF, and at fast_hot the off switches' leakage through 1 GOhm paths pulled it to 0.09 V. The divider now holds N at VCM with the bus at VREF (200 MOhm over 300 MOhm, 100 MOhm on the tops and P), so the output sits at 0.17 to 0.20 V. The worst margin went from 79.0 to 76.1 degrees at slow_cold (single-bench runs, then the clean-clone CI run of 2026-12-23).
 - **Idle channels without their drawn wiring.** With the core drawn, its BUS net carried 36 fF of wiring (extraction of the first layout), and the bus model's 31 idle channels had none of it, so the modelled bus was about 1.1 pF short of what 32 drawn channels put on it, and the idle devices alone (21 fF a channel in an AC run at typ) were already above the plan's 15 fF. The BUS spine now takes the spine next to the core and the hv row sits between the N and P output rows, which brings the wiring to 21 fF; the bus model adds the 31 idle channels' wiring, and the next-stage capacitor takes what is left of the 1.5 pF.
 - **Compensation fault in the schematic only.** With the channel simulating the extracted core, a patch to the schematic alone no longer reached the simulated netlist, and LVS would have failed first. The planted fault now makes the slip in both the schematic and the layout script, as a designer who draws from the schematic would.
-- **Test mode off by 1.8 % on the extracted core.** The first channel run on the extracted core read a test-mode gain error of 1.84 % at fast_hot (0.41 % on the schematic), a normal gain of 2.026 and an offset without mismatch of 1.03 mV. Island N carried about 15 fF more wiring to quiet nets than island P: its bottom-plate spine runs beside VSS all along, while P's runs beside VREF, which stops short, and its track in the test-capacitor row lies beside VCM. With k the ratio of N's to P's capacitance, the normal read goes as (k + 1) / 2 and the test read, whose charge enters P alone, as k, so the test gain moves by half of the imbalance. An AC probe of both paths (scratch decks on the extraction) read k - 1 = 2.7 %; a VSS shield beside P's spine took away only 1.6 fF of it. A 3 um cap_cmim from P to VSS (CBAL) now balances the islands: the test-mode error reads 0.05 %, the gain 2.002 and the offset 0.54 mV at fast_hot (single-bench runs on the extracted core).
+- **Test mode off by 1.8 % on the extracted core.** The first channel run on the extracted core read a test-mode gain error of 1.84 % at fast_hot (0.41 % on the schematic), a normal gain of 2.026 and an offset without mismatch of 1.03 mV. Island N carried about 15 fF more wiring to quiet nets than island P: its bottom-plate spine runs beside VSS all along, while P's runs beside VREF, which stops short, and its track in the test-capacitor row lies beside VCM. With k the ratio of N's to P's capacitance, the normal read goes as (k + 1) / 2 and the test read, whose charge enters P alone, as k, so the test gain moves by half of the imbalance. An AC probe of both paths (scratch decks on the extraction) read k - 1 = 2.7 %; a VSS shield beside P's spine took away only 1.6 fF of it. A 3 um cap_cmim from P to VSS (CBAL, about 14 fF) brought the test-mode error to 0.05 % at fast_hot (single-bench run), but see the next entry.
+- **Island balance too large for the offset.** With CBAL at 3 um the local whole sign-off run read the offset without mismatch at -0.95 mV at typ (0.39 mV on the schematic) and the 20 seeds at 1.70 mV at worst, past the 1.5 mV row: the imbalance also turns the islands' common-mode reset charge into offset, and 14 fF over-corrected it at typ. At 2.4 um (9 fF) the offset without mismatch reads 0.08 to 0.56 mV and the test-mode error 0.13 to 0.50 % over the four corners, and the 20 seeds 1.15 mV at worst (clean-clone CI run of 95a31bc). The balance is a trim on an asymmetric island layout; the symmetric layout that would make it unneeded is not drawn.
