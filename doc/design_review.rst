@@ -56,7 +56,7 @@ channel. Where a result says 'not run', no run was made.
      - major
      - CTN and CTP counted on both islands, budgets redone
      - loop bench prints the feedback factor; noise bench at 70 C
-     - feedback factor 0.196 to 0.213 over the corners on the extracted core (loop bench at 1 MHz, with the island wiring); noise 319 uV at the slow corners to 344 uV at fast_hot, both at 70 C (missed, pending)
+     - feedback factor 0.195 to 0.212 over the corners on the extracted core (loop bench at 1 MHz, with the island wiring); noise 319 uV at the slow corners to 344 uV at fast_hot, both at 70 C (missed, pending)
    * - DR-7
      - a 100 uA first stage gave D1 about 61 ns at slow_hot
      - major
@@ -80,7 +80,7 @@ channel. Where a result says 'not run', no run was made.
      - major
      - output pair at L of 1 um, floating pair in weak inversion
      - loop bench at slow_cold prints quiescent current and phase margin
-     - 596 uA and 80.5 deg at typ; 514 uA and 73.2 deg at slow_cold (extracted core)
+     - 556 uA and 80.5 deg at typ, 514 uA and 73.2 deg at slow_cold, 596 uA at fast_hot (extracted core)
    * - R2-1
      - the D2 reset freezes charge on CS and CR in series between P and N as well, kT x 1850 fF, 187 uV, and the sum misses 300 uV
      - major
@@ -194,7 +194,7 @@ channel. Where a result says 'not run', no run was made.
      - major
      - pair at gm/Id 15 to 20, budgets at beta 0.21
      - loop bench prints beta; noise bench
-     - pair 70u/0.13u at gm/Id 16; beta 0.196 to 0.213 on the extracted core
+     - pair 70u/0.13u at gm/Id 16; beta 0.195 to 0.212 on the extracted core
    * - R4-5
      - the operation table never opened SB after D2, which would leave CF of every idle channel on the bus
      - blocking
@@ -232,7 +232,7 @@ were not read again on the extracted core.
 
 - Settling (39.5 ns, fast_hot; 39.3 ns in the local run the waveform was read from). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
   50 mV at 12 ns and rings once more by 20 ns. From about 4 mV short at 26 ns it closes with the loop's own time
-  constant of about 6 ns (crossover 32 MHz, feedback factor 0.196) and enters the 0.42 mV band at 39 ns. At
+  constant of about 6 ns (crossover 32 MHz, feedback factor 0.195) and enters the 0.42 mV band at 39 ns. At
   slow_hot (35.0 ns) slewing lasts longer (19.5 ns) and the ringing less. The slewing interval now reads 7 to
   20 ns (it read 1.1 ns before its measure was mended).
 - Phase margin (73.2 degrees, slow_cold, test configuration) is set by the Ahuja compensation with 3.5 pF on F2

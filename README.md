@@ -30,7 +30,7 @@ Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 
 | amplifier PSRR at 100 kHz, stretch | at least 45 dB | 47.7 | 45.1 (slow_hot) | met (stretch) |
 | column headroom | at least 100 mV | | 414 (slow_cold) | met |
 
-Printed beside the rows: bus 1.49 pF at typ (1.39 to 1.59 pF elsewhere), of which an idle channel brings 42 fF (21 fF of devices, 21 fF of drawn wiring); feedback factor 0.196 to 0.213; strobe to EN falling 5.0 ns; largest hv gate 3.33 V; the ramp reads monotonic at every corner. The 200-seed offset run (doc/long_runs.md) has one seed of 200 at 1.57 mV, past the 1.5 mV that the 20-seed row sets. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the stretch rows, which gate nothing.
+Printed beside the rows: bus 1.49 pF at typ (1.39 to 1.59 pF elsewhere), of which an idle channel brings 42 fF (21 fF of devices, 21 fF of drawn wiring); feedback factor 0.195 to 0.212; strobe to EN falling 5.0 ns; largest hv gate 3.33 V; the ramp reads monotonic at every corner. The 200-seed offset run (doc/long_runs.md) has one seed of 200 at 1.57 mV, past the 1.5 mV that the 20-seed row sets. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the stretch rows, which gate nothing.
 
 The drawn core passes its own sign-off, `signoff run signoff/dts_core.toml` (same CI run): DRC and LVS clean, 77,849 um2, and core phase margin 73.6 deg at worst (slow_cold) on the extracted netlist. The crossings of the specification's ranges are in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 
