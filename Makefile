@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set u
 VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings clean
+.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings plots clean
 
 all: netlist rtl
 
@@ -55,6 +55,16 @@ crossings: setup all
 $(BUILD)/crossings/%.log:
 	@mkdir -p $(BUILD)/crossings
 	signoff sim signoff/long/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 --out $(BUILD)/crossings/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
+
+# DATASHEET PLOTS
+# Drawn from the run folders that a whole sign-off run of channel.toml leaves (make signoff),
+# each at the corner where its figure is worst. The caption names the run given in PLOT_LABEL.
+PLOT_RUN ?= $(BUILD)/signoff/channel/spec
+PLOT_LABEL ?= sign-off run of channel.toml, extracted core
+PLOTS := transfer settling loop noise
+
+plots: setup
+	for plot in $(PLOTS); do python3 -m measure.plots $$plot --run $(PLOT_RUN) --label "$(PLOT_LABEL)" --out doc/$$plot.png || exit 1; done
 
 netlist: $(NETLISTS)
 
