@@ -1,0 +1,123 @@
+# Column readout channel
+
+The channel reads one pixel column of a capsule-endoscope image sensor in IHP SG13G2. It samples the column's signal and reset levels onto bottom-plate sampled cap_cmim capacitors, forms their doubled difference in a pseudo-differential switched-capacitor DTS amplifier, and settles it onto a shared 1.5 pF bus as D1. It then drives its own offset as D2, taken with both islands reset and the loop closed as for D1. The pixel value is D1 - D2, so each pixel costs two bus symbols. The same D2 path with a test charge on one island gives the production tester a test mode.
+
+The 256 columns share eight buses of 32 channels, so each bus carries 31 idle channels. A SystemVerilog sequencer at 100 MHz runs the row and hands the bus from column to column.
+
+## Block diagram
+
+```
+ pixel 2T --COL--+- colbias (hv low-voltage cascode mirror, PRE)
+ + 255 idle rows +- SHS - TS -+                         dts_core (drawn)
+                 +- SHR - TR -+-> CS - BS/BSP - P -+- CFP to VREF, CTP to VCM or VTST
+                    XBAR ties    CR - BR/BRN - N -+- CF to BUS, CTN to VCM
+                                                  +- folded cascode, Ahuja Cc - class AB (EN) -+- BUS
+ sequencer (rtl/sequencer.sv) -> lv switches directly, hv switches through level shifters (VGH)
+```
+
+| block | source | contents |
+|---|---|---|
+| colbias | xschem/colbias.sch | hv low-voltage cascode mirror (2 uA), its cascode bias branch, PRE pull-down |
+| lvlshift | xschem/lvlshift.sch | hv PMOS latch on VGH, hv NMOS pull-downs, lv input inverter |
+| sampler | xschem/sampler.sch | hv SHS, SHR and XBAR, with 100 fF holds on TS and TR |
+| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island and bottom-plate switches, TST transmission gate, hv SB |
+| foldcascode | xschem/foldcascode.sch | PMOS pair 70u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.5 pF on F2 behind an hv switch |
+| classab | xschem/classab.sch | floating-pair class-AB output, EN parks the output gates |
+| ampbias | xschem/ampbias.sch | cascode and floating-pair bias from IBAMP |
+| dts_core | spice/dts_core.spice, layout/dts_core.tcl | the amplifier and the DTS network, drawn in Magic |
+| channel | spice/channel.spice | colbias, sampler, dts_core and the level shifters |
+| sequencer | rtl/sequencer.sv | phase generator for one bus of 32 channels |
+
+## Ports
+
+| port | range | use |
+|---|---|---|
+| VDD, VSS | 1.08 to 1.32 V | amplifier, DTS network, logic and level-shifter inputs |
+| VDDPIX | 3.0 to 3.6 V | column mirror and pixel |
+| VGH | min(VDDPIX, 3.3 V) | high level of every hv gate |
+| COL | 0 to 2.2 V | pixel column |
+| BUS | 0.15 V to VDD - 0.15 V | shared output bus, 1.5 pF with 32 channels |
+| IBCOL | 2 uA from VDDPIX | column mirror reference |
+| IBAMP | 10 uA from VDD | amplifier bias reference |
+| VCM | 0.12 V | bottom plates, island resets, amplifier input common mode |
+| VREF | 0.2 V | output zero level |
+| VTST | VCM to VCM + 0.3 V | test-charge reference |
+| PRE, SHS, SHR, XBAR, SB | lv logic | hv switch gates through level shifters |
+| BS, BR, BSP, BRN, NRST, PRST, SL, TST, EN | lv logic | DTS network and output enable |
+
+VCM, VREF and VTST are ground-referred references from outside the IP. Every bias comes from IBCOL and IBAMP, so no block is self-biased and none needs a start-up circuit.
+
+## Operation
+
+One row takes 750 ticks of 10 ns with 32 channels on a bus. The sequencer's outputs are registered; EN and SB are held half a tick longer on the falling clock edge, so the next stage strobes the bus (D1V, D2V) while the loop is still closed.
+
+| phase | events | length |
+|---|---|---|
+| pre-discharge | PRE pulls COL low; NRST, PRST, BS, BR on | 5 ticks |
+| signal | SEL high, SHS on; BS opens (the sample instant), SHS a tick later | 40 ticks |
+| reset | RESET pulse (10 ticks), then SHR on; BR opens (the sample instant), SHR a tick later | 50 ticks |
+| wait | samples held as bottom-plate charge until the channel's turn | up to 6.2 us |
+| island step | in the previous channel's D2 slot: NRST and PRST off, BSP and BRN on, XBAR on, SL off, SB on | 15 ticks |
+| D1 slot | EN on, the loop closes through the bus, D1V strobes the bus 50 ns after EN rises | 5 ticks |
+| D2 slot | EN and SB off, SL on, NRST and PRST pulse with the tops tied, SL off, SB and EN on, D2V strobes, then EN and SB open | 15 ticks |
+
+The tied tops carry the turn-off charge of SHS, SHR and XBAR to both islands alike, so it cancels in the pseudo-differential pair. D1 = VREF + (CS/CF)(VR - VS) + offset, and D2 = VREF + offset, where the offset is the amplifier's input offset times the noise gain. An over-range pixel clips D1 high and reads white.
+
+## Test mode
+
+While the test input is high at the start of a row, XBAR stays on through sampling and BS and BR open at one instant, so the inputs are shorted. After the island step TST moves CTP from VCM to VTST, and
+
+    D_test - D2 = CTP (VTST - VCM) / CF
+
+The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain CS / CF when the units match. A request that arrives mid-row takes effect at the next row, so a read is never split.
+
+## Performance
+
+Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 2251a49, whose circuits and benches are those of this tree.
+
+| row | limit | worst | corner | source | status |
+|---|---|---|---|---|---|
+| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 2.0112 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 2.0112 (2.0079 at the least) | typ | extracted core | met |
+| phase margin in the DTS loop with the bus | at least 60 deg | 73.2 | slow_cold | extracted core | met |
+| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 39.5 | fast_hot | extracted core | met |
+| D1 settling, stretch | at most 30 ns | 39.5 | fast_hot | extracted core | missed (stretch) |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.123 | slow_hot | extracted core | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 1.15 | typ, seed 2 | extracted core | met |
+| offset after subtraction, no mismatch | at most 1.5 mV | 0.56 | typ | extracted core | met |
+| shift for a 30 mV supply step | at most 1 mV | 0.088 | slow_hot | extracted core | met |
+| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 344 | fast_hot | extracted core | missed, pending |
+| test-mode gain error | at most 1 % | 0.50 | fast_hot | extracted core | met |
+| power, both supplies, at typ | at most 800 uW | 661 | typ | extracted core | met |
+| amplifier PSRR at 100 kHz, stretch | at least 45 dB | 45.1 | slow_hot | extracted core | met (stretch) |
+| column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
+
+The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 77,849 um2, 1,591 fF of extracted wiring, and a core phase margin of 73.6 deg at slow_cold on the extracted netlist.
+
+Printed beside the rows: the bus is 1.49 pF at typ (1.39 to 1.59 pF), of which an idle channel brings 42 fF; the feedback factor is 0.195 to 0.212; the quiescent current of the amplifier is 556 uA at typ (514 uA at slow_cold, 596 uA at fast_hot); the largest hv gate voltage is 3.33 V; the ramp reads monotonic at every corner, an over-range pixel included.
+
+Noise misses its row by 11 % at typ (332 uV) and 15 % at fast_hot. The D2 island reset (198 uV at fast_hot) and the amplifier over both slots (200 uV, of which the input pair gives 143 uV) are the largest terms. Four redesigns of the amplifier and the test capacitors are recorded in signoff/pending and doc/failures.md.
+
+## Curves
+
+Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here come from the clean-clone CI run of 2251a49 (extracted core).
+
+![Ramp transfer and INL](transfer.png)
+
+The inl bench's reads at slow_hot. The INL is a bow, largest at the lowest read, which lies just below 0.15 V at the output.
+
+![D1 settling](settling.png)
+
+D1 of the settle bench at fast_hot. The bus slews for about 9 ns, rings once and then closes with the loop's time constant of about 6 ns, entering the 0.1 % band at 39.5 ns.
+
+![Loop gain and phase](loop.png)
+
+The return ratio of the DTS loop with the bus at slow_cold, in the D1 and the test configuration, from three current injections.
+
+![Noise breakdown](noise.png)
+
+The input-referred terms at fast_hot and 70 C, with the amplifier's share split by device group.
+
+![Drawn core](dts_core_layout.png)
+
+The drawn core, made by `make layout` (layout/dts_core.tcl and layout/picture.py).
