@@ -101,3 +101,9 @@ layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/dts_core.gds || { grep -i error $(BUILD)/magic.log; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
+
+# LOGIC
+# the sequencer's self-checking and reset testbenches in Icarus, built under the run folder
+.PHONY: logic
+logic:
+	signoff sim signoff/channel.toml logic --corner typ
