@@ -4,16 +4,16 @@ These runs are too long for CI. Each is a make target, and its result is recorde
 
 ## Long wait
 
-`make longwait` reads the last channel of a 32-channel bus after the full wait, at fast_hot, where leakage is largest. The same pixel level is read by the first slot (0.22 us after the samples) and by the last slot (6.42 us after them). The difference of the two D1 - D2 values is referred to the input at the nominal gain of 2, after the small difference of the pixel's own levels is taken out.
+`make longwait` reads the last channel of a 32-channel bus after the full wait, at fast_hot, where leakage is largest. The same pixel level is read by the first slot (0.22 us after the samples) and by the last slot (6.42 us after them). The change is the difference of the two D1 - D2 values at the output, less twice the small difference of the pixel's own levels.
 
-| figure | value |
-|---|---|
-| D1 - D2, first slot | 518.94 mV |
-| D1 - D2, last slot | 522.60 mV |
-| input, first and last read | 259.18 mV, 260.91 mV |
-| change referred to the input | 0.21 mV (0.040 %) |
+| figure | schematic | extracted core |
+|---|---|---|
+| D1 - D2, first slot | 518.94 mV | 522.88 mV |
+| D1 - D2, last slot | 522.60 mV | 525.13 mV |
+| input, first and last read | 259.18 mV, 260.91 mV | 259.18 mV, 260.91 mV |
+| change at the output | +0.20 mV (0.04 %) | -1.21 mV (-0.23 %) |
 
-Run: `make longwait` on 2026-12-23, schematic netlists, redesigned amplifier. The samples wait as bottom-plate charge and the islands float for at most one slot, so the wait costs 0.04 % of the read.
+Runs: `make longwait` on 2026-12-23, first with the schematic netlists of the redesigned amplifier, then on commit 4e5e970 with the channel simulating the drawn core's extraction. An earlier version of this table called the first run's change input-referred; measure.reads prints it at the output. On the extracted core the last slot reads 1.2 mV low at the output, or 0.6 mV at the input. That is inside the gain row's 3 % and is not a row of its own, but it adds to the offset of the last columns of a bus at fast_hot. The bench reads one pixel level, so it does not tell whether the loss scales with the signal. The samples wait as bottom-plate charge and the islands float for at most one slot.
 
 ## Mismatch over 200 seeds
 
