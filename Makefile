@@ -101,3 +101,9 @@ layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/dts_core.gds || { grep -i error $(BUILD)/magic.log; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
+
+# LOGIC FLOW
+# the sequencer through the kit's stock OpenROAD flow and OpenSTA at slow and fast, in build/flow
+.PHONY: flow
+flow: setup
+	flow/run.sh $(BUILD)/flow
