@@ -15,9 +15,11 @@ done
 
 # STOCK FLOW
 # Every output of the flow lands under WORK_HOME, and make runs from there too, because
-# the final report writes a scratch file into its working folder.
+# the final report writes a scratch file into its working folder. The folders of an earlier
+# run are removed first, since make would take their results as up to date.
 start=$(date +%s)
 cd "$out"
+rm -rf logs objects reports results flow.log sta_slow.log sta_fast.log
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
     NUM_CORES="$cores" finish > "$out/flow.log" 2>&1; then
   tail -n 40 "$out/flow.log" >&2
