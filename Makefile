@@ -117,3 +117,9 @@ layout: $(BUILD)/dts_core.spice
 .PHONY: logic
 logic:
 	signoff sim signoff/channel.toml logic --corner typ
+
+# SEQUENCER FLOW
+# the sequencer through the kit's stock OpenROAD flow and OpenSTA at slow and fast, in build/flow
+.PHONY: flow
+flow: setup
+	flow/run.sh $(BUILD)/flow
