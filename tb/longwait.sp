@@ -14,10 +14,12 @@
 * PHOTOCURRENT
 * The first row only resets the pixel. Five units, about 200 mV at the column, land in the
 * readout part of the first and of the second row, so both reads see the same pixel.
+* units=0 reads a dark pixel.
+.param units=5
 .param tq0={t0+100*tick} tq1={tq0+40*tick}
 iph fd 0 pwl(0 0
-+ {tq0+0*trow} 0 {tq0+0*trow+1n} {5*iunit} {tq1+0*trow} {5*iunit} {tq1+0*trow+1n} 0
-+ {tq0+1*trow} 0 {tq0+1*trow+1n} {5*iunit} {tq1+1*trow} {5*iunit} {tq1+1*trow+1n} 0)
++ {tq0+0*trow} 0 {tq0+0*trow+1n} {units*iunit} {tq1+0*trow} {units*iunit} {tq1+0*trow+1n} 0
++ {tq0+1*trow} 0 {tq0+1*trow+1n} {units*iunit} {tq1+1*trow} {units*iunit} {tq1+1*trow+1n} 0)
 
 .control
 set num_threads=1
