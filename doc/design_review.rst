@@ -50,7 +50,7 @@ channel. Where a result says 'not run', no run was made.
      - major
      - island step a column ahead, samples wait as bottom-plate charge
      - a read in the last slot of a 32-channel bus at fast_hot (make target)
-     - make longwait, recorded in doc/long_runs.md
+     - make longwait on the extracted core (doc/long_runs.md): the last slot reads 1.2 mV low at the output for a bright and for a dark pixel, so it is an offset of the last columns, not a loss of signal; the held charge does not move over the wait and the cause is open (schematic run: +0.20 mV)
    * - DR-6
      - CT left out of the summing node: feedback factor 0.227, not 0.27
      - major

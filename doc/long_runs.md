@@ -13,7 +13,9 @@ These runs are too long for CI. Each is a make target, and its result is recorde
 | input, first and last read | 259.18 mV, 260.91 mV | 259.18 mV, 260.91 mV |
 | change at the output | +0.20 mV (0.04 %) | -1.21 mV (-0.23 %) |
 
-Runs: `make longwait` on 2026-12-23, first with the schematic netlists of the redesigned amplifier, then on commit 4e5e970 with the channel simulating the drawn core's extraction. An earlier version of this table called the first run's change input-referred; measure.reads prints it at the output. On the extracted core the last slot reads 1.2 mV low at the output, or 0.6 mV at the input. That is inside the gain row's 3 % and is not a row of its own, but it adds to the offset of the last columns of a bus at fast_hot. The bench reads one pixel level, so it does not tell whether the loss scales with the signal. The samples wait as bottom-plate charge and the islands float for at most one slot.
+Runs: `make longwait` on 2026-12-23, first with the schematic netlists of the redesigned amplifier, then on commit 4e5e970 with the channel simulating the drawn core's extraction. An earlier version of this table called the first run's change input-referred; measure.reads prints it at the output.
+
+On the extracted core the last slot reads 1.2 mV low at the output. The same bench with a dark pixel (`signoff sim signoff/long/longwait.toml longwait --corner fast_hot --at units=0`, same commit) gave -1.18 mV for 67 mV at the input, so the loss does not scale with the signal and acts as an offset of the bus's last columns. The column-0 offset at fast_hot is -0.08 mV without mismatch (sign-off run of 2251a49), which puts the last column near -1.3 mV, inside 1.5 mV but with little room for mismatch. A copy of the dark run that saved the bottom plates and islands showed that the held charge barely moves over the wait: SP - SN stays at 0.30 mV (0.29 mV at the end), and SP, SN, TS and TR drift up together by 1.3 mV to 1.6 mV. The bus starts from the same 23 mV in both slots and settles by 40 ns in both. What sets the 1.2 mV was not found. It is listed as an open finding in the design review, and the offset row is judged only in the first slot.
 
 ## Mismatch over 200 seeds
 
