@@ -1,0 +1,4 @@
+[cs]
+value = 6.0e-13
+unit = "F
+source = "a quote left open"

@@ -1,0 +1,4 @@
+[cs]
+value = "600f"
+unit = "F"
+source = "a value written as text"
