@@ -101,3 +101,25 @@ layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/dts_core.gds || { grep -i error $(BUILD)/magic.log; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
+
+# MODEL
+# The model bench at every corner leaves its measured parameters under build/model, and
+# the records too long for CI are drawn from them: the model's transfer over the whole
+# output range and the FPN map of 256 columns. The bench's exit status is kept in its log,
+# because a missed agreement row still leaves parameters to draw from.
+MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+MODEL_PARAMETERS = $(foreach corner,$(MODEL_CORNERS),$(corner):$(BUILD)/model/$(corner)/spec/model/$(corner)/measured.toml)
+
+.PHONY: model-corners linearity fpn
+model-corners: setup all
+	$(MAKE) -j $(JOBS) $(patsubst %,$(BUILD)/model/%.log,$(MODEL_CORNERS))
+
+$(BUILD)/model/%.log:
+	@mkdir -p $(BUILD)/model
+	signoff sim signoff/channel.toml model --corner $* -j 1 --out $(BUILD)/model/$* > $@ 2>&1; echo "signoff sim exit $$?" >> $@
+
+linearity: model-corners
+	python3 -m model.records linearity $(MODEL_PARAMETERS) --picture doc/model_linearity.png
+
+fpn: model-corners
+	python3 -m model.records fpn $(MODEL_PARAMETERS) --picture doc/model_fpn.png --picture-corner typ

@@ -86,8 +86,10 @@ def ngspice(directory, name, text, timeout):
         raise BenchError(f"cannot run ngspice: {error}") from error
     with open(log) as handle:
         text = handle.read()
-    failure = re.search(r"^.*(error|aborted|too small|singular|no convergence|failed).*$", text,
-                        re.IGNORECASE | re.MULTILINE)
+    # gmin and source stepping may fail on the way to an operating point; a fall back to a
+    # transient one may not, because it can leave a node wherever the ramp left it
+    failure = re.search(r"^.*(error|aborted|too small|singular|no convergence|transient op started).*$",
+                        text, re.IGNORECASE | re.MULTILINE)
     if status != 0 or failure:
         line = failure.group(0).strip() if failure else f"exit status {status}"
         raise BenchError(f"{name} failed: {line} (see {log})")
@@ -207,17 +209,17 @@ def probe_deck(settings, root, tail):
              "let tail_a = 0"]
     for device in tail:
         kind = device.model
-        lines.append(f"let tail_a = tail_a + abs(@n.xb.xch.xcore.{device.path}.n{kind}[ids])")
+        lines.append(f"let tail_a = tail_a + abs(@n.xb.xcore.{device.path}.n{kind}[ids])")
     lines += ["let bus_dc_v = v(bus_b)", "print tail_a > probe.kv", "print bus_dc_v >> probe.kv",
               "ac dec 20 10k 3g"]
     columns = []
-    for name, node in [("t_bus", "bus_t"), ("t_p", "xt.xch.xcore.p"), ("t_n", "xt.xch.xcore.n"),
-                       ("t_top", "xt.xch.ts"),
-                       ("b_bus", "bus_b"), ("b_p", "xb.xch.xcore.p"), ("b_n", "xb.xch.xcore.n"),
-                       ("p_bus", "bus_p"), ("p_p", "xp.xch.xcore.p"), ("p_n", "xp.xch.xcore.n"),
-                       ("n_bus", "bus_n"), ("n_p", "xn.xch.xcore.p"), ("n_n", "xn.xch.xcore.n"),
-                       ("r1_p", "xr1.xch.xcore.p"), ("r1_n", "xr1.xch.xcore.n"),
-                       ("r2_p", "xr2.xch.xcore.p"), ("r2_n", "xr2.xch.xcore.n")]:
+    for name, node in [("t_bus", "bus_t"), ("t_p", "xt.xcore.p"), ("t_n", "xt.xcore.n"),
+                       ("t_top", "xt.ts"),
+                       ("b_bus", "bus_b"), ("b_p", "xb.xcore.p"), ("b_n", "xb.xcore.n"),
+                       ("p_bus", "bus_p"), ("p_p", "xp.xcore.p"), ("p_n", "xp.xcore.n"),
+                       ("n_bus", "bus_n"), ("n_p", "xn.xcore.p"), ("n_n", "xn.xcore.n"),
+                       ("r1_p", "xr1.xcore.p"), ("r1_n", "xr1.xcore.n"),
+                       ("r2_p", "xr2.xcore.p"), ("r2_n", "xr2.xcore.n")]:
         lines.append(f"let {name}_re = real(v({node}))")
         lines.append(f"let {name}_im = imag(v({node}))")
         columns += [f"{name}_re", f"{name}_im"]
@@ -242,12 +244,15 @@ def sweep_deck(settings, root, levels):
              ".options reltol=1e-6 vntol=1e-10 abstol=1e-15",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12"]
+    vdd = settings["SIGNOFF_VDD"]
     for index, level in enumerate(levels):
-        # bus = 7.32 plevel - 3.16 vsweep with the 316 and 100 MOhm paths; 0.05 V from each rail
-        low = (7.32 * level - (settings["SIGNOFF_VDD"] - 0.05)) / 3.16
-        high = (7.32 * level - 0.05) / 3.16
-        lines += [f"alter vplevel dc={level}", f"dc vsweep {low:.4f} {high:.4f} 0.002",
-                  "let bus = v(bus_s)", "let p = v(xs.xch.xcore.p)", "let n = v(xs.xch.xcore.n)",
+        # The 316 and 100 MOhm paths make the bus fall 3.16 V per volt of vsweep. The off
+        # switches' leakage into N shifts the bus at vsweep = 0 by up to 0.3 V (fast_hot),
+        # so the range starts from an operating point and ends 0.05 V from each rail.
+        lines += [f"alter vplevel dc={level}", "alter vsweep dc=0", "op", "let start = v(bus_s)",
+                  f"let low = (start - {vdd - 0.05:.3f}) / 3.16", "let high = (start - 0.05) / 3.16",
+                  "dc vsweep $&low $&high 0.002",
+                  "let bus = v(bus_s)", "let p = v(xs.xcore.p)", "let n = v(xs.xcore.n)",
                   f"wrdata sweep{index}.dat bus p n", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -339,11 +344,13 @@ def slot_noise(directory, root):
     for path, power in noise_reader.generator_powers(raw).items():
         if not path.startswith("x1."):
             raise BenchError(f"slot.raw holds a device {path} outside the probed copy")
-        powers[path[len("x1."):]] = power
+        inner = path[len("x1."):]
+        # measure.noise names the channel's own devices from the channel's top
+        powers[inner if inner.startswith("xcore.") else "xch." + inner] = power
     extracted = noise_reader.flatten(noise_reader.read_subcircuits(os.environ["SIGNOFF_NETLIST"]), CORE)
     schematic = noise_reader.flatten(noise_reader.read_subcircuits(os.path.join(root, "build", f"{CORE}.spice")), CORE)
     names = noise_reader.schematic_names(extracted, schematic)
-    groups = noise_reader.group_powers(powers, "xch.xcore", names)
+    groups = noise_reader.group_powers(powers, "xcore", names)
     total = raw["onoise_total"] ** 2
     amplifier = sum(groups[name] for name in ("pair", "sinks", "loads", "output", "bias"))
     switches = groups["switches"]
@@ -424,7 +431,7 @@ def measure(settings, root, timeout):
 
     for role in ("cs", "cr", "cf", "cfp", "ctp", "ctn", "cbal", "cc", "top_hold"):
         add(role, totals[role], "F", c_source(role))
-    for role in ("cs", "cr", "cf", "cfp"):
+    for role in ("cs", "cr", "cf", "cfp", "ctp"):
         add(f"{role}_units", len(core["units"][role]), "", f"{role.upper()} instances in the {source_netlist}")
     unit_width, unit_length = core["units"]["cs"][0]
     add("unit_area_um2", unit_width * unit_length, "um2", f"CS unit size in the {source_netlist}")
@@ -457,6 +464,7 @@ def measure(settings, root, timeout):
     add("switch_slot_noise_v", switch_noise, "V", ".noise of the channel in D1, transfer switches' bus noise")
     add("other_slot_noise_v", other_noise, "V", ".noise of the channel in D1, bus noise of the references and the rest")
     add("temperature_c", settings["SIGNOFF_TEMP"], "C", "corner temperature")
+    add("vdd", settings["SIGNOFF_VDD"], "V", "corner supply")
     add("pair_area_um2", core["pair"][0], "um2", f"input transistors gated by P in the {source_netlist}")
     add("reset_area_um2", core["reset"][0], "um2", f"island reset switch on P in the {source_netlist}")
     add("reset_gate_capacitance", parts["gate_f"], "F", "AC of one island reset switch, gate at VDD")

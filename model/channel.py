@@ -168,6 +168,12 @@ def read_gain(c, amplifier, first, second, vref, vcm):
             / (second - first))
 
 
+def test_charge_output(c, amp_gain):
+    """Bus move in test mode for VTST - VCM of 1 V: CTP's charge on P, moved to the bus."""
+    p, n, _ = island_moves(c, charge_p=c["ctp"])
+    return (p - n) / feedback_factor(c) * finite_gain_factor(amp_gain, feedback_factor(c))
+
+
 # OFFSET
 
 def raw_offset(c, amplifier, vref, vcm):

@@ -29,7 +29,7 @@ SCALARS = ["temperature_c", "amp_noise_factor", "beta", "cc", "sample_bottom", "
            "reset_gate_capacitance", "bottom_leakage", "wait_s", "tail_current", "loop_crossover_hz",
            "settle_step_v", "settle_tolerance", "unit_area_um2", "unit_mismatch_pct_um",
            "offset_mean_v", "offset_sigma_v", "full_scale_input_v", "columns", "column_seed",
-           "cs_units", "cr_units", "cf_units", "cfp_units"]
+           "cs_units", "cr_units", "cf_units", "cfp_units", "ctp_units"]
 
 
 def figures(parameters, first_input, second_input):
@@ -48,6 +48,12 @@ def figures(parameters, first_input, second_input):
     result.update(gain=gain, ideal_gain=channel.ideal_gain(c), cs_over_cf=c["cs"] / c["cf"],
                   amp_gain=amp_gain, beta_model=beta_model, beta=p["beta"],
                   finite_gain_pct=100 * (channel.finite_gain_factor(amp_gain, beta_model) - 1))
+
+    # TEST MODE
+    # The test read is judged as (D_test - D2) times CS over CTP in nominal units, over VTST - VCM.
+    test_gain = channel.test_charge_output(c, amp_gain) * p["cs_units"] / p["ctp_units"]
+    linear = channel.linear_gain(c, amp_gain)
+    result.update(test_gain=test_gain, test_error_pct=100 * abs(test_gain / linear - 1))
 
     # OFFSET
     raw_sigma = channel.pair_offset_sigma(p["pair_mismatch_v_um"], p["pair_area_um2"]) / p["beta"]

@@ -8,4 +8,4 @@
 vplevel plevel 0 0.12
 vsweep sweep 0 0
 xs bus_s plevel model_channel gxbar=1 gsb=1 gbsp=1 gbrn=1 gen=1 rnbus=316meg rngnd=100meg
-rsweep xs.xch.xcore.n sweep 100meg noisy=0
+rsweep xs.xcore.n sweep 100meg noisy=0
