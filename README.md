@@ -12,31 +12,15 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 ## Results
 
-Rows are judged at four corners (typ; slow_cold: ss, 1.08 V, 0 C; slow_hot: ss, 1.08 V, 70 C; fast_hot: ff, 1.32 V, 70 C). Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics. Figures are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 95a31bc, whose design and benches are those of this tree (source: extracted core).
+The datasheet, doc/datasheet.md, gives every row of the specification with its limit, its worst figure, its corner, its source and the run that made it, the model's FPN and temporal-noise predictions, the sequencer's figures and the main curves. Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics.
 
-| row | limit | typ | worst (corner) | status |
-|---|---|---|---|---|
-| gain of D1 - D2, whole channel ramp | 1.94 to 2.06 V/V | 2.0112 | 2.0112 (typ) | met |
-| phase margin | at least 60 deg | 80.5 | 73.2 (slow_cold) | met |
-| D1 settling, 400 mV to 0.1 % | at most 50 ns | | 39.5 (fast_hot) | met |
-| D1 settling, stretch | at most 30 ns | | 39.5 (fast_hot) | missed (stretch) |
-| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | | 0.123 (slow_hot) | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | | 1.15 (seed 2) | met |
-| offset after subtraction, no mismatch | at most 1.5 mV | 0.56 | 0.56 (typ) | met |
-| supply step shift | at most 1 mV | | 0.088 (slow_hot) | met |
-| input-referred noise at 70 C, estimate from .noise | at most 300 uV rms | | 344 (fast_hot) | missed, pending |
-| test-mode gain error | at most 1 % | 0.13 | 0.50 (fast_hot) | met |
-| power, every supply | at most 800 uW | 661 | | met |
-| amplifier PSRR at 100 kHz, stretch | at least 45 dB | 47.7 | 45.1 (slow_hot) | met (stretch) |
-| column headroom | at least 100 mV | | 414 (slow_cold) | met |
+Every analog row is met at every corner except noise, which reads 319 to 344 uV against 300 uV (an estimate from .noise at 70 C) and stays in signoff/pending with its attempts, and the stretch settling row (39.5 ns against 30 ns), which gates nothing. The model matches the transistors' column gain within 0.34 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners.
 
-Printed beside the rows: bus 1.49 pF at typ (1.39 to 1.59 pF elsewhere), of which an idle channel brings 42 fF (21 fF of devices, 21 fF of drawn wiring); feedback factor 0.195 to 0.212; strobe to EN falling 5.0 ns; largest hv gate 3.33 V; the ramp reads monotonic at every corner. The 200-seed offset run (doc/long_runs.md) has one seed of 200 at 1.57 mV, past the 1.5 mV that the 20-seed row sets. The model, logic and flow rows are not built yet. Every missed row and every part not built yet is listed with its reason in signoff/pending, except the stretch rows, which gate nothing.
-
-The drawn core passes its own sign-off, `signoff run signoff/dts_core.toml` (same CI run): DRC and LVS clean, 77,849 um2, and core phase margin 73.6 deg at worst (slow_cold) on the extracted netlist. The crossings of the specification's ranges are in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
+The error and noise model is described in doc/model.md, the crossings of the specification's ranges in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Icarus Verilog, Magic and KLayout. Only a last line of SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Icarus Verilog, Magic, KLayout, OpenROAD with Yosys, and OpenROAD-flow-scripts under FLOW_HOME. Only a last line of SIGNOFF PASS is signed off.
 
     make read       # sets up and runs the whole-channel ramp read at typical (D1, D2, gain)
     make test       # sets up and passes the tests
@@ -44,3 +28,8 @@ The project needs `signoff`, the sign-off command installed on the machine, with
     make crossings  # each block's shortest bench at the crossings of the ranges
     make longwait   # last channel of a 32-channel bus after the full wait, fast_hot
     make mismatch   # offset over 200 fixed seeds
+    make logic      # sequencer testbench and reset test in Icarus
+    make flow       # sequencer through the stock OpenROAD flow, timed at slow and fast
+    make linearity  # model bench at every corner, then the model's transfer over the whole range
+    make fpn        # model bench at every corner, then the 256-column FPN map
+    make plots      # datasheet curves from the run folders of a whole sign-off run

@@ -73,7 +73,7 @@ The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain C
 
 ## Performance
 
-Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 2251a49, whose circuits and benches are those of this tree.
+Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, except the model's, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 2251a49, whose circuits and benches are those of this tree.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
@@ -91,12 +91,55 @@ Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_co
 | power, both supplies, at typ | at most 800 uW | 661 | typ | extracted core | met |
 | amplifier PSRR at 100 kHz, stretch | at least 45 dB | 45.1 | slow_hot | extracted core | met (stretch) |
 | column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
+| model's column gain against the transistors | at most 1 % | 0.34 | fast_hot | model, parameters from the extracted core | met |
 
 The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 77,849 um2, 1,591 fF of extracted wiring, and a core phase margin of 73.6 deg at slow_cold on the extracted netlist.
 
 Printed beside the rows: the bus is 1.49 pF at typ (1.39 to 1.59 pF), of which an idle channel brings 42 fF; the feedback factor is 0.195 to 0.212; the quiescent current of the amplifier is 556 uA at typ (514 uA at slow_cold, 596 uA at fast_hot); the largest hv gate voltage is 3.33 V; the ramp reads monotonic at every corner, an over-range pixel included.
 
 Noise misses its row by 11 % at typ (332 uV) and 15 % at fast_hot. The D2 island reset (198 uV at fast_hot) and the amplifier over both slots (200 uV, of which the input pair gives 143 uV) are the largest terms. Four redesigns of the amplifier and the test capacitors are recorded in signoff/pending and doc/failures.md.
+
+## Model predictions
+
+The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner on commit 993074a (`make linearity fpn`, 2026-12-23). Across 256 columns it predicts:
+
+| corner | FPN dark, output (mV) | FPN at 0.35 V input, output (mV) | gain spread (%) | temporal noise, input (uV) |
+|---|---|---|---|---|
+| typ | 0.465 | 0.685 | 0.072 | 333 |
+| slow_cold | 0.465 | 0.684 | 0.072 | 296 |
+| slow_hot | 0.465 | 0.684 | 0.072 | 328 |
+| fast_hot | 0.465 | 0.686 | 0.072 | 374 |
+
+Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (200 seeds). The model's linearity over the whole range (0.006 % to 0.049 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.08 % to 0.12 %.
+
+![FPN map](model_fpn.png)
+
+## Sequencer
+
+The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from `signoff sim signoff/channel.toml logic` and `... flow` at the merge of the flow (commit ecb2c06, 2026-12-23).
+
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| self-checking bench, mismatched output-cycles | 0 | 0 | RTL in Icarus | met |
+| outputs unknown after reset and through reset mid-row | 0 | 0 | RTL in Icarus | met |
+| routing and antenna violations | 0 | 0 | routed block | met |
+| worst setup slack, slow and fast, 5 % derate, 100 MHz | at least 0 ns | 0.419 (slow) | routed block, OpenSTA | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.134 (fast) | routed block, OpenSTA | met |
+
+The self-checking bench (tb/sequencer_tb.sv) holds the operation table as on and off times for each output and compares every output bit on every half cycle. It runs a 32-column bus, the 2-column bus of the channel benches and the settle bench's longer D1 slot side by side, over whole normal and test rows, with test requests arriving and leaving mid-row and a reset in the middle of a D2 slot. It also asserts the relations that the analog side needs: BS opens a tick before SHS, BS and BR open together in test rows, one EN at most is on, and each strobe comes while its EN is still on. The reset test (tb/sequencer_reset_tb.sv) counts every X or Z output bit before the first clock, on every half cycle, and around resets asserted in a D1 and a D2 slot.
+
+The routed sequencer (flow/run.sh, 32 columns) has 4,602 cells, 371 of them flip-flops, in 54,583 um2 of cells on a die of about 351 um square. It routes in about 5 minutes on two cores. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
+
+## Planted faults
+
+Each sign-off run applies four deliberate slips to a copy of the project and expects a row to catch each one.
+
+| fault | slip | caught by |
+|---|---|---|
+| cc_on_diode_side | Ahuja Cc taken to the diode-side folding node, schematic and layout | phase_margin (loop bench) |
+| ctp_drawn_small | CTP drawn 8.95 um instead of 9.95 um, schematic and layout | test_mode (testmode bench) |
+| cs_unit_off_island | one CS unit of the array drawn as a CR unit in the layout | LVS of dts_core.toml |
+| test_bs_late | BS opens a tick after BR in test rows | logic_bench |
 
 ## Curves
 
