@@ -137,7 +137,7 @@ Each sign-off run applies four deliberate slips to a copy of the project and exp
 | fault | slip | caught by |
 |---|---|---|
 | cc_on_diode_side | Ahuja Cc taken to the diode-side folding node, schematic and layout | phase_margin (loop bench) |
-| ctp_drawn_small | CTP drawn 8.95 um instead of 9.95 um, schematic and layout | test_mode (testmode bench) |
+| cc_drawn_small | Cc drawn 24.1 um square instead of 48.2 um, schematic and layout, which moves the model's slew rate and noise | phase_margin (loop bench) |
 | cs_unit_off_island | one CS unit of the array drawn as a CR unit in the layout | LVS of dts_core.toml |
 | test_bs_late | BS opens a tick after BR in test rows | logic_bench |
 

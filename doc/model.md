@@ -71,4 +71,4 @@ The dark FPN is the recorded offset spread (0.51 mV over 200 seeds), drawn here 
 
 ## Planted fault
 
-tests/faults/ctp_drawn_small.patch draws CTP at 8.95 um instead of 9.95 um in both the schematic and the layout script. The model's test gain and read gain move with it, and the testmode bench fails the test_mode row.
+tests/faults/cc_drawn_small.patch draws the Ahuja capacitor Cc 24.1 um square instead of 48.2 um, in both the schematic and the layout script, so Cc falls to about a quarter. The model reads Cc from the netlist. On a patched copy at typ (single-bench runs of 2026-12-23) its slew rate rose from 110 to 439 V/us, its loop time constant fell from 4.6 to 1.9 ns and its amplifier noise rose from 194 to 363 uV, while the loop bench read a phase margin of 14.5 deg at typ and 6.4 deg at slow_cold, so the phase_margin row fails. A first version drew CTP at 8.95 um instead of 9.95 um and was caught by the testmode bench (16.4 % test-mode error at typ, the model's test error 17.6 %). It was replaced because the testmode bench at four corners added about five minutes to each CI run.
