@@ -158,13 +158,13 @@ channel. Where a result says 'not run', no run was made.
      - major
      - known answers tight enough to catch a factor of 2 or a swapped sign, worst points in both orders, garbled input fails; deck measures moved to measure/
      - make test
-     - 76 tests pass (make test); loop, PSRR, column, power, bus and noise measures in measure/, with the noise sum and its breakdown by group moved out of the deck into measure/noise.py (known kT/C terms, group sums, garbled and missing records)
+     - 143 tests pass (make test), with the plot, flow report and model readers added; loop, PSRR, column, power, bus and noise measures in measure/, with the noise sum and its breakdown by group moved out of the deck into measure/noise.py (known kT/C terms, group sums, garbled and missing records)
    * - R3-13
      - DR-5 named a make target that did not exist, the crossings were not run, DR-9 read 3.33 V with no row
      - major
      - make targets for the long-wait read and the crossings, with recorded results
      - make longwait, make crossings
-     - make crossings and make longwait exist; crossings recorded in doc/crossings.md and the long-wait read in doc/long_runs.md, both on the schematic; make mismatch ran its 200 seeds on the extracted core (doc/long_runs.md, one seed past 1.5 mV); the largest hv gate reads 3.33 V at typ and fast_hot and is printed, with no row
+     - make crossings and make longwait exist; crossings recorded in doc/crossings.md on the schematic and the long-wait read in doc/long_runs.md on the schematic and on the extracted core (a 1.2 mV offset in the last slot at fast_hot, cause open); make mismatch ran its 200 seeds on the extracted core (doc/long_runs.md, one seed past 1.5 mV); the largest hv gate reads 3.33 V at typ and fast_hot and is printed, with no row
    * - R3-14
      - the over-range pixel read 344.6 mV at slow_hot, inside the 0.35 V swing
      - minor
@@ -200,7 +200,7 @@ channel. Where a result says 'not run', no run was made.
      - blocking
      - SB and EN open after the D2 strobe, and the next channel's EN rises after this one has fallen
      - settle prints bus_pf; the sequencer bench checks that one EN at most is on
-     - SB and EN open after the D2 strobe and the next EN rises half a tick after this one falls; bus 1.49 pF at typ; the sequencer bench is not built yet
+     - SB and EN open after the D2 strobe and the next EN rises half a tick after this one falls; bus 1.49 pF at typ; the sequencer bench asserts one EN at most on every half cycle and a half tick between one EN's fall and the next one's rise (logic.failures 0)
 
 Found on the extracted core
 ---------------------------
@@ -227,8 +227,9 @@ What sets each met row
 
 The settling (fast_hot), supply-step (slow_hot), offset (typ) and test-mode (fast_hot) waveforms were read on
 the extracted core in the run folders named above, the test-mode one with the island balance at 3 um. The
-accounts of the margin, INL and headroom come from the schematic's waveforms in the earlier sign-off run and
-were not read again on the extracted core.
+margin and INL were read on the extracted core from the loop and inl records of the clean-clone CI run of
+2251a49, drawn by ``make plots`` (doc/loop.png, doc/transfer.png). The headroom account comes from the
+schematic's waveforms in an earlier sign-off run, because the column is not part of the drawn core.
 
 - Settling (39.5 ns, fast_hot; 39.3 ns in the local run the waveform was read from). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
   50 mV at 12 ns and rings once more by 20 ns. From about 4 mV short at 26 ns it closes with the loop's own time
@@ -236,9 +237,12 @@ were not read again on the extracted core.
   slow_hot (35.0 ns) slewing lasts longer (19.5 ns) and the ringing less. The slewing interval now reads 7 to
   20 ns (it read 1.1 ns before its measure was mended).
 - Phase margin (73.2 degrees, slow_cold, test configuration) is set by the Ahuja compensation with 3.5 pF on F2
-  against the output pole of the class-AB stage on the 1.5 pF bus.
-- INL (0.12 % FS, slow_hot) is a bow over the eleven reads, largest at the lowest read, which lies just below the
-  row's 0.15 V, where the output NMOS nears triode.
+  against the output pole of the class-AB stage on the 1.5 pF bus. The loop gain falls at 20 dB a decade from
+  63 dB at 10 kHz to its crossover at 32 MHz, and the phase, flat near 90 degrees of margin up to 10 MHz, drops
+  steeply above 50 MHz toward the output pole near 100 MHz. The D1 and test configurations lie on one curve.
+- INL (0.12 % FS, slow_hot) is a bow over the seven reads: the lowest read (D1 0.13 V, just below the row's
+  0.15 V, where the output NMOS nears triode) and the highest (0.94 V) both sit 0.12 % above the fit, the middle
+  reads up to 0.08 % below it.
 - Offset without mismatch (0.56 mV, typ). In the dark read D1 (225.6 mV) is flat from 15 ns after EN rises and D2
   (194.5 mV) from 20 ns after EN rises again, so the residual is a charge difference, not settling. D1 and D2 both sit
   about 6 mV below VREF at typ (14 mV at fast_hot), the amplifier's own offset, and D1 - D2 takes all but 0.56 mV
@@ -255,3 +259,14 @@ were not read again on the extracted core.
 - Headroom (414 mV, slow_cold) is the column at full swing against the mirror's 1 % drop at 0.28 V.
 - Noise is not met. The D2 island reset (188 uV at typ) and the amplifier's input pair (144 uV) are the largest
   terms.
+- Model agreement (0.34 %, fast_hot; model bench runs on commit 993074a). The transistors read 2.0086 between
+  inputs of 55 and 294 mV and the model 2.0154. The model's ideal gain from the extracted capacitors is already
+  2.0135, so most of the gap is the islands' parasitic account, which the model takes from the wiring capacitors
+  by pair of nets and the devices' share from one AC probe. The finite loop gain (6,245 at fast_hot, the lowest)
+  takes 0.08 % off.
+- Logic bench and reset test (0 failures, 0 unknowns; ``signoff sim`` of the logic bench on commit 4e5e970). The
+  relation with the least room is the hand-over of EN between columns, half a tick, which the bench asserts on
+  every half cycle.
+- Flow (0 violations, setup 0.42 ns at slow, hold 0.13 ns at fast; ``signoff sim`` of the flow bench on commit
+  ecb2c06). Setup is set by the falling-edge EN register to the EN outputs, a half-period path with a 3 ns output
+  delay. Hold is set by the register that marks the first readout, which feeds back to itself.

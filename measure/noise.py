@@ -22,7 +22,7 @@ import os
 import re
 import sys
 
-from measure.waves import WaveError, print_figures
+from measure.waves import WaveError, print_figures, read_values
 
 KV_NAMES = ["cs_sampling_v", "cr_sampling_v", "transfer_per_f", "island_dm_d1_f",
             "island_dm_d2_f", "kt_j", "slot_bus_v"]
@@ -56,21 +56,7 @@ def read_text(path):
 
 def read_kv(path):
     """Read 'name = value' lines; every name of KV_NAMES must be there as a finite number."""
-    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
-    values = {}
-    for line in lines:
-        name, equals, value = line.partition("=")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not equals or not math.isfinite(number):
-            raise WaveError(f"{path}: cannot read the line '{line}'")
-        values[name.strip()] = number
-    missing = [name for name in KV_NAMES if name not in values]
-    if missing:
-        raise WaveError(f"{path} lacks {', '.join(missing)}")
-    return values
+    return read_values(path, KV_NAMES)
 
 
 def read_raw(path):

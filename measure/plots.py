@@ -1,14 +1,13 @@
 """Datasheet plots drawn from the run folders of the channel benches."""
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
 from measure import loop, reads
-from measure.waves import WaveError, load
+from measure.waves import WaveError, load, read_values
 
 # worst of each plotted figure: the post figure that ranks the corners, and its sense
 WORST = {
@@ -30,24 +29,10 @@ AMPLIFIER_GROUPS = ["pair", "sinks", "loads", "output", "bias", "switches", "oth
 
 def read_figures(path):
     """The 'name = value' lines of a post log, every other line being an error."""
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
-    result = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not equals or not name or not math.isfinite(number):
-            raise WaveError(f"{path}: unparsed line '{line}'")
-        result[name] = number
-    if not result:
+    figures = read_values(path)
+    if not figures:
         raise WaveError(f"{path} holds no figures")
-    return result
+    return figures
 
 
 def worst_corner(bench_dir, figure, pick):

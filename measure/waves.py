@@ -1,5 +1,6 @@
 """Waveform reading and edge timing for the channel benches."""
 
+import math
 import sys
 
 import numpy as np
@@ -36,6 +37,29 @@ def load(path, names):
     if np.any(np.diff(time) < 0):
         raise WaveError(f"{path} has time running backwards")
     return time, {name: columns[name.lower()] for name in names}
+
+
+def read_values(path, names=()):
+    """'name = value' lines as a dict of finite numbers; every other line, and a missing name, is an error."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in lines:
+        name, equals, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not equals or not name.strip() or not math.isfinite(number):
+            raise WaveError(f"{path}: cannot read the line '{line}'")
+        values[name.strip()] = number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise WaveError(f"{path} lacks {', '.join(missing)}")
+    return values
 
 
 def crossings(time, value, level, direction):

@@ -12,7 +12,7 @@ import numpy as np
 from measure import noise as noise_reader
 from measure.loop import margin, return_ratio
 from measure.reads import extract
-from measure.waves import WaveError, load
+from measure.waves import WaveError, load, read_values
 from scipy.optimize import brentq
 
 from model import netlist, predict
@@ -102,21 +102,10 @@ def header(settings, title):
 
 def read_kv(path, names):
     """'name = value' lines that ngspice printed; every name must be there as a number."""
-    values = {}
     try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    for line in lines:
-        name, equals, value = line.partition("=")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not equals or not math.isfinite(number):
-            raise BenchError(f"{path}: cannot read the line '{line}'")
-        values[name.strip().lower()] = number
+        values = {name.lower(): value for name, value in read_values(path).items()}
+    except WaveError as error:
+        raise BenchError(str(error)) from error
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing)}")
