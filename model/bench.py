@@ -68,8 +68,11 @@ def prepare(directory, root, pdk_root):
         handle.write(f"\nsetcs sourcepath = ( $sourcepath {root} )\n")
 
 
-def ngspice(directory, name, text, timeout):
-    """Run one deck in the run folder; any error or a missing result stops the bench."""
+def ngspice(directory, name, text):
+    """Run one deck in the run folder; any error or a missing result stops the bench.
+
+    No wall-clock limit is set here: the bench's own time-out in signoff stops a run that hangs.
+    """
     deck = os.path.join(directory, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
@@ -79,9 +82,7 @@ def ngspice(directory, name, text, timeout):
     try:
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout).returncode
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name} ran past {timeout} s") from error
+                                    stderr=subprocess.STDOUT, env=environment).returncode
     except OSError as error:
         raise BenchError(f"cannot run ngspice: {error}") from error
     with open(log) as handle:
@@ -247,12 +248,32 @@ def sweep_deck(settings, root, levels):
     return "\n".join(lines)
 
 
-def reads_deck(settings, root):
+def sequencer_link(directory, root):
+    """A link to the sequencer under a name of this run's own.
+
+    Two d_cosim runs that start together from the same file name can come up with no ports,
+    which stops the sequencer and then the transient, so each run loads its own name.
+    """
+    name = f"cosim{os.getpid()}"
+    link = os.path.join(directory, name)
+    target = os.path.join(root, "build", "seq2.vvp")
+    if not os.path.isfile(target):
+        raise BenchError(f"{target} is missing; build it with make rtl")
+    try:
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+    except OSError as error:
+        raise BenchError(f"cannot link the sequencer: {error}") from error
+    return f"./{name}"
+
+
+def reads_deck(settings, root, sequencer):
     return "\n".join([
         header(settings, "* Model comparison: two reads of the whole channel"),
         f".include {settings['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {root}/tb/model_reads.inc",
-        f'.model seqio_logic d_cosim simulation="ivlng" sim_args=["{root}/build/seq2.vvp"]',
+        f'.model seqio_logic d_cosim simulation="ivlng" sim_args=["{sequencer}"]',
         ".control", "set num_threads=1",
         "save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)",
         "tran 0.2n 4.55u 0 1n uic",
@@ -364,7 +385,7 @@ def transistor_reads(directory):
 
 # BENCH
 
-def measure(settings, root, timeout):
+def measure(settings, root):
     directory = settings["SIGNOFF_DIR"]
     prepare(directory, root, settings["PDK_ROOT"])
     core = core_netlist(settings["SIGNOFF_NETLIST"])
@@ -375,7 +396,7 @@ def measure(settings, root, timeout):
     sizes = sorted({size for units in core["units"].values() for size in units})
     reset_area, reset_length = core["reset"]
     deck = parts_deck(settings, sizes, (reset_area / reset_length, reset_length), core["bottom"])
-    timings["parts"] = ngspice(directory, "parts", deck, timeout)
+    timings["parts"] = ngspice(directory, "parts", deck)
     names = ["leakage_a", "gate_f"] + [f"cap{index}_f" for index in range(len(sizes))]
     parts = read_kv(os.path.join(directory, "parts.kv"), names)
     unit_value = {size: parts[f"cap{index}_f"] for index, size in enumerate(sizes)}
@@ -383,7 +404,7 @@ def measure(settings, root, timeout):
 
     # AC PROBE
     text, columns = probe_deck(settings, root, core["tail"])
-    timings["probe"] = ngspice(directory, "probe", text, timeout)
+    timings["probe"] = ngspice(directory, "probe", text)
     probe_kv = read_kv(os.path.join(directory, "probe.kv"), ["tail_a", "bus_dc_v"])
     names = sorted({column[:-3] for column in columns})
     frequency, series = complex_columns(os.path.join(directory, "probe.dat"), names)
@@ -401,12 +422,12 @@ def measure(settings, root, timeout):
     top = {key: at(frequency, series[f"t_{key}"], PROBE_HZ) for key in ("p", "n", "top", "bus")}
 
     # NOISE
-    timings["noise"] = ngspice(directory, "noise", noise_deck(settings, root), timeout)
+    timings["noise"] = ngspice(directory, "noise", noise_deck(settings, root))
     amplifier_noise, switch_noise, other_noise = slot_noise(directory, root)
 
     # DC SWEEP
     levels = [0.12, 0.22]
-    timings["sweep"] = ngspice(directory, "sweep", sweep_deck(settings, root, levels), timeout)
+    timings["sweep"] = ngspice(directory, "sweep", sweep_deck(settings, root, levels))
     sweep_bus, sweep_input, cm_slope = amplifier_table(
         [os.path.join(directory, f"sweep{index}.dat") for index in range(len(levels))], levels, 0.12)
 
@@ -472,18 +493,17 @@ def compare(parameters, first, second, gain):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.bench")
-    parser.add_argument("--timeout", type=float, default=600.0, help="longest ngspice run (s)")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     root = os.getcwd()
     try:
         settings = environment()
         directory = settings["SIGNOFF_DIR"]
-        measured, timings = measure(settings, root, args.timeout)
+        measured, timings = measure(settings, root)
         path = os.path.join(directory, "measured.toml")
         with open(path, "w") as handle:
             handle.write(dump(measured))
         parameters = load_parameters(os.path.join(root, RECORDED), path)
-        timings["reads"] = ngspice(directory, "reads", reads_deck(settings, root), args.timeout)
+        timings["reads"] = ngspice(directory, "reads", reads_deck(settings, root, sequencer_link(directory, root)))
         first, second, gain = transistor_reads(directory)
         result = compare(parameters, first, second, gain)
     except (BenchError, NetlistError, ParameterError, WaveError) as error:

@@ -31,3 +31,5 @@
 - **Compensation fault in the schematic only.** With the channel simulating the extracted core, a patch to the schematic alone no longer reached the simulated netlist, and LVS would have failed first. The planted fault now makes the slip in both the schematic and the layout script, as a designer who draws from the schematic would.
 - **Test mode off by 1.8 % on the extracted core.** The first channel run on the extracted core read a test-mode gain error of 1.84 % at fast_hot (0.41 % on the schematic), a normal gain of 2.026 and an offset without mismatch of 1.03 mV. Island N carried about 15 fF more wiring to quiet nets than island P: its bottom-plate spine runs beside VSS all along, while P's runs beside VREF, which stops short, and its track in the test-capacitor row lies beside VCM. With k the ratio of N's to P's capacitance, the normal read goes as (k + 1) / 2 and the test read, whose charge enters P alone, as k, so the test gain moves by half of the imbalance. An AC probe of both paths (scratch decks on the extraction) read k - 1 = 2.7 %; a VSS shield beside P's spine took away only 1.6 fF of it. A 3 um cap_cmim from P to VSS (CBAL, about 14 fF) brought the test-mode error to 0.05 % at fast_hot (single-bench run), but see the next entry.
 - **Island balance too large for the offset.** With CBAL at 3 um the local whole sign-off run read the offset without mismatch at -0.95 mV at typ (0.39 mV on the schematic) and the 20 seeds at 1.70 mV at worst, past the 1.5 mV row: the imbalance also turns the islands' common-mode reset charge into offset, and 14 fF over-corrected it at typ. At 2.4 um (9 fF) the offset without mismatch reads 0.08 to 0.56 mV and the test-mode error 0.13 to 0.50 % over the four corners, and the 20 seeds 1.15 mV at worst (clean-clone CI run of 95a31bc). The balance is a trim on an asymmetric island layout; the symmetric layout that would make it unneeded is not drawn.
+- **Model bench lost its sequencer in CI.** In the first clean-clone CI run with the model bench, its four whole-channel read runs started within seconds of each other and all loaded build/seq2.vvp by the same path. Each d_cosim came up with no ports (4/0 inputs, 18/0 outputs), the sequencer stood still, and the transients stopped with a time step too small at the pixel photodiode (three corners) or ran on until the bench's own 600 s limit (typ), so model_agreement had no value. The plain decks, which signoff runs through a link of each run's own name, never showed this. Each model run now loads the sequencer through a link named for its process in its run folder, and the bench sets no wall-clock limit of its own, leaving hangs to signoff's time-out.
+- **CI past 30 minutes.** The same run took 37.8 minutes: the machine ran every transient about a fifth slower than the run of the morning, and the flow and the model bench, listed last, ran on alone after the other benches had ended. The benches now run with the flow first and the longest transients ahead of the short ones.
