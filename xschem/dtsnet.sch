@@ -21,6 +21,7 @@ C {ipin.sym} -400 520 0 0 {name=p13 lab=PRST}
 C {ipin.sym} -400 560 0 0 {name=p14 lab=SL}
 C {ipin.sym} -400 600 0 0 {name=p15 lab=SB}
 C {ipin.sym} -400 640 0 0 {name=p16 lab=TST}
+C {ipin.sym} -400 760 0 0 {name=p300 lab=TROW}
 C {iopin.sym} -400 680 0 0 {name=p17 lab=VDD}
 C {iopin.sym} -400 720 0 0 {name=p18 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CS1 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
@@ -77,12 +78,8 @@ C {lab_pin.sym} 0 430 0 0 {name=p44 lab=T}
 T {test charge, a whole unit: at half a unit the residual offset took the test gain to 0.95 % at typ} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CTN1 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=p45 lab=N}
-C {lab_pin.sym} 200 430 0 0 {name=p46 lab=VCM}
+C {lab_pin.sym} 200 430 0 0 {name=p46 lab=TN}
 T {matches CTP on island N} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CBAL model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
-C {lab_pin.sym} -200 370 0 0 {name=p250 lab=P}
-C {lab_pin.sym} -200 430 0 0 {name=p251 lab=VSS}
-T {balances the drawn islands, whose N side carries about 15 fF more wiring to quiet nets; about 9 fF keeps the offset and the test-mode error small at every corner} -300 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MBS w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=p47 lab=SP}
 C {lab_pin.sym} 380 400 0 0 {name=p48 lab=BS}
@@ -146,9 +143,9 @@ T {test gate PMOS half} 940 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MTCM w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=p87 lab=T}
 C {lab_pin.sym} -20 800 0 0 {name=p88 lab=TSTB}
-C {lab_pin.sym} 20 830 0 0 {name=p89 lab=VCM}
+C {lab_pin.sym} 20 830 0 0 {name=p89 lab=TM}
 C {lab_pin.sym} 20 800 0 0 {name=p90 lab=VSS}
-T {holds T at VCM while TST is low} -60 845 0 0 0.2 0.2 {}
+T {holds T at VCM while TST is low in test rows} -60 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MINVN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=p91 lab=TSTB}
 C {lab_pin.sym} 180 800 0 0 {name=p92 lab=TST}
@@ -169,3 +166,45 @@ C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CHR model=cap_cmim w=8.2u l=8.2u m=
 C {lab_pin.sym} 200 770 0 0 {name=p202 lab=TR}
 C {lab_pin.sym} 200 830 0 0 {name=p203 lab=VSS}
 T {matches CHS} 140 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MTROW w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=p301 lab=TM}
+C {lab_pin.sym} -20 1000 0 0 {name=p302 lab=TROW}
+C {lab_pin.sym} 20 1030 0 0 {name=p303 lab=VCM}
+C {lab_pin.sym} 20 1000 0 0 {name=p304 lab=VSS}
+T {in series with MTCM, open in normal rows} -60 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTSHP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=p305 lab=T}
+C {lab_pin.sym} 180 1000 0 0 {name=p306 lab=TROWB}
+C {lab_pin.sym} 220 1030 0 0 {name=p307 lab=P}
+C {lab_pin.sym} 220 1000 0 0 {name=p308 lab=VSS}
+T {shorts CTP onto island P in normal rows, small for its junction} 140 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MTSHN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=p309 lab=TN}
+C {lab_pin.sym} 380 1000 0 0 {name=p310 lab=TROWB}
+C {lab_pin.sym} 420 1030 0 0 {name=p311 lab=N}
+C {lab_pin.sym} 420 1000 0 0 {name=p312 lab=VSS}
+T {matches MTSHP on island N} 340 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MTNCN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=p313 lab=TN}
+C {lab_pin.sym} 580 1000 0 0 {name=p314 lab=TROW}
+C {lab_pin.sym} 620 1030 0 0 {name=p315 lab=VCM}
+C {lab_pin.sym} 620 1000 0 0 {name=p316 lab=VSS}
+T {CTN outer plate to VCM in test rows, matches MTSTN} 540 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MTNCP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=p317 lab=TN}
+C {lab_pin.sym} 780 1000 0 0 {name=p318 lab=TROWB}
+C {lab_pin.sym} 820 1030 0 0 {name=p319 lab=VCM}
+C {lab_pin.sym} 820 1000 0 0 {name=p320 lab=VDD}
+T {matches MTSTP} 740 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MRINVN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=p321 lab=TROWB}
+C {lab_pin.sym} 980 1000 0 0 {name=p322 lab=TROW}
+C {lab_pin.sym} 1020 1030 0 0 {name=p323 lab=VSS}
+C {lab_pin.sym} 1020 1000 0 0 {name=p324 lab=VSS}
+T {TROW inverter} 940 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MRINVP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=p325 lab=TROWB}
+C {lab_pin.sym} 1180 1000 0 0 {name=p326 lab=TROW}
+C {lab_pin.sym} 1220 1030 0 0 {name=p327 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 0 {name=p328 lab=VDD}
+T {TROW inverter} 1140 1045 0 0 0.2 0.2 {}

@@ -59,6 +59,9 @@ T {SB} -75 294 0 0 0.2 0.2 {}
 B 5 -102.5 317.5 -97.5 322.5 {name=TST dir=in}
 L 4 -100 320 -80 320 {}
 T {TST} -75 314 0 0 0.2 0.2 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=TROW dir=in}
+L 4 -100 340 -80 340 {}
+T {TROW} -75 334 0 0 0.2 0.2 {}
 B 5 97.5 337.5 102.5 342.5 {name=VDD dir=inout}
 L 4 80 340 100 340 {}
 T {VDD} 75 334 0 1 0.2 0.2 {}
