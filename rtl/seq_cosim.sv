@@ -6,11 +6,13 @@ module seq_cosim #(
   parameter int D1_TICKS = 5
 ) (
   input  logic [3:0] inputs,         // {last, test, rst_n, clk}
-  output logic [17:0] outputs        // probed column and row signals, PRE first
+  output logic [18:0] outputs        // probed column and row signals, PRE first, in the
+                                     // order of seqio's ports: PRE SEL RESET SHS SHR XBAR BS BR
+                                     // BSP BRN NRST PRST SL SB EN TST TROW D1V D2V
 );
 
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
-  logic pre, sel, reset, d1v, d2v;
+  logic pre, trow, sel, reset, d1v, d2v;
   int probe;
 
   sequencer #(.COLUMNS(COLUMNS), .D1_TICKS(D1_TICKS)) sequencer (
@@ -18,6 +20,7 @@ module seq_cosim #(
     .rst_n(inputs[1]),
     .test(inputs[2]),
     .PRE(pre),
+    .TROW(trow),
     .SEL(sel),
     .RESET(reset),
     .D1V(d1v),
@@ -45,6 +48,6 @@ module seq_cosim #(
   // d_cosim maps the first node of its output list to the top bit.
   assign outputs = {pre, sel, reset, shs[probe], shr[probe], xbar[probe], bs[probe], br[probe],
                     bsp[probe], brn[probe], nrst[probe], prst[probe], sl[probe], sb[probe],
-                    en[probe], tst[probe], d1v & en[probe], d2v & en[probe]};
+                    en[probe], tst[probe], trow, d1v & en[probe], d2v & en[probe]};
 
 endmodule

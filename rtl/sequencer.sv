@@ -15,6 +15,7 @@ module sequencer #(
   input  logic test,
 
   output logic PRE,
+  output logic TROW,                 // high through every test row
   output logic SEL,
   output logic RESET,
   output logic D1V,
@@ -111,6 +112,19 @@ module sequencer #(
   assign shr_next = in_reset && reset_tick >= WIDTH'(RESET_PULSE_TICKS)
                     && reset_tick < WIDTH'(RESET_TICKS - 1);
 
+  // TEST ROW
+  // TROW takes the row's test mode on the row's first edge, with PRE, and holds it through
+  // the row, so it changes only at a row start. On that edge every column but the last holds
+  // its islands in reset (NRST and PRST on from DONE + 2 of its read to its next island step),
+  // where the test plates sit at VCM in either state. The last column's read wraps into the
+  // row start (ROW_TICKS - its OFFSET = DONE), so the edge falls in its tick DONE: a tick
+  // after its D2V strobe (tick DONE - 2) ended, half a tick after its EN and SB opened, with
+  // its TST falling on the same edge, and a tick before its release (BSP and BRN open and SL
+  // closes at DONE + 1, NRST and PRST reset the islands for the next read at DONE + 2). What
+  // TROW moves onto its floating islands is never strobed and is reset before the next read.
+  logic trow_next;
+  assign trow_next = test_mode;
+
   // Bottom plates open two ticks before the phase ends, one tick before
   // the top-plate switch.
   logic bs_row, br_row;
@@ -179,6 +193,7 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       PRE <= 1'b0;
+      TROW <= 1'b0;
       SEL <= 1'b0;
       RESET <= 1'b0;
       D1V <= 1'b0;
@@ -198,6 +213,7 @@ module sequencer #(
       TST <= '0;
     end else begin
       PRE <= pre_next;
+      TROW <= trow_next;
       SEL <= sel_next;
       RESET <= reset_next;
       D1V <= d1v_next;

@@ -1,7 +1,7 @@
 * Column readout channel
 
 .subckt channel VDD VSS VDDPIX VGH IBCOL IBAMP COL BUS VCM VREF VTST
-+ PRE SHS SHR XBAR SB BS BR BSP BRN NRST PRST SL TST EN
++ PRE SHS SHR XBAR SB BS BR BSP BRN NRST PRST SL TST TROW EN
 
 * LEVEL SHIFTERS
 xlspre VDD VGH PRE pre_h VSS lvlshift
@@ -16,7 +16,7 @@ xbias VDDPIX IBCOL pre_h COL VSS colbias
 xsample COL shs_h shr_h xbar_h TS TR VSS sampler
 
 * CORE
-xcore TS TR BUS VCM VREF VTST BS BR BSP BRN NRST PRST SL sb_h TST EN ccen_h IBAMP VDD VSS dts_core
+xcore TS TR BUS VCM VREF VTST BS BR BSP BRN NRST PRST SL sb_h TST TROW EN ccen_h IBAMP VDD VSS dts_core
 
 * WIRE ESTIMATES
 * sampler to capacitor tops, about 40 um of metal 3 each

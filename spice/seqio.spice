@@ -1,9 +1,9 @@
 * SEQUENCER, 2-COLUMN BUS
-.subckt seqio CLK RSTN TEST LAST VDD VSS PRE SEL RESET SHS SHR XBAR BS BR BSP BRN NRST PRST SL SB EN TST D1V D2V
+.subckt seqio CLK RSTN TEST LAST VDD VSS PRE SEL RESET SHS SHR XBAR BS BR BSP BRN NRST PRST SL SB EN TST TROW D1V D2V
 abridge [LAST TEST RSTN CLK] [dlast dtest drstn dclk] seqio_adc
-alogic [dlast dtest drstn dclk] [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dd1v dd2v] seqio_logic
-adrive [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dd1v dd2v]
-+ [apre asel areset ashs ashr axbar abs abr absp abrn anrst aprst asl asb aen atst ad1v ad2v] seqio_dac
+alogic [dlast dtest drstn dclk] [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dtrow dd1v dd2v] seqio_logic
+adrive [dpre dsel dreset dshs dshr dxbar dbs dbr dbsp dbrn dnrst dprst dsl dsb den dtst dtrow dd1v dd2v]
++ [apre asel areset ashs ashr axbar abs abr absp abrn anrst aprst asl asb aen atst atrow ad1v ad2v] seqio_dac
 xpre PRE apre VDD VSS sg13g2_buf_2
 xsel SEL asel VDD VSS sg13g2_buf_2
 xreset RESET areset VDD VSS sg13g2_buf_2
@@ -20,6 +20,7 @@ xsl SL asl VDD VSS sg13g2_buf_2
 xsb SB asb VDD VSS sg13g2_buf_2
 xen EN aen VDD VSS sg13g2_buf_2
 xtst TST atst VDD VSS sg13g2_buf_2
+xtrow TROW atrow VDD VSS sg13g2_buf_2
 xd1v D1V ad1v VDD VSS sg13g2_buf_2
 xd2v D2V ad2v VDD VSS sg13g2_buf_2
 * One threshold at half the supply: a band between in_low and in_high reads as

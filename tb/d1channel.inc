@@ -4,6 +4,8 @@
 * Switch gates sit at static levels: BS, BR, resets and SL off, BSP and BRN on, SB and
 * EN on. The including deck ties TS to TR for XBAR, or drives one against the other. The
 * core's own supply is vdda, so that a deck can read its current or drive it with AC.
+* TST drives TROW as well: the test configuration is a test row, and with TST low the
+* test capacitors sit shorted onto their islands as in a normal row.
 .subckt d1_channel vdd vdda vgh tst bus ts tr
 ibamp vdda ibamp 10u
 vcm vcm_s 0 0.12
@@ -12,7 +14,7 @@ vref vref_s 0 0.2
 rref vref_s vref 1k
 vtst vtst_s 0 0.35
 rtst vtst_s vtst 1k
-xcore ts tr bus vcm vref vtst 0 0 vdd vdd 0 0 0 vgh tst vdd vgh ibamp vdda 0 dts_core
+xcore ts tr bus vcm vref vtst 0 0 vdd vdd 0 0 0 vgh tst tst vdd vgh ibamp vdda 0 dts_core
 xbus bus vdd 0 busload
 
 * DC PATHS

@@ -6,10 +6,11 @@
 * is open. The paths are noiseless, so that .noise sees only the channel. The hv gates
 * (SHS, SHR, XBAR, SB and the Cc switch) are driven straight from VGH: through the level
 * shifters' latches the operating point failed at slow_cold and fell back to a transient
-* one.
+* one. TROW is low unless gtrow is set, so every copy is in a normal row, with the test
+* capacitors shorted onto their islands.
 .subckt model_channel bus plevel params: gshs=0 gshr=0 gxbar=0 gsb=0 gbs=0 gbr=0 gbsp=0
-+ gbrn=0 gnrst=0 gprst=0 gsl=0 gtst=0 gen=0 rnbus=1e15 rngnd=1e15 rnvcm=1e15 rbusref=1e15
-+ rbottom=1e15 rcctop=1e15
++ gbrn=0 gnrst=0 gprst=0 gsl=0 gtst=0 gtrow=0 gen=0 rnbus=1e15 rngnd=1e15 rnvcm=1e15
++ rbusref=1e15 rbottom=1e15 rcctop=1e15
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -42,6 +43,7 @@ vnrst nrst_s 0 {gnrst*vdd}
 vprst prst_s 0 {gprst*vdd}
 vsl sl_s 0 {gsl*vdd}
 vtst tst_s 0 {gtst*vdd}
+vtrow trow_s 0 {gtrow*vdd}
 ven en_s 0 {gen*vdd}
 rshs shs_s shs 1k
 rshr shr_s shr 1k
@@ -56,11 +58,12 @@ rnrst nrst_s nrst 1k
 rprst prst_s prst 1k
 rsl sl_s sl 1k
 rtst tst_s tst 1k
+rtrow trow_s trow 1k
 ren en_s en 1k
 
 * SAMPLER, CORE AND BUS
 xsample col shs shr xbar ts tr 0 sampler
-xcore ts tr bus vcm vref vtst bs br bsp brn nrst prst sl sb tst en ccen ibamp vdda 0 dts_core
+xcore ts tr bus vcm vref vtst bs br bsp brn nrst prst sl sb tst trow en ccen ibamp vdda 0 dts_core
 xbusload bus vdda 0 busload
 
 * WIRE ESTIMATES

@@ -48,7 +48,7 @@ rtest test_s test 50
 * LAST moves the channel from the bus's first column to its last
 vlast last_s 0 pwl(0 0 {tlast} 0 {tlast+1n} {vdd})
 rlast last_s last 50
-xseq clk rstn test last vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst d1v d2v seqio
+xseq clk rstn test last vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst trow d1v d2v seqio
 
 * ROW DRIVERS
 xlssel vddd vghb sel sel_h 0 lvlshift
@@ -56,7 +56,7 @@ xlsrst vddd vghb reset reset_h 0 lvlshift
 
 * CHANNEL
 xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
-+ pre shs shr xbar sb bs br bsp brn nrst prst sl tst en channel
++ pre shs shr xbar sb bs br bsp brn nrst prst sl tst trow en channel
 
 * PIXEL COLUMN
 * The including deck drives the selected FD with photocurrent and starts it at 0.3 V, as a

@@ -15,7 +15,7 @@ module sequencer_reset_tb;
   // DEVICE UNDER TEST
   logic clk = 1'b0;
   logic rst_n, test;
-  logic pre, sel, reset_pulse, d1v, d2v;
+  logic pre, trow, sel, reset_pulse, d1v, d2v;
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
 
   always #5 clk = ~clk;
@@ -25,6 +25,7 @@ module sequencer_reset_tb;
     .rst_n(rst_n),
     .test(test),
     .PRE(pre),
+    .TROW(trow),
     .SEL(sel),
     .RESET(reset_pulse),
     .D1V(d1v),
@@ -65,10 +66,11 @@ module sequencer_reset_tb;
 
   task automatic check_outputs(string when);
     samples++;
-    if (!$isunknown({pre, sel, reset_pulse, d1v, d2v, shs, shr, xbar, bs, br, bsp, brn, nrst,
-                     prst, sl, sb, en, tst}))
+    if (!$isunknown({pre, trow, sel, reset_pulse, d1v, d2v, shs, shr, xbar, bs, br, bsp, brn,
+                     nrst, prst, sl, sb, en, tst}))
       return;
     count("PRE", pre, 1, when);
+    count("TROW", trow, 1, when);
     count("SEL", sel, 1, when);
     count("RESET", reset_pulse, 1, when);
     count("D1V", d1v, 1, when);
@@ -144,7 +146,7 @@ module sequencer_reset_tb;
 
     if (samples < 4 * ROW / TICK)
       $fatal(1, "only %0d samples checked", samples);
-    $display("%0d samples of %0d outputs, %0d unknown", samples, 5 + 13 * COLUMNS, unknowns);
+    $display("%0d samples of %0d outputs, %0d unknown", samples, 6 + 13 * COLUMNS, unknowns);
     $display("unknowns = %0d", unknowns);
     $finish;
   end

@@ -27,17 +27,21 @@ module sequencer_check #(
   localparam int DONE = D2 + D2_SLOT;
   localparam int LENGTH = DONE + 3 * TICK;   // back at pre-discharge levels
 
+  // D2V strobes 14 ticks after D1V of the same column, whatever the D1 slot: the noise
+  // estimate takes the time between the two samples from this spacing.
+  localparam int STROBE_SPACING = 14 * TICK;
+
   localparam int PRINT_LIMIT = 12;
 
-  typedef enum int {PRE, SEL, RESET, D1V, D2V, SHS, SHR, XBAR, BS, BR, BSP, BRN, NRST, PRST,
-                    SL, SB, EN, TST} output_t;
+  typedef enum int {PRE, SEL, RESET, D1V, D2V, TROW, SHS, SHR, XBAR, BS, BR, BSP, BRN, NRST,
+                    PRST, SL, SB, EN, TST} output_t;
   typedef enum int {ANY, NORMAL, TEST} mode_t;
-  localparam int OUTPUTS = 18;
+  localparam int OUTPUTS = 19;
   localparam int FIRST_COLUMN_OUTPUT = SHS;
 
   // DEVICE UNDER TEST
   logic rst_n, test;
-  logic pre, sel, reset_pulse, d1v, d2v;
+  logic pre, trow, sel, reset_pulse, d1v, d2v;
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
 
   sequencer #(.COLUMNS(COLUMNS), .D1_TICKS(D1_TICKS)) dut (
@@ -45,6 +49,7 @@ module sequencer_check #(
     .rst_n(rst_n),
     .test(test),
     .PRE(pre),
+    .TROW(trow),
     .SEL(sel),
     .RESET(reset_pulse),
     .D1V(d1v),
@@ -141,6 +146,7 @@ module sequencer_check #(
     // ns from the start of the row, for every column before its island step
     //          output  on                          off                       rows
     row_window(PRE,    0,                          SIGNAL_START,             ANY);
+    row_window(TROW,   0,                          ROW,                      TEST);
     row_window(SEL,    SIGNAL_START,               READ_START,               ANY);
     row_window(RESET,  RESET_START,                RESET_START + RESET_PULSE, ANY);
     row_window(SHS,    SIGNAL_START,               RESET_START - TICK,       ANY);
@@ -290,6 +296,7 @@ module sequencer_check #(
       RESET: return reset_pulse;
       D1V: return d1v;
       D2V: return d2v;
+      TROW: return trow;
       SHS: return shs[column];
       SHR: return shr[column];
       XBAR: return xbar[column];
@@ -424,12 +431,19 @@ module sequencer_check #(
 
   time bs_fell [COLUMNS], br_fell [COLUMNS], en_rose [COLUMNS], en_fell [COLUMNS];
   logic test_at_d1 [COLUMNS];
+  logic read_open [COLUMNS];         // from the release of the islands to the D2V strobe
 
   for (genvar k = 0; k < COLUMNS; k++) begin : g_edges
     initial begin
       en_fell[k] = 0;
       en_rose[k] = 0;
     end
+
+    // A reset ends every read. A read opens when NRST releases the islands in the island
+    // step, and the D2 slot's reset pulse leaves it open.
+    initial read_open[k] = 1'b0;
+    always @(negedge rst_n) read_open[k] = 1'b0;
+    always @(negedge nrst[k]) if (rst_n) read_open[k] = 1'b1;
 
     always @(negedge bs[k]) bs_fell[k] = $time;
     always @(negedge br[k]) br_fell[k] = $time;
@@ -476,8 +490,31 @@ module sequencer_check #(
     end
   end
 
+  // TROW changes only on a row start, on the edge on which PRE rises, with no EN or strobe
+  // on and no column inside its read.
+  time pre_rose = 0;
+  always @(posedge pre) pre_rose = $time;
+
+  always @(trow) if (checking && rst_n) begin
+    #1;
+    if (!pre || $time - 1 != pre_rose)
+      timing_failure("TROW changed away from a row start");
+    if (en !== '0 || d1v || d2v)
+      timing_failure($sformatf("TROW changed with EN %b, D1V %b, D2V %b", en, d1v, d2v));
+    for (int k = 0; k < COLUMNS; k++)
+      if (read_open[k])
+        timing_failure($sformatf("TROW changed inside column %0d's read", k));
+  end
+
   // D1V strobes a D1 slot after EN rose and D2V after at least 50 ns of settling, and EN
-  // stays on for at least half a tick after either strobe.
+  // stays on for at least half a tick after either strobe. D2V comes STROBE_SPACING after
+  // D1V of the same column.
+  time d1v_rose = 0, d2v_rose = 0;
+  int d1v_column = -1;
+  always @(posedge d1v) d1v_rose = $time;
+  always @(posedge d2v) d2v_rose = $time;
+  always @(negedge rst_n) d1v_column = -1;
+
   function automatic int driving_column();
     for (int k = 0; k < COLUMNS; k++)
       if (en[k])
@@ -496,6 +533,7 @@ module sequencer_check #(
         timing_failure($sformatf("D1V fell %0d ns after EN[%0d] rose", $time - 1 - en_rose[k],
                                  k));
       test_at_d1[k] = tst[k];
+      d1v_column = k;
       #(HALF - 2);
       if (!en[k])
         timing_failure($sformatf("EN[%0d] fell less than half a tick after D1V", k));
@@ -514,6 +552,13 @@ module sequencer_check #(
                                  k));
       if (tst[k] !== test_at_d1[k])
         timing_failure($sformatf("TST[%0d] differs at D1V and D2V", k));
+      if (d1v_column != k)
+        timing_failure($sformatf("D2V of column %0d follows no D1V of its own", k));
+      else if (d2v_rose - d1v_rose != STROBE_SPACING)
+        timing_failure($sformatf("D2V of column %0d came %0d ns after its D1V, not %0d ns", k,
+                                 d2v_rose - d1v_rose, STROBE_SPACING));
+      d1v_column = -1;
+      read_open[k] = 1'b0;
       #(HALF - 2);
       if (!en[k])
         timing_failure($sformatf("EN[%0d] fell less than half a tick after D2V", k));

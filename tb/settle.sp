@@ -18,14 +18,14 @@ iph fd 0 pwl(0 0 {tq0} 0 {tq0+1n} {5*iunit} {tq1} {5*iunit} {tq1+1n} 0)
 
 * BUS CAPACITANCE
 * A second bus carries the 31 idle channels and one more idle channel in place of the
-* active one, every EN off. A 0.3 V to 0.9 V ramp in 100 ns and back gives C = I dt / dV.
-* The two directions are taken together so that the idle output pairs' leakage, several
-* hundred fF worth at fast_hot, drops out.
+* active one, every EN off and TROW low as in a normal row. A 0.3 V to 0.9 V ramp in 100 ns
+* and back gives C = I dt / dV. The two directions are taken together so that the idle
+* output pairs' leakage, several hundred fF worth at fast_hot, drops out.
 vprobe bus2 0 pwl(0 0.3 300n 0.3 400n 0.9 500n 0.3)
 vcol2 col2s 0 0.8
 rcol2 col2s col2 10k
 xidle vdda 0 vddpixa vgha ibcol2 ibamp2 col2 bus2 vcm vref vtst
-+ 0 0 0 0 0 vddd vddd 0 0 vddd vddd vddd 0 0 channel
++ 0 0 0 0 0 vddd vddd 0 0 vddd vddd vddd 0 0 0 channel
 iibcol2 vddpixa ibcol2 pwl(0 0 5n 2u)
 iibamp2 vdda ibamp2 pwl(0 0 5n 10u)
 xbusload2 bus2 vddd 0 busload
