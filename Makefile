@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set u
 VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings plots clean
+.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings plots density clean
 
 all: netlist rtl
 
@@ -65,6 +65,16 @@ PLOTS := transfer settling loop noise
 
 plots: setup
 	for plot in $(PLOTS); do python3 -m measure.plots $$plot --run $(PLOT_RUN) --label "$(PLOT_LABEL)" --out doc/$$plot.png || exit 1; done
+
+# NOISE DENSITY
+# The noise bench's bus density in the transfer state, in total and by group, beside the
+# closed-loop charge-to-bus response, at the corner with the most noise. The schematic
+# netlist names the extracted devices.
+DENSITY_RUN ?= $(PLOT_RUN)
+DENSITY_LABEL ?= $(PLOT_LABEL)
+
+density: setup $(BUILD)/dts_core.spice
+	python3 -m measure.plots density --run $(DENSITY_RUN) --label "$(DENSITY_LABEL)" --schematic $(BUILD)/dts_core.spice --out doc/noise_density.png
 
 netlist: $(NETLISTS)
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import loop, reads
+from measure import loop, noise, reads
 from measure.waves import WaveError, load, read_values
 
 # worst of each plotted figure: the post figure that ranks the corners, and its sense
@@ -14,6 +14,7 @@ WORST = {
     "transfer": ("inl_pct", max),
     "settling": ("d1_ns", max),
     "noise": ("input_uv", max),
+    "density": ("input_uv", max),
     "loop": ("pm_deg", min),
 }
 
@@ -25,6 +26,7 @@ NOISE_TERMS = [
     ("amplifier_slots_uv", "amplifier, both slots"),
 ]
 AMPLIFIER_GROUPS = ["pair", "sinks", "loads", "output", "bias", "switches", "other"]
+SCHEMATIC = "build/dts_core.spice"
 
 
 def read_figures(path):
@@ -98,6 +100,25 @@ def noise_data(run):
     terms = [(label, figures[name]) for name, label in NOISE_TERMS]
     groups = [(group, figures[f"amp_{group}_uv"]) for group in AMPLIFIER_GROUPS]
     return terms, groups, figures["input_uv"]
+
+
+def density_data(run, schematic=SCHEMATIC):
+    """Sweep, bus density in total and by group (V/rtHz), the charge-to-bus response and the strobe gap."""
+    kv = noise.read_kv(os.path.join(run, "noise.kv"))
+    names = noise.core_names(run, schematic, "dts_core")
+    frequency, total, named = noise.slot_spectra(run, kv, "xch.xcore", names)
+    groups = {group: sum((named.get(name, 0.0) for name in members), np.zeros_like(frequency))
+              for group, members in noise.GROUPS.items()}
+    groups["other"] = np.maximum(total - sum(groups.values()), 0.0)
+    response_frequency, columns = load(os.path.join(run, "transfer.dat"), ["transfer"])
+    if np.any(response_frequency <= 0) or np.any(columns["transfer"] <= 0):
+        raise WaveError(f"{run}/transfer.dat holds a frequency or response that is not positive")
+    figures = read_figures(os.path.join(run, "post.log"))
+    if "strobe_gap_ns" not in figures:
+        raise WaveError(f"{run} prints no strobe_gap_ns")
+    densities = {group: np.sqrt(power) for group, power in groups.items()}
+    return (frequency, np.sqrt(total), densities, response_frequency, columns["transfer"],
+            1e-9 * figures["strobe_gap_ns"])
 
 
 # PLOTS
@@ -189,8 +210,33 @@ def plot_noise(run, out, caption):
     finish(fig, out, caption)
 
 
+def plot_density(run, out, caption, schematic=SCHEMATIC):
+    frequency, total, groups, response_frequency, response, gap = density_data(run, schematic)
+    fig, (top, bottom) = figure(2)
+    top.loglog(frequency, 1e9 * total, color="k", lw=1.5, label="total")
+    for index, (group, density) in enumerate(groups.items()):
+        shown = density > 0
+        if np.any(shown):
+            top.loglog(frequency[shown], 1e9 * density[shown], lw=1, color=f"C{index}", label=group)
+    top.set_ylim(bottom=max(1e-3, 1e-6 * 1e9 * total.max()))
+    top.set_ylabel("bus noise (nV/rtHz)")
+    top.legend(fontsize=7, ncol=2, loc="upper right")
+    bottom.loglog(response_frequency, 1e-12 * response)
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.set_ylabel("charge to bus (mV/fC)")
+    for axis in (top, bottom):
+        axis.axvline(1 / gap, color="0.4", lw=0.8, ls="--")
+        axis.axvline(0.5 / gap, color="0.4", lw=0.8, ls=":")
+        axis.grid(alpha=0.3, which="both")
+    bottom.sharex(top)
+    top.set_title(f"transfer state; dashed at 1/dt, dotted at 1/(2 dt), dt = {1e9 * gap:.0f} ns",
+                  fontsize=8)
+    finish(fig, out, caption)
+
+
 PLOTS = {"transfer": (plot_transfer, "inl"), "settling": (plot_settling, "settle"),
-         "loop": (plot_loop, "loop"), "noise": (plot_noise, "noise")}
+         "loop": (plot_loop, "loop"), "noise": (plot_noise, "noise"),
+         "density": (plot_density, "noise")}
 
 
 def main(argv=None):
@@ -199,14 +245,17 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="spec folder of a signoff run")
     parser.add_argument("--label", required=True, help="the run, as the caption names it")
     parser.add_argument("--out", required=True, help="PNG file")
+    parser.add_argument("--schematic", default=SCHEMATIC,
+                        help="schematic netlist that names the core's devices (density)")
     args = parser.parse_args(argv)
     draw, bench = PLOTS[args.plot]
+    options = {"schematic": args.schematic} if args.plot == "density" else {}
     try:
         figure_name, pick = WORST[args.plot]
         corner, value = worst_corner(os.path.join(args.run, bench), figure_name, pick)
         caption = (f"measure.plots {args.plot}: bench {bench}, worst corner {corner} "
                    f"({figure_name} = {value:.4g}), {args.label}")
-        draw(os.path.join(args.run, bench, corner), args.out, caption)
+        draw(os.path.join(args.run, bench, corner), args.out, caption, **options)
     except WaveError as error:
         print(f"measure.plots: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* Input-referred noise of D1 - D2, an estimate from .noise and island equipartition in each sampling, reset and transfer state
+* Input-referred noise of D1 - D2, an estimate from .noise and island equipartition in each sampling, reset and transfer state, with the amplifier's bus density weighted for the strobe gap
 
 .include spice/channel.spice
 .include spice/busload.spice
@@ -27,7 +27,7 @@ rcolumn colsrc col 20k
 * SWITCH STATES
 * Each control is a static level through 1 kOhm; alterparam sets the state.
 .param gpre=0 gshs=0 gshr=0 gxbar=0 gsb=0 gbs=0 gbr=0 gbsp=0 gbrn=0
-.param gnrst=0 gprst=0 gsl=0 gtst=0 gen=0
+.param gnrst=0 gprst=0 gsl=0 gtst=0 gtrow=0 gen=0
 vpre pre_s 0 {gpre*vdd}
 vshs shs_s 0 {gshs*vdd}
 vshr shr_s 0 {gshr*vdd}
@@ -41,6 +41,7 @@ vnrst nrst_s 0 {gnrst*vdd}
 vprst prst_s 0 {gprst*vdd}
 vsl sl_s 0 {gsl*vdd}
 vtst tst_s 0 {gtst*vdd}
+vtrow trow_s 0 {gtrow*vdd}
 ven en_s 0 {gen*vdd}
 rpre pre_s pre 1k
 rshs shs_s shs 1k
@@ -55,18 +56,19 @@ rnrst nrst_s nrst 1k
 rprst prst_s prst 1k
 rsl sl_s sl 1k
 rtst tst_s tst 1k
+rtrow trow_s trow 1k
 ren en_s en 1k
 
 * CHANNEL AND BUS
 xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
-+ pre shs shr xbar sb bs br bsp brn nrst prst sl tst en channel
++ pre shs shr xbar sb bs br bsp brn nrst prst sl tst trow en channel
 xbusload bus vdda 0 busload
 
 * OPERATING POINT HOLDERS
 * The islands and the tied tops float once their switches open, so 1 GOhm noiseless
-* paths give them a DC level (P and the tops at VCM, N from the bus) with no effect
-* above 100 kHz. Without the top holders the operating point search fails in the
-* transfer state.
+* paths give them a DC level (P and the tops at VCM, N from the bus). They shape the
+* islands' response only below about 5 kHz (the charge response is 12 % low at 1 kHz).
+* Without the top holders the operating point search fails in the transfer state.
 rholdp xch.xcore.p vcm 1g noisy=0
 rholdn xch.xcore.n bus 1g noisy=0
 rholdts xch.ts vcm 1g noisy=0
@@ -83,11 +85,11 @@ set num_threads=1
 * SWITCH STATES
 * alterparam takes one parameter a call, so every state lists all controls and
 * is applied in a loop.
-set sample_signal = ( gpre=0 gshs=1 gshr=0 gxbar=0 gsb=0 gbs=1 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gen=0 )
-set sample_reset = ( gpre=0 gshs=0 gshr=1 gxbar=0 gsb=0 gbs=0 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gen=0 )
-set slot_end = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=1 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=0 gtst=0 gen=1 )
-set d1_release = ( gpre=0 gshs=0 gshr=0 gxbar=0 gsb=0 gbs=0 gbr=0 gbsp=0 gbrn=0 gnrst=0 gprst=0 gsl=1 gtst=0 gen=0 )
-set d2_release = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=0 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=1 gtst=0 gen=0 )
+set sample_signal = ( gpre=0 gshs=1 gshr=0 gxbar=0 gsb=0 gbs=1 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gtrow=0 gen=0 )
+set sample_reset = ( gpre=0 gshs=0 gshr=1 gxbar=0 gsb=0 gbs=0 gbr=1 gbsp=0 gbrn=0 gnrst=1 gprst=1 gsl=1 gtst=0 gtrow=0 gen=0 )
+set slot_end = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=1 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=0 gtst=0 gtrow=0 gen=1 )
+set d1_release = ( gpre=0 gshs=0 gshr=0 gxbar=0 gsb=0 gbs=0 gbr=0 gbsp=0 gbrn=0 gnrst=0 gprst=0 gsl=1 gtst=0 gtrow=0 gen=0 )
+set d2_release = ( gpre=0 gshs=0 gshr=0 gxbar=1 gsb=0 gbs=0 gbr=0 gbsp=1 gbrn=1 gnrst=0 gprst=0 gsl=1 gtst=0 gtrow=0 gen=0 )
 
 * CS SAMPLING
 * Bottom-plate sampling freezes the charge set by the voltage across CS when BS
@@ -120,13 +122,34 @@ let transfer = mag(v(bus)) * 2 * pi * 1e6 / 2
 set transfer = "$&transfer"
 destroy all
 
+* closed-loop response over the noise band, in V/C
+ac dec 10 1k 100g
+let transfer = mag(v(bus)) * pi * real(frequency)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata transfer.dat transfer
+destroy all
+
 * AMPLIFIER AND TRANSFER SWITCHES
-* D1 and D2 end in the same state, so one run stands for both slots. With one point a
-* summary the integrated plot keeps every noise generator, and it is written whole for
-* measure.noise, which sums each group's devices.
-noise v(bus) vcolumn dec 10 100k 100g 1
+* D1 and D2 end in the same state, so one run stands for both slots. The devices
+* that stay biased between the strobes (first stage, floating pair, bias) give
+* noise that is correlated from D1 to D2, and its low-frequency part cancels in
+* the difference. measure.noise therefore weights their power density by
+* 4 sin^2(pi f dt), dt being the strobe gap, and every other density by 2, as
+* for two independent samples.
+* Below 100 kHz the bus noise is mostly flicker of the input pair and gate current
+* into the islands (BSP, BRN and the pair). .noise counts that current over a time
+* set by the 1 kHz start, far longer than the 7.5 us row, so the share of BSP and
+* BRN, which the weight does not cancel, is pessimistic.
+* With one point a summary the noise1 plot keeps the spectrum of every generator.
+* It is written whole, because the extracted devices are named only in
+* measure.noise, with 7 decimals to keep the file small.
+noise v(bus) vcolumn dec 10 1k 100g 1
 set slot_bus = "$&onoise_total"
+setplot noise1
 set filetype=ascii
+set rawfileprec=7
 write slot.raw
 destroy all
 

@@ -1,9 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
 from measure import plots
 from measure.waves import WaveError
-from tests import synth
+from tests import synth, test_noise
 
 
 def corner_logs(tmp_path, bench, values, figure):
@@ -111,3 +113,64 @@ def test_plot_writes_a_png(tmp_path):
 def test_plot_of_a_missing_run_fails(tmp_path):
     status = plots.main(["loop", "--run", str(tmp_path), "--label", "test", "--out", str(tmp_path / "x.png")])
     assert status == 1
+
+
+# NOISE DENSITY
+
+def density_run(tmp_path, corner="typ", input_uv=300.0):
+    folder = tmp_path / "noise" / corner
+    folder.mkdir(parents=True)
+    # pair 10 nV/rtHz, switches 20 nV/rtHz, a bench resistor 5 nV/rtHz
+    test_noise.record(folder, {test_noise.generator("x0", "idid"): test_noise.white(10e-9),
+                               test_noise.generator("x7", "idid", "nsg13_hv_nmos"): test_noise.white(20e-9),
+                               "onoise_rcolumn_thermal": test_noise.white(5e-9)})
+    for netlist in ("cells.spice", "schematic.spice"):
+        text = (folder / netlist).read_text()
+        (folder / netlist).write_text(text.replace(".subckt core ", ".subckt dts_core "))
+    frequency = test_noise.SWEEP
+    # a charge on the islands gives 1 / 300 fF up to 10 MHz, then falls
+    response = (1 / 300e-15) / np.sqrt(1 + (frequency / 1e7) ** 2)
+    rows = "".join(f"{f:.7e} {r:.7e}\n" for f, r in zip(frequency, response))
+    (folder / "transfer.dat").write_text("frequency transfer\n" + rows)
+    (folder / "post.log").write_text(f"input_uv = {input_uv}\nstrobe_gap_ns = 140\n")
+    return folder
+
+
+def test_density_by_group(tmp_path):
+    folder = density_run(tmp_path)
+    frequency, total, groups, response_frequency, response, gap = plots.density_data(
+        str(folder), str(folder / "schematic.spice"))
+    assert np.allclose(total, math.sqrt(100 + 400 + 25) * 1e-9)
+    assert np.allclose(groups["pair"], 10e-9)
+    assert np.allclose(groups["switches"], 20e-9)
+    assert np.allclose(groups["other"], 5e-9, rtol=1e-6)
+    assert np.allclose(groups["sinks"], 0.0)
+    assert response[0] == pytest.approx(1 / 300e-15, rel=1e-6)
+    assert response_frequency[-1] == pytest.approx(1e11)
+    assert gap == pytest.approx(140e-9)
+
+
+@pytest.mark.parametrize("lost", ["transfer.dat", "slot.raw", "post.log"])
+def test_density_without_a_record_fails(tmp_path, lost):
+    folder = density_run(tmp_path)
+    (folder / lost).unlink()
+    with pytest.raises(WaveError):
+        plots.density_data(str(folder), str(folder / "schematic.spice"))
+
+
+def test_density_without_the_gap_fails(tmp_path):
+    folder = density_run(tmp_path)
+    (folder / "post.log").write_text("input_uv = 300\n")
+    with pytest.raises(WaveError):
+        plots.density_data(str(folder), str(folder / "schematic.spice"))
+
+
+def test_density_plot_names_its_run_and_worst_corner(tmp_path, capsys):
+    density_run(tmp_path, "typ", 290.0)
+    folder = density_run(tmp_path, "fast_hot", 310.0)
+    out = tmp_path / "noise_density.png"
+    status = plots.main(["density", "--run", str(tmp_path), "--label", "test run", "--out", str(out),
+                         "--schematic", str(folder / "schematic.spice")])
+    assert status == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "fast_hot" in capsys.readouterr().out
