@@ -67,7 +67,7 @@ xbusload bus vdda 0 busload
 * OPERATING POINT HOLDERS
 * The islands and the tied tops float once their switches open, so 1 GOhm noiseless
 * paths give them a DC level (P and the tops at VCM, N from the bus). They shape the
-* islands' response only below about 5 kHz (the charge response is 12 % low at 1 kHz).
+* islands' response only below about 5 kHz, far under the band.
 * Without the top holders the operating point search fails in the transfer state.
 rholdp xch.xcore.p vcm 1g noisy=0
 rholdn xch.xcore.n bus 1g noisy=0
@@ -123,7 +123,7 @@ set transfer = "$&transfer"
 destroy all
 
 * closed-loop response over the noise band, in V/C
-ac dec 10 1k 100g
+ac dec 10 100k 100g
 let transfer = mag(v(bus)) * pi * real(frequency)
 set wr_singlescale
 set wr_vecnames
@@ -138,14 +138,14 @@ destroy all
 * the difference. measure.noise therefore weights their power density by
 * 4 sin^2(pi f dt), dt being the strobe gap, and every other density by 2, as
 * for two independent samples.
-* Below 100 kHz the bus noise is mostly flicker of the input pair and gate current
-* into the islands (BSP, BRN and the pair). .noise counts that current over a time
-* set by the 1 kHz start, far longer than the 7.5 us row, so the share of BSP and
-* BRN, which the weight does not cancel, is pessimistic.
+* The band starts at 100 kHz. The islands float for at most 200 ns before a strobe,
+* so gate current into them (BSP, BRN and the pair) builds no charge over the longer
+* times that a lower start would count, and below 100 kHz the weight has already
+* cancelled the flicker of the biased devices.
 * With one point a summary the noise1 plot keeps the spectrum of every generator.
 * It is written whole, because the extracted devices are named only in
 * measure.noise, with 7 decimals to keep the file small.
-noise v(bus) vcolumn dec 10 1k 100g 1
+noise v(bus) vcolumn dec 10 100k 100g 1
 set slot_bus = "$&onoise_total"
 setplot noise1
 set filetype=ascii

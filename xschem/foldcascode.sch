@@ -22,13 +22,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {tail 400 uA, 80 units of the bias diode at a low Vdsat} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=70u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=F1}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=TAIL}
-T {3 mS at 190 uA, minimum L to keep its gate small on the island} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=0.13u w=70u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 um: its gate on the islands costs more reset noise and beta than its gm saves (70 um read 8 uV worse)} 360 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=F2}

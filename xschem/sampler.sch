@@ -23,9 +23,9 @@ C {lab_pin.sym} 180 0 0 0 {name=p12 lab=SHR}
 C {lab_pin.sym} 220 30 0 0 {name=p13 lab=TR}
 C {lab_pin.sym} 220 0 0 0 {name=p14 lab=VSS}
 T {matches MSHS} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MXBAR w=5u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MXBAR w=12u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=p15 lab=TS}
 C {lab_pin.sym} 380 0 0 0 {name=p16 lab=XBAR}
 C {lab_pin.sym} 420 30 0 0 {name=p17 lab=TR}
 C {lab_pin.sym} 420 0 0 0 {name=p18 lab=VSS}
-T {ties the top plates, five times MSHS for its transfer noise, and its extra charge is common to both tops} 340 45 0 0 0.2 0.2 {}
+T {ties the top plates, twelve times MSHS for its transfer noise; its charge is common to both tops} 340 45 0 0 0.2 0.2 {}
