@@ -13,8 +13,8 @@ set sizes {
     MSB        nhv   4     0.6   1   BUS     SB      FB
     MTSTN      nlv   0.5   0.13  1   T       TST     VTST
     MTSTP      plv   0.5   0.13  1   T       TSTB    VTST
-    MTCM       nlv   0.5   0.13  1   T       TSTB    TM
-    MTROW      nlv   0.5   0.13  1   TM      TROW    VCM
+    MTCM       nlv   0.5   0.13  1   TM      TSTB    VCM
+    MTROW      nlv   0.5   0.13  1   T       TROW    TM
     MTSHP      nlv   0.3   0.13  1   T       TROWB   P
     MTSHN      nlv   0.3   0.13  1   TN      TROWB   N
     MTNCN      nlv   0.5   0.13  1   TN      TROW    VCM
@@ -24,8 +24,8 @@ set sizes {
     MRINVN     nlv   0.3   0.13  1   TROWB   TROW    VSS
     MRINVP     plv   0.6   0.13  1   VDD     TROW    TROWB
     fold.M1    plv   4     0.5   80  TAIL    VBP     VDD
-    fold.M2    plv   3.5   0.13  20  F1      N       TAIL
-    fold.M3    plv   3.5   0.13  20  F2      P       TAIL
+    fold.M2    plv   4     0.13  10  F1      N       TAIL
+    fold.M3    plv   4     0.13  10  F2      P       TAIL
     fold.M4    nlv   2     1     27  F1      VBN     VSS
     fold.M5    nlv   2     1     27  F2      VBN     VSS
     fold.M6    nlv   6     0.3   8   LEFT    VBCN    F1
@@ -115,8 +115,9 @@ foreach {left right} $images {
 
 # The island nets have their spines in a corridor on the axis, in these pairs from the
 # centre out, with a shield spine on VSS at the centre and on either side. T and TN sit
-# on the islands in normal rows and SP and SN in D1. TM joins T in normal rows and has no
-# image, so it only joins its two devices on metal 1 and takes no track.
+# on the islands in normal rows and SP and SN in D1. TM, between MTROW and MTCM, is off the
+# islands in normal rows and has no image, so it only joins its two devices on metal 1 and
+# takes no track.
 set corridor {{P N} {T TN} {SP SN}}
 set local {TM}
 
@@ -212,7 +213,7 @@ set floorplan [list \
     [list mos tail plv VDD [concat d [part fold.M1 1 2] d]] \
     [list mirror pair plv TAIL [concat d [centroid fold.M3 fold.M2]] $unit_gap] \
     [list mirror test plv VDD {d MINVP MTSTP} $corridor_gap] \
-    [list mirror switches nlv VSS {d MSL MINVN MTSTN MTROW MTCM MTSHP MPRST MBS MBSP} $corridor_gap] \
+    [list mirror switches nlv VSS {d MSL MINVN MTSTN MTCM MTROW MTSHP MPRST MBS MBSP} $corridor_gap] \
 ]
 
 # The capacitor array is split about the axis, and units on the right are drawn as images.

@@ -141,9 +141,9 @@ C {lab_pin.sym} 1020 630 0 0 {name=p85 lab=T}
 C {lab_pin.sym} 1020 600 0 0 {name=p86 lab=VDD}
 T {test gate PMOS half} 940 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MTCM w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=p87 lab=T}
+C {lab_pin.sym} 20 770 0 0 {name=p87 lab=TM}
 C {lab_pin.sym} -20 800 0 0 {name=p88 lab=TSTB}
-C {lab_pin.sym} 20 830 0 0 {name=p89 lab=TM}
+C {lab_pin.sym} 20 830 0 0 {name=p89 lab=VCM}
 C {lab_pin.sym} 20 800 0 0 {name=p90 lab=VSS}
 T {holds T at VCM while TST is low in test rows} -60 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MINVN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -167,11 +167,11 @@ C {lab_pin.sym} 200 770 0 0 {name=p202 lab=TR}
 C {lab_pin.sym} 200 830 0 0 {name=p203 lab=VSS}
 T {matches CHS} 140 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MTROW w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=p301 lab=TM}
+C {lab_pin.sym} 20 970 0 0 {name=p301 lab=T}
 C {lab_pin.sym} -20 1000 0 0 {name=p302 lab=TROW}
-C {lab_pin.sym} 20 1030 0 0 {name=p303 lab=VCM}
+C {lab_pin.sym} 20 1030 0 0 {name=p303 lab=TM}
 C {lab_pin.sym} 20 1000 0 0 {name=p304 lab=VSS}
-T {in series with MTCM, open in normal rows} -60 1045 0 0 0.2 0.2 {}
+T {next to T, so that TM stays off island P in normal rows} -60 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTSHP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=p305 lab=T}
 C {lab_pin.sym} 180 1000 0 0 {name=p306 lab=TROWB}
