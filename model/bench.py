@@ -17,17 +17,24 @@ from scipy.optimize import brentq
 
 from model import netlist, predict
 from model.channel import feedback_factor, network
-from model.params import Parameter, ParameterError, dump, load as load_parameters
+from model.params import Parameter, ParameterError, dump, load as load_parameters, values
 from model.netlist import NetlistError
 
 CORE = "dts_core"
 RECORDED = "model/recorded.toml"
 PROBE_HZ = 1e6
+NOISE_FROM_HZ = 1e5      # lower edge of the noise band, as in the noise bench
+AMPLIFIER_GROUPS = ("pair", "sinks", "loads", "output", "bias")
 LOW_GAIN = 10.0          # sweep points under this open-loop gain are outside the read range
 
-# nets of the three floating nodes and the bus side, as the extraction names them
+# nets of the three floating nodes, the bus side and the test capacitors' outer plates, as
+# the extraction names them
 GROUPS = {"p": "p", "xnet_sp": "p", "n": "n", "xnet_sn": "n", "ts": "t", "tr": "t",
-          "bus": "b", "xnet_fb": "b"}
+          "bus": "b", "xnet_fb": "b", "xnet_t": "tp", "xnet_tn": "tn"}
+
+# outer plate, the island it is shorted to in a normal row, and the parameters of its wiring
+# to that island and to the fixed nets
+OUTER = {"tp": ("p", "wiring_ctp", "wiring_tp0"), "tn": ("n", "wiring_ctn", "wiring_tn0")}
 
 # wiring between the groups (0 is every fixed net), and the model parameter each adds to
 WIRING = {("p", "t"): "wiring_pt", ("n", "t"): "wiring_nt", ("b", "n"): "wiring_nb",
@@ -121,11 +128,26 @@ def group(net):
 
 def wiring_parameters(capacitors):
     """Extracted wiring between the floating nodes, the bus side and the fixed nets, and
-    from TR alone (the input's charge)."""
+    from TR alone (the input's charge).
+
+    An outer plate's wiring to its own island and to the fixed nets is kept apart, as it
+    counts differently in normal and test rows; the rest of it counts with the island.
+    """
     totals = {name: 0.0 for name in WIRING.values()}
     totals.update(wiring_tr_p=0.0, wiring_tr_n=0.0, wiring_tr_rest=0.0, sample_bottom=0.0)
+    for _, own, fixed in OUTER.values():
+        totals.update({own: 0.0, fixed: 0.0})
     for first, second, value in capacitors:
-        pair = tuple(sorted((group(first), group(second))))
+        groups = [group(first), group(second)]
+        outer = [name for name in groups if name in OUTER]
+        if len(outer) == 1:
+            island, own, fixed = OUTER[outer[0]]
+            other = groups[1] if groups[0] == outer[0] else groups[0]
+            if other in (island, "0"):
+                totals[own if other == island else fixed] += value
+                continue
+        groups = [OUTER[name][0] if name in OUTER else name for name in groups]
+        pair = tuple(sorted(groups))
         if pair in WIRING:
             totals[WIRING[pair]] += value
         for near, far in ((first, second), (second, first)):
@@ -219,12 +241,14 @@ def probe_deck(settings, root, tail):
 
 
 def noise_deck(settings, root):
+    # The noise1 plot keeps every generator's spectrum, which the strobe weighting needs.
     return "\n".join([
         header(settings, "* Model .noise of the channel in D1"),
         f".include {root}/tb/model_noise.inc",
         ".control", "set num_threads=1",
-        "noise v(bus_1) vplevel dec 10 100k 100g 1",
-        "set filetype=ascii", "write slot.raw", ".endc", ".end", ""])
+        f"noise v(bus_1) vplevel dec 10 {NOISE_FROM_HZ:g} 100g 1",
+        "setplot noise1", "set filetype=ascii", "set rawfileprec=7", "write slot.raw",
+        ".endc", ".end", ""])
 
 
 def sweep_deck(settings, root, levels):
@@ -345,29 +369,67 @@ def amplifier_table(paths, levels, vcm):
     return bus0, diff0, slope
 
 
-def slot_noise(directory, root):
-    """Bus noise of the amplifier groups, of the switches and of the rest, one slot, from slot.raw."""
-    raw = noise_reader.read_raw(os.path.join(directory, "slot.raw"))
-    if "onoise_total" not in raw:
-        raise BenchError("slot.raw holds no output noise total")
+def core_names(root):
+    """Schematic name of each device of the core in the bench's netlist."""
+    extracted = noise_reader.flatten(noise_reader.read_subcircuits(os.environ["SIGNOFF_NETLIST"]), CORE)
+    schematic = noise_reader.flatten(noise_reader.read_subcircuits(os.path.join(root, "build", f"{CORE}.spice")), CORE)
+    return noise_reader.schematic_names(extracted, schematic)
+
+
+def slot_spectra(directory, names, flicker=False):
+    """Sweep, bus density and {device name: density} of the probed copy, from slot.raw.
+
+    Devices are named as measure.noise names them from the channel's top. With flicker set
+    only the flicker generators are taken, and the total is their sum.
+    """
+    frequency, spectra = noise_reader.read_spectra(os.path.join(directory, "slot.raw"))
+    if "onoise_spectrum" not in spectra:
+        raise BenchError("slot.raw holds no output noise spectrum")
+    if flicker:
+        spectra = {name: power for name, power in spectra.items() if name.endswith("_flicker")}
     powers = {}
-    for path, power in noise_reader.generator_powers(raw).items():
+    for path, power in noise_reader.spectrum_powers(spectra).items():
         if not path.startswith("x1."):
             raise BenchError(f"slot.raw holds a device {path} outside the probed copy")
         inner = path[len("x1."):]
-        # measure.noise names the channel's own devices from the channel's top
         powers[inner if inner.startswith("xcore.") else "xch." + inner] = power
-    extracted = noise_reader.flatten(noise_reader.read_subcircuits(os.environ["SIGNOFF_NETLIST"]), CORE)
-    schematic = noise_reader.flatten(noise_reader.read_subcircuits(os.path.join(root, "build", f"{CORE}.spice")), CORE)
-    names = noise_reader.schematic_names(extracted, schematic)
-    groups = noise_reader.group_powers(powers, "xcore", names)
-    total = raw["onoise_total"] ** 2
-    amplifier = sum(groups[name] for name in ("pair", "sinks", "loads", "output", "bias"))
-    switches = groups["switches"]
-    rest = total - amplifier - switches
-    if rest < -1e-6 * total:
-        raise BenchError("the noise groups hold more than the bus has")
-    return math.sqrt(amplifier), math.sqrt(switches), math.sqrt(max(rest, 0.0))
+    named = noise_reader.named_powers(powers, "xcore", names)
+    total = sum(named.values()) if flicker else spectra["onoise_spectrum"]
+    return frequency, total, named
+
+
+def amplifier_density(frequency, named):
+    """Summed density of the amplifier groups' devices."""
+    zero = np.zeros_like(frequency)
+    return sum((power for name, power in named.items()
+                if noise_reader.group_of(name) in AMPLIFIER_GROUPS), zero)
+
+
+def slot_noise(directory, names, gap):
+    """Bus noise of D1 - D2 from the transfer-state spectra, weighted for the strobe gap as the
+    noise bench weights it.
+
+    Returns the power of the amplifier groups, the transfer switches and the rest over both
+    slots, the amplifier's equivalent noise bandwidth and its flicker share. The bandwidth
+    is that of a flat density, counted twice, at the level of the amplifier's density
+    without flicker at the band's lower edge.
+    """
+    frequency, total, named = slot_spectra(directory, names)
+    slots = noise_reader.slot_powers(frequency, total, named, gap)
+    amplifier = sum(slots[name] for name in AMPLIFIER_GROUPS)
+    if amplifier <= 0:
+        raise BenchError("slot.raw holds no noise of the amplifier's devices")
+
+    flicker_frequency, flicker_total, flicker_named = slot_spectra(directory, names, flicker=True)
+    flicker_slots = noise_reader.slot_powers(flicker_frequency, flicker_total, flicker_named, gap)
+    flicker = sum(flicker_slots[name] for name in AMPLIFIER_GROUPS)
+    floor = (amplifier_density(frequency, named)[0]
+             - amplifier_density(flicker_frequency, flicker_named)[0])
+    if floor <= 0:
+        raise BenchError("the amplifier's density at the band's lower edge is all flicker")
+    band = (amplifier - flicker) / (2 * floor)
+    return {"amplifier": amplifier, "switches": slots["switches"], "other": slots["other"],
+            "band_hz": band, "flicker_share": flicker / amplifier}
 
 
 def transistor_reads(directory):
@@ -384,6 +446,10 @@ def transistor_reads(directory):
 
 
 # BENCH
+
+def recorded_value(root, name):
+    return values(load_parameters(os.path.join(root, RECORDED)), [name])[name]
+
 
 def measure(settings, root):
     directory = settings["SIGNOFF_DIR"]
@@ -422,8 +488,9 @@ def measure(settings, root):
     top = {key: at(frequency, series[f"t_{key}"], PROBE_HZ) for key in ("p", "n", "top", "bus")}
 
     # NOISE
+    gap = recorded_value(root, "strobe_gap_s")
     timings["noise"] = ngspice(directory, "noise", noise_deck(settings, root))
-    amplifier_noise, switch_noise, other_noise = slot_noise(directory, root)
+    slots = slot_noise(directory, core_names(root), gap)
 
     # DC SWEEP
     levels = [0.12, 0.22]
@@ -439,7 +506,7 @@ def measure(settings, root):
     def add(name, value, unit, source):
         found.append(Parameter(name, float(value) if np.isscalar(value) else tuple(float(v) for v in value), unit, source))
 
-    for role in ("cs", "cr", "cf", "cfp", "ctp", "ctn", "cbal", "cc", "top_hold"):
+    for role in ("cs", "cr", "cf", "cfp", "ctp", "ctn", "cc", "top_hold"):
         add(role, totals[role], "F", c_source(role))
     for role in ("cs", "cr", "cf", "cfp", "ctp"):
         add(f"{role}_units", len(core["units"][role]), "", f"{role.upper()} instances in the {source_netlist}")
@@ -469,10 +536,18 @@ def measure(settings, root):
     add("amp_input_v", sweep_input, "V", "DC sweep of the amplifier in its loop, P - N at each bus level")
     add("amp_common_mode_slope", cm_slope, "V/V", "DC sweeps with P at 0.12 V and 0.22 V, shift of P - N")
     kt = 1.380649e-23 * (settings["SIGNOFF_TEMP"] + 273.15)
-    add("amp_noise_factor", amplifier_noise ** 2 * beta * totals["cc"] / kt, "",
-        ".noise of the channel in D1, amplifier devices' bus noise times beta Cc / kT")
-    add("switch_slot_noise_v", switch_noise, "V", ".noise of the channel in D1, transfer switches' bus noise")
-    add("other_slot_noise_v", other_noise, "V", ".noise of the channel in D1, bus noise of the references and the rest")
+    weighting = (f".noise of the channel in D1 from {NOISE_FROM_HZ:.0e} Hz, devices biased between the "
+                 f"strobes weighted by 4 sin^2(pi f {1e9 * gap:.0f} ns), the others by 2")
+    # A slot's share is half of D1 - D2, so nf kT / (beta Cc) in each slot gives the weighted sum.
+    add("amp_noise_factor", slots["amplifier"] / 2 * beta * totals["cc"] / kt, "",
+        f"{weighting}: amplifier devices' bus power over two, times beta Cc / kT")
+    add("switch_slot_noise_v", math.sqrt(slots["switches"] / 2), "V",
+        f"{weighting}: transfer switches' bus noise, half the power")
+    add("other_slot_noise_v", math.sqrt(slots["other"] / 2), "V",
+        f"{weighting}: bus noise of the references and the rest, half the power")
+    add("amp_noise_band_hz", slots["band_hz"], "Hz",
+        f"{weighting}: amplifier power without flicker over twice its density at {NOISE_FROM_HZ:.0e} Hz")
+    add("amp_flicker_share", slots["flicker_share"], "", f"{weighting}: flicker part of the amplifier power")
     add("temperature_c", settings["SIGNOFF_TEMP"], "C", "corner temperature")
     add("vdd", settings["SIGNOFF_VDD"], "V", "corner supply")
     add("pair_area_um2", core["pair"][0], "um2", f"input transistors gated by P in the {source_netlist}")

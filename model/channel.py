@@ -7,9 +7,10 @@ from model.params import ParameterError, values
 
 BOLTZMANN = 1.380649e-23
 
-CAPACITORS = ["cs", "cr", "cf", "cfp", "ctp", "ctn", "cbal", "top_hold",
+CAPACITORS = ["cs", "cr", "cf", "cfp", "ctp", "ctn", "top_hold",
               "wiring_pt", "wiring_nt", "wiring_nb", "wiring_pb", "wiring_pn", "wiring_tb",
               "wiring_p0", "wiring_n0", "wiring_t0", "wiring_tr_p", "wiring_tr_n", "wiring_tr_rest",
+              "wiring_ctp", "wiring_ctn", "wiring_tp0", "wiring_tn0",
               "device_p", "device_n", "device_t", "device_pn"]
 
 
@@ -30,16 +31,30 @@ CAPACITORS = ["cs", "cr", "cf", "cfp", "ctp", "ctn", "cbal", "top_hold",
 # in D1: to the fixed nets as the islands move together, and between P and N as they
 # move apart, where the pair's gates face each other through the tail. Each quantity
 # below is linear in b, VR - VS and the island charges.
+#
+# The test capacitors depend on the row. In a normal row TROW is low and the outer plates
+# T and TN are shorted onto P and N, so CTP and CTN hold no charge and only the outer
+# plates' wiring to fixed nets loads the islands. In a test row T and TN are driven from
+# VCM and VTST, so CTP and CTN, with the outer plates' wiring to their own islands, count
+# as capacitors to fixed nets. The rest of the outer plates' wiring counts with their
+# islands in both rows, and so do the junctions on T and TN, which the probe of a normal
+# row includes in device_p and device_n.
 
-def network(c):
+def network(c, test_row=False):
     """Capacitance matrix K of (P, N, tops) and their capacitances k to the bus."""
     pt = c["cs"] + c["wiring_pt"]
     nt = c["cr"] + c["wiring_nt"]
     pn = c["wiring_pn"] + c["device_pn"]
+    if test_row:
+        outer_p = c["ctp"] + c["wiring_ctp"]
+        outer_n = c["ctn"] + c["wiring_ctn"]
+    else:
+        outer_p = c["wiring_tp0"]
+        outer_n = c["wiring_tn0"]
     to_bus = np.array([c["wiring_pb"], c["cf"] + c["wiring_nb"], c["wiring_tb"]])
     to_fixed = np.array([
-        c["cfp"] + c["ctp"] + c["cbal"] + c["wiring_p0"] + c["device_p"],
-        c["ctn"] + c["wiring_n0"] + c["device_n"],
+        c["cfp"] + outer_p + c["wiring_p0"] + c["device_p"],
+        outer_n + c["wiring_n0"] + c["device_n"],
         c["top_hold"] + c["wiring_t0"] + c["device_t"],
     ])
     coupling = np.array([[0.0, pn, pt], [pn, 0.0, nt], [pt, nt, 0.0]])
@@ -59,16 +74,16 @@ def input_charges(c):
     return np.array([-to_p, -to_n, to_p + to_n + to_rest])
 
 
-def island_moves(c, bus=0.0, difference=0.0, charge_p=0.0, charge_n=0.0):
+def island_moves(c, bus=0.0, difference=0.0, charge_p=0.0, charge_n=0.0, test_row=False):
     """Moves of P, N and the tied tops (V) for a bus move, an input VR - VS and island charges."""
-    matrix, to_bus = network(c)
+    matrix, to_bus = network(c, test_row)
     charges = input_charges(c) * difference + np.array([charge_p, charge_n, 0.0]) + to_bus * bus
     return np.linalg.solve(matrix, charges)
 
 
-def feedback_factor(c):
+def feedback_factor(c, test_row=False):
     """beta: the island difference dN - dP that a bus move of 1 V makes."""
-    p, n, _ = island_moves(c, bus=1.0)
+    p, n, _ = island_moves(c, bus=1.0, test_row=test_row)
     return n - p
 
 
@@ -169,9 +184,12 @@ def read_gain(c, amplifier, first, second, vref, vcm):
 
 
 def test_charge_output(c, amp_gain):
-    """Bus move in test mode for VTST - VCM of 1 V: CTP's charge on P, moved to the bus."""
-    p, n, _ = island_moves(c, charge_p=c["ctp"])
-    return (p - n) / feedback_factor(c) * finite_gain_factor(amp_gain, feedback_factor(c))
+    """Bus move in a test row for VTST - VCM of 1 V: the charge that T's step puts on P
+    through CTP and their wiring, moved to the bus by the test row's network, in which CTP
+    and CTN load the islands."""
+    p, n, _ = island_moves(c, charge_p=c["ctp"] + c["wiring_ctp"], test_row=True)
+    beta = feedback_factor(c, test_row=True)
+    return (p - n) / beta * finite_gain_factor(amp_gain, beta)
 
 
 # OFFSET
@@ -226,7 +244,11 @@ def reset_noise(kt, differential_capacitance, transfer, gain):
 
 
 def amplifier_slot_noise(noise_factor, kt, beta, compensation):
-    """Bus noise of the amplifier in one slot, nf kT / (beta Cc)."""
+    """Bus noise of the amplifier in one slot, nf kT / (beta Cc).
+
+    The devices biased between the strobes give D1 and D2 correlated noise, so a slot's
+    share is taken as half the power of D1 - D2 and nf carries that weighting.
+    """
     return math.sqrt(noise_factor * kt / (beta * compensation))
 
 

@@ -11,8 +11,7 @@ ROLES = {
     "cf": {"n", "xnet_fb"},
     "cfp": {"p", "vref"},
     "ctp": {"p", "xnet_t"},
-    "ctn": {"n", "vcm"},
-    "cbal": {"p", "vss"},
+    "ctn": {"n", "xnet_tn"},
     "cc": {"xamp_xfold_cctop", "xamp_xfold_f2"},
 }
 

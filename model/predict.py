@@ -24,7 +24,8 @@ def noise_terms(p, c, gain, temperature_c):
 
 
 SCALARS = ["temperature_c", "amp_noise_factor", "beta", "cc", "sample_bottom", "island_dm_d1",
-           "island_dm_d2", "switch_slot_noise_v", "other_slot_noise_v", "vref", "vcm",
+           "island_dm_d2", "switch_slot_noise_v", "other_slot_noise_v", "amp_noise_band_hz",
+           "amp_flicker_share", "vref", "vcm",
            "pair_area_um2", "pair_mismatch_v_um", "reset_area_um2", "reset_mismatch_v_um",
            "reset_gate_capacitance", "bottom_leakage", "wait_s", "tail_current", "loop_crossover_hz",
            "settle_step_v", "settle_tolerance", "unit_area_um2", "unit_mismatch_pct_um",
@@ -68,8 +69,17 @@ def figures(parameters, first_input, second_input):
     for name, value in terms.items():
         result[f"{name}_uv"] = 1e6 * value
     result["noise_uv"] = 1e6 * channel.total_noise(terms)
-    result["noise_70c_uv"] = 1e6 * channel.total_noise(noise_terms(p, c, gain, NOISE_TEMPERATURE_C))
+    hot = noise_terms(p, c, gain, NOISE_TEMPERATURE_C)
+    result["noise_70c_uv"] = 1e6 * channel.total_noise(hot)
     result["noise_factor"] = p["amp_noise_factor"]
+
+    # the bus term of both slots, named as the noise bench prints it
+    for suffix, values_at in (("", terms), ("_70c", hot)):
+        slots = {name: values_at[name] for name in ("amplifier", "switches", "other")}
+        result[f"amplifier_slots{suffix}_uv"] = 1e6 * channel.total_noise(slots)
+    result["amplifier_70c_uv"] = 1e6 * hot["amplifier"]
+    result["amp_noise_band_mhz"] = 1e-6 * p["amp_noise_band_hz"]
+    result["amp_flicker_pct"] = 100 * p["amp_flicker_share"]
 
     # SETTLING
     rate = channel.slew_rate(p["tail_current"], p["cc"])

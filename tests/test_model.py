@@ -15,7 +15,8 @@ def case(name):
 
 
 def bare(cs=600e-15, cf=300e-15, ct=150e-15, **changes):
-    """A network of the kit capacitors alone, balanced: CFP matches CF and CTP matches CTN."""
+    """A network of the kit capacitors alone, balanced: CFP matches CF and, in test rows, CTP
+    matches CTN."""
     c = {name: 0.0 for name in channel.CAPACITORS}
     c.update(cs=cs, cr=cs, cf=cf, cfp=cf, ctp=ct, ctn=ct)
     c.update(changes)
@@ -47,11 +48,38 @@ def test_island_imbalance_moves_the_gain_both_ways():
 
 
 def test_feedback_factor_of_the_bare_network():
-    # bus to N through CF; N sees CF, CTN and CR in series with CS on to P
+    # bus to ground through CF, CR, CS and CFP in series: 100 fF, so N moves 2/3 and P 1/3
     c = bare()
     p, n, top = channel.island_moves(c, bus=1.0)
     assert channel.feedback_factor(c) == pytest.approx(n - p)
-    assert 0.2 < channel.feedback_factor(c) < 0.3
+    assert channel.feedback_factor(c) == pytest.approx(1 / 3, rel=1e-12)
+    # in a test row CTP and CTN load the islands as well
+    assert channel.feedback_factor(c, test_row=True) < channel.feedback_factor(c)
+
+
+@pytest.mark.parametrize("ctp, ctn", [(100e-15, 200e-15), (200e-15, 100e-15)])
+def test_normal_read_ignores_the_test_capacitors_and_the_test_read_uses_them(ctp, ctn):
+    c = bare(ctp=ctp, ctn=ctn)
+    without = bare(ct=0.0)
+    assert channel.ideal_gain(c) == pytest.approx(2.0, rel=1e-12)
+    assert channel.feedback_factor(c) == pytest.approx(channel.feedback_factor(without), rel=1e-12)
+
+    # With an ideal amplifier P and N move together by q / (CFP + CTP), and N's charge
+    # balance gives the bus (CF + CTN) / CF times that.
+    expected = ctp * (300e-15 + ctn) / (300e-15 * (300e-15 + ctp))
+    assert channel.test_charge_output(c, 1e12) == pytest.approx(expected, rel=1e-6)
+    assert channel.test_charge_output(without, 1e12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_outer_plate_wiring_counts_by_row():
+    # to the fixed nets it loads P in a normal row only; to P it adds to CTP in a test row only
+    to_fixed = bare(wiring_tp0=10e-15)
+    assert channel.ideal_gain(to_fixed) == pytest.approx(channel.ideal_gain(bare(wiring_p0=10e-15)), rel=1e-12)
+    assert channel.test_charge_output(to_fixed, 1e12) == pytest.approx(channel.test_charge_output(bare(), 1e12))
+    to_island = bare(wiring_ctp=10e-15)
+    assert channel.ideal_gain(to_island) == pytest.approx(2.0, rel=1e-12)
+    assert channel.test_charge_output(to_island, 1e12) == pytest.approx(
+        channel.test_charge_output(bare(ctp=160e-15), 1e12), rel=1e-9)
 
 
 def test_finite_gain_correction_sign_and_size():
@@ -221,10 +249,15 @@ def test_netlist_roles_and_wiring():
     core = bench.core_netlist(case("model_core.spice"))
     units = core["units"]
     assert len(units["cs"]) == 2 and len(units["cr"]) == 2 and len(units["cf"]) == 1
-    assert units["cbal"] == [(2.4, 2.4)] and len(units["top_hold"]) == 2
+    assert units["ctp"] == [(9.95, 9.95)] and units["ctn"] == [(9.95, 9.95)]
+    assert "cbal" not in units and len(units["top_hold"]) == 2
     wiring = core["wiring"]
     assert wiring["wiring_pt"] == pytest.approx(5e-15)         # SP to TS and TR to P
-    assert wiring["wiring_pn"] == pytest.approx(16e-15)
+    assert wiring["wiring_pn"] == pytest.approx(16.3e-15)      # P to N and T to N
+    assert wiring["wiring_ctp"] == pytest.approx(0.7e-15)
+    assert wiring["wiring_ctn"] == pytest.approx(0.4e-15)
+    assert wiring["wiring_tp0"] == pytest.approx(2e-15)
+    assert wiring["wiring_tn0"] == pytest.approx(1.2e-15)
     assert wiring["wiring_nt"] == pytest.approx(3e-15)
     assert wiring["wiring_nb"] == pytest.approx(2e-15)
     assert wiring["wiring_pb"] == pytest.approx(1.5e-15)
@@ -246,6 +279,18 @@ def test_netlist_without_a_role_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(netlist.NetlistError, match="cf"):
         bench.core_netlist(str(path))
+
+
+def test_netlist_with_ctn_on_vcm_or_a_balance_capacitor_fails(tmp_path):
+    text = open(case("model_core.spice")).read()
+    old = tmp_path / "ctn_vcm.spice"
+    old.write_text(text.replace("X8 n xnet_tn", "X8 n VCM"))
+    with pytest.raises(netlist.NetlistError, match="ctn"):
+        bench.core_netlist(str(old))
+    balance = tmp_path / "cbal.spice"
+    balance.write_text(text.replace("X13 VSS VSS", "X13 p VSS"))
+    with pytest.raises(netlist.NetlistError, match="no place in the model"):
+        bench.core_netlist(str(balance))
 
 
 def test_numbers_with_scale_suffixes():
@@ -311,3 +356,91 @@ def test_bench_needs_its_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
+
+
+# NOISE READER
+
+PAIR = "onoise_n.x1.xcore.xamp.xfold.xm2.nsg13_lv_pmos"
+OUTPUT = "onoise_n.x1.xcore.xamp.xout.xm1.nsg13_lv_nmos"
+SWITCH = "onoise_n.x1.xcore.xnet.xmsb.nsg13_hv_nmos"
+
+
+def write_spectra(path, frequency, densities):
+    """An ngspice ASCII raw file of a noise1 plot, densities in V/rtHz."""
+    names = ["frequency"] + list(densities)
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(frequency):
+        lines.append(f" {point}\t{float(value)!r}")
+        lines += [f"\t{float(densities[name][point])!r}" for name in densities]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def synthetic_slot(tmp_path, white=2e-15, flicker_at_1mhz=1e-15, output=0.5e-15, switch=1e-15, rest=0.3e-15):
+    """Flat densities (V^2/Hz) of a biased pair, an unbiased output device, a switch and a
+    resistor, and 1/f flicker on the pair, from 100 kHz to 10 MHz, where the weighting of
+    a 140 ns gap differs from 2 by a factor of up to 4 both ways."""
+    frequency = np.logspace(5, 7, 41)
+    flat = np.ones_like(frequency)
+    flicker = flicker_at_1mhz * 1e6 / frequency
+    densities = {PAIR + "_idid": np.sqrt(white * flat), PAIR + "_flicker": np.sqrt(flicker),
+                 OUTPUT + "_idid": np.sqrt(output * flat), SWITCH + "_idid": np.sqrt(switch * flat),
+                 "onoise_r.x1.rvcm": np.sqrt(rest * flat)}
+    densities["onoise_spectrum"] = np.sqrt(white + flicker + output + switch + rest)
+    write_spectra(tmp_path / "slot.raw", frequency, densities)
+
+
+def weighted_flat(density, low, high, gap):
+    """Integral of a flat density times 4 sin^2(pi f gap)."""
+    omega = 2 * math.pi * gap
+    return 2 * density * ((high - low) - (math.sin(omega * high) - math.sin(omega * low)) / omega)
+
+
+def weighted_flicker(level, low, high, gap):
+    """Integral of level / f times 4 sin^2(pi f gap)."""
+    from scipy.special import sici
+    omega = 2 * math.pi * gap
+    return 2 * level * (math.log(high / low) - sici(omega * high)[1] + sici(omega * low)[1])
+
+
+@pytest.mark.parametrize("gap", [140e-9, 60e-9])
+def test_slot_noise_weights_the_biased_devices_for_the_gap(tmp_path, gap):
+    synthetic_slot(tmp_path)
+    found = bench.slot_noise(str(tmp_path), {}, gap)
+    low, high = 1e5, 1e7
+    pair_white = weighted_flat(2e-15, low, high, gap)
+    pair_flicker = weighted_flicker(1e-15 * 1e6, low, high, gap)
+    output = 2 * 0.5e-15 * (high - low)
+    assert found["amplifier"] == pytest.approx(pair_white + pair_flicker + output, rel=1e-3)
+    assert found["switches"] == pytest.approx(2 * 1e-15 * (high - low), rel=1e-6)
+    assert found["other"] == pytest.approx(2 * 0.3e-15 * (high - low), rel=1e-6)
+    assert found["flicker_share"] == pytest.approx(pair_flicker / found["amplifier"], rel=1e-3)
+    # the white part of pair and output over twice their density at 100 kHz
+    assert found["band_hz"] == pytest.approx((pair_white + output) / (2 * 2.5e-15), rel=1e-3)
+
+
+def test_slot_noise_flicker_share_follows_the_flicker(tmp_path):
+    synthetic_slot(tmp_path, flicker_at_1mhz=1e-15)
+    small = bench.slot_noise(str(tmp_path), {}, 140e-9)["flicker_share"]
+    synthetic_slot(tmp_path, flicker_at_1mhz=4e-15)
+    large = bench.slot_noise(str(tmp_path), {}, 140e-9)["flicker_share"]
+    assert 0 < small < large < 1
+
+
+def test_slot_noise_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bench.WaveError):
+        bench.slot_noise(str(tmp_path), {}, 140e-9)
+    (tmp_path / "slot.raw").write_text("Title: noise\nNo. Variables: 2\n")
+    with pytest.raises(bench.WaveError):
+        bench.slot_noise(str(tmp_path), {}, 140e-9)
+    frequency = np.logspace(5, 9, 5)
+    write_spectra(tmp_path / "slot.raw", frequency, {PAIR + "_idid": np.ones(5) * 1e-8})
+    with pytest.raises(bench.BenchError, match="no output noise spectrum"):
+        bench.slot_noise(str(tmp_path), {}, 140e-9)
+    outside = PAIR.replace("x1.", "x2.")
+    write_spectra(tmp_path / "slot.raw", frequency, {outside + "_idid": np.ones(5) * 1e-8,
+                                                     "onoise_spectrum": np.ones(5) * 1e-8})
+    with pytest.raises(bench.BenchError, match="outside the probed copy"):
+        bench.slot_noise(str(tmp_path), {}, 140e-9)
