@@ -394,7 +394,7 @@ def slot_spectra(directory, names, flicker=False):
         inner = path[len("x1."):]
         powers[inner if inner.startswith("xcore.") else "xch." + inner] = power
     named = noise_reader.named_powers(powers, "xcore", names)
-    total = sum(named.values()) if flicker else spectra["onoise_spectrum"]
+    total = sum(named.values(), np.zeros_like(frequency)) if flicker else spectra["onoise_spectrum"]
     return frequency, total, named
 
 
