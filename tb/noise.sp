@@ -65,14 +65,17 @@ xch vdda 0 vddpixa vgha ibcol ibamp col bus vcm vref vtst
 xbusload bus vdda 0 busload
 
 * OPERATING POINT HOLDERS
-* The islands and the tied tops float once their switches open, so 1 GOhm noiseless
-* paths give them a DC level (P and the tops at VCM, N from the bus). They shape the
-* islands' response only below about 5 kHz, far under the band.
-* Without the top holders the operating point search fails in the transfer state.
-rholdp xch.xcore.p vcm 1g noisy=0
-rholdn xch.xcore.n bus 1g noisy=0
-rholdts xch.ts vcm 1g noisy=0
-rholdtr xch.tr vcm 1g noisy=0
+* The islands and the tied tops float once their switches open, so noiseless paths give
+* them a DC level: P and the tops at VCM, and N through a divider from the bus that puts
+* the bus near 0.5 V, mid-range, with N at VCM. At 1 GOhm the off switches' leakage took
+* P to 0.37 V and the bus to 0.07 V at fast_hot, which starved the output stage and read
+* the amplifier's noise 22 % low. At 100 MOhm the paths shape the islands' response only
+* below about 5 kHz, far under the band.
+rholdp xch.xcore.p vcm 100meg noisy=0
+rnbus bus xch.xcore.n 316meg noisy=0
+rngnd xch.xcore.n 0 100meg noisy=0
+rholdts xch.ts vcm 100meg noisy=0
+rholdtr xch.tr vcm 100meg noisy=0
 
 * CHARGE PROBES
 * a unit AC current into P and out of N, open at DC and quiet in .noise
