@@ -28,8 +28,8 @@ set sizes {
     fold.M3    plv   4     0.13  10  F2      P       TAIL
     fold.M4    nlv   2     1     27  F1      VBN     VSS
     fold.M5    nlv   2     1     27  F2      VBN     VSS
-    fold.M6    nlv   6     0.3   24  LEFT    VBCN    F1
-    fold.M7    nlv   6     0.3   24  XN      VBCN    F2
+    fold.M6    nlv   6     0.3   8   LEFT    VBCN    F1
+    fold.M7    nlv   6     0.3   8   XN      VBCN    F2
     fold.M8    plv   8     0.5   2   LOADL   LEFT    VDD
     fold.M9    plv   8     0.5   2   LOADR   LEFT    VDD
     fold.M10   plv   5     0.3   4   LEFT    VBCP    LOADL

@@ -46,13 +46,13 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
 T {matches M4} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M6 l=0.3u w=144u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M6 l=0.3u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 lab=LEFT}
 C {lab_pin.sym} -20 240 0 0 {name=l22 lab=VBCN}
 C {lab_pin.sym} 20 270 0 1 {name=l23 lab=F1}
 C {lab_pin.sym} 20 240 0 1 {name=l24 lab=VSS}
-T {folding cascode, 144 um for gm in deep weak inversion: gm1/gm7 sets the Ahuja feedforward that carries the noise past the loop band} 40 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=M7 l=0.3u w=144u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {folding cascode at 56 uA in weak inversion; at 96 um and more its gate load slowed the slow corners past 50 ns} 40 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 240 0 0 {name=M7 l=0.3u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 300 240 0 0 {name=l26 lab=VBCN}
 C {lab_pin.sym} 340 270 0 1 {name=l27 lab=F2}

@@ -33,3 +33,11 @@
 - **Island balance too large for the offset.** With CBAL at 3 um the local whole sign-off run read the offset without mismatch at -0.95 mV at typ (0.39 mV on the schematic) and the 20 seeds at 1.70 mV at worst, past the 1.5 mV row: the imbalance also turns the islands' common-mode reset charge into offset, and 14 fF over-corrected it at typ. At 2.4 um (9 fF) the offset without mismatch reads 0.08 to 0.56 mV and the test-mode error 0.13 to 0.50 % over the four corners, and the 20 seeds 1.15 mV at worst (clean-clone CI run of 95a31bc). The balance is a trim on an asymmetric island layout; the symmetric layout that would make it unneeded is not drawn.
 - **Model bench lost its sequencer in CI.** In the first clean-clone CI run with the model bench, its four whole-channel read runs started within seconds of each other and all loaded build/seq2.vvp by the same path. Each d_cosim came up with no ports (4/0 inputs, 18/0 outputs), the sequencer stood still, and the transients stopped with a time step too small at the pixel photodiode (three corners) or ran on until the bench's own 600 s limit (typ), so model_agreement had no value. The plain decks, which signoff runs through a link of each run's own name, never showed this. Each model run now loads the sequencer through a link named for its process in its run folder, and the bench sets no wall-clock limit of its own, leaving hangs to signoff's time-out.
 - **CI past 30 minutes.** The same run took 37.8 minutes: the machine ran every transient about a fifth slower than the run of the morning, and the flow and the model bench, listed last, ran on alone after the other benches had ended. The benches now run with the flow first and the longest transients ahead of the short ones.
+- **Noise bench off its operating point.** The transfer state held P at VCM and N from the bus through 1 GOhm, and the off switches' leakage took P to 0.22 V (typ) and 0.37 V (fast_hot) and the bus to 0.11 and 0.07 V, where the output stage starves. The amplifier's noise read 10 % (typ) to 22 % (fast_hot) low in every earlier figure. The holders are now 100 MOhm, with a divider from the bus to N that puts the bus near 0.5 V, as in the model's probes. With them the same circuit reads 317 uV at typ and 337 uV at fast_hot instead of 303 and 294 uV (single noise runs on the extracted core).
+- **Gate current counted over a whole row.** Starting the noise band at 1 kHz counted the gate current of BSP and BRN into the floating islands over about a millisecond, and the switch group rose from 63 to 164 uV at fast_hot. The islands float for at most 200 ns before a strobe, so the band starts at 100 kHz again, where that current no longer dominates.
+- **Island balance left to the schematic.** With the islands drawn as mirror images the wiring on P and N matched within 0.1 fF, but the series pair that puts T on VCM in test rows hung its middle node and two junctions on island P in normal rows, 2.9 fF at fast_hot with nothing on N to match it. MTROW now sits next to T, so that the middle node is off the island, and the islands differ by 0.27 to 0.36 fF over the corners (core bench on the extraction).
+- **Noise attempt: fold current doubled with a larger Cc.** Sinks at 33 units (fold current 105 uA), the floating pair doubled to keep the class-AB quiescent current, and Cc at 4.7 pF cut the amplifier term by 15 % (schematic, old noise operating point), but D1 took 85 to 93 ns at typ and did not settle at slow_hot: the folding nodes sat at 0.16 V at slow_cold, with the sinks in triode, and the larger Cc slowed slewing. Not kept.
+- **Noise attempt: wide folding cascodes.** At 96 um and 144 um (from 48 um) the cascodes' higher gm lowers the Ahuja feedforward gm1 / gm7 that carries the first stage's noise past the loop band, and the amplifier term fell by 4 % at typ (schematic). Their gate load on the folding nodes and VBCN slowed the tail, and D1 took 49 to 57 ns at slow_cold and slow_hot (schematic settle runs). Not kept.
+- **Noise attempt: an isolation resistor before the bus.** 1 kOhm and 2 kOhm between the class-AB output and BUS, inside the loop, cut the amplifier term by 14 % and 17 % (schematic, fast_hot), but the phase margin fell to 62 and 52 degrees at fast_hot. Not carried further, because the slow corners have less margin.
+- **Noise attempt: longer or wider input pair.** 40u/0.2u, 30u/0.26u and 60u/0.13u against 40u/0.13u moved the resets and the amplifier in opposite directions, and the sum of the two stayed within 1 % at fast_hot (schematic), while the longer pairs lowered the crossover to 23 to 29 MHz. A 70u/0.13u pair read 8 uV worse than 40 um, and 160u/0.3u put so much gate on the islands that beta fell to 0.15. The pair is 40u/0.13u.
+- **Bias filters made faster.** The settle tail at the slow corners (0.35 mV above the final value 50 ns after EN, decaying with about 40 ns) is the recovery of VBP, VBN and VBCN from the kick of slewing, behind their 0.1 MOhm filters. Filters about 15 times lower in resistance let the kick reach the weak diode nodes, and D1 took 74 to 88 ns at slow_cold and slow_hot (schematic). The filters are back at 0.1 MOhm.
