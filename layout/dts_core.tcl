@@ -115,10 +115,12 @@ foreach {left right} $images {
 
 # The island nets have their spines in a corridor on the axis, in these pairs from the
 # centre out, with a shield spine on VSS at the centre and on either side. T and TN sit
-# on the islands in normal rows and SP and SN in D1. TM, between MTROW and MTCM, is off the
+# on the islands in normal rows and SP and SN in D1. An empty pair is a shield spine and,
+# in the channels, a VSS line: T and TN step from VCM to VTST in test rows, and beside P or
+# SP their coupling would add to the test charge (9 fF beside P read 6 % at fast_hot). TM, between MTROW and MTCM, is off the
 # islands in normal rows and has no image, so it only joins its two devices on metal 1 and
 # takes no track.
-set corridor {{P N} {T TN} {SP SN}}
+set corridor {{P N} {SP SN} {} {T TN}}
 set local {TM}
 
 # GEOMETRY
@@ -213,8 +215,13 @@ set floorplan [list \
     [list mos tail plv VDD [concat d [part fold.M1 1 2] d]] \
     [list mirror pair plv TAIL [concat d [centroid fold.M3 fold.M2]] $unit_gap] \
     [list mirror test plv VDD {d MINVP MTSTP} $corridor_gap] \
-    [list mirror switches nlv VSS {d MSL MINVN MTSTN MTCM MTROW MTSHP MPRST MBS MBSP} $corridor_gap] \
+    [list mirror switches nlv VSS {d MSL MINVN MTSTN MTCM MTROW MTSHP MPRST MBS d} $corridor_gap] \
+    [list mirror transfer nlv VSS {d MBSP d} $corridor_gap] \
 ]
+
+# MBSP, six times wider than the rest of the switches, has a row of its own: in a shared row
+# the height of its units made the two stubs of MTSHP, T beside P, run 6 um side by side,
+# 1.6 fF more on the test charge (the test-mode error at fast_hot read 1.5 %).
 
 # The capacitor array is split about the axis, and units on the right are drawn as images.
 # CS and CR alternate in both rows, and the feedback and test units of island P face those
@@ -278,8 +285,16 @@ proc corridor_x {net} {
 }
 
 proc shield_xs {} {
-    global axis corridor_half
-    return [list [expr {$axis - $corridor_half}] $axis [expr {$axis + $corridor_half}]]
+    global axis corridor_half corridor spine_pitch
+    set xs [list [expr {$axis - $corridor_half}] $axis [expr {$axis + $corridor_half}]]
+    set index 0
+    foreach pair $corridor {
+        incr index
+        if {[llength $pair] == 0} {
+            lappend xs [expr {$axis - $index * $spine_pitch}] [expr {$axis + $index * $spine_pitch}]
+        }
+    }
+    return $xs
 }
 
 proc spine_x {net} {
@@ -326,13 +341,24 @@ proc track_span {net taps} {
 # The lines of a channel, nearest to the devices first. A pair of island nets shares a line
 # when each keeps to its own side of the axis, and is stacked otherwise, with a shield line
 # on its outer side as well. A shield line on VSS always separates the island lines from
-# the rest.
+# the rest, and the lines of the pairs on either side of an empty pair.
 proc channel_lines {taps} {
     set nets [lsort -unique [lmap tap $taps {lindex $tap 0}]]
     set lines {}
     set stacked {}
+    set shield 0
     foreach pair $::corridor {
+        if {[llength $pair] == 0} {
+            set shield 1
+            continue
+        }
         set present [lmap net $pair {expr {$net in $nets ? $net : [continue]}}]
+        if {$shield && [llength $present] && [llength $lines]} {
+            lappend lines [list VSS]
+        }
+        if {[llength $present]} {
+            set shield 0
+        }
         if {[llength $present] == 2} {
             set left [lindex [track_span [lindex $pair 0] $taps] 1]
             set right [lindex [track_span [lindex $pair 1] $taps] 0]
