@@ -8,7 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure.power import power_figures
-from measure.waves import WaveError, crossings, load, sample, settling_time, slewing_interval, print_figures
+from measure.waves import (WaveError, crossings, load, print_figures, sample, settle_profile, settling_time,
+                           slewing_interval)
 
 SIGNALS = ["col", "bus", "bs", "br", "en", "d1v", "d2v", "vdd", "vref", "vcm", "vtst"]
 
@@ -262,8 +263,14 @@ def settle(reads, args, time, waves):
     if delay > 0.8 * (read.end - read.start):
         raise WaveError("the bus settles too close to the strobe for its final value to be trusted")
     slewing = slewing_interval(time, waves["bus"], read.start, read.end)
-    return {"d1_ns": 1e9 * delay, "slewing_ns": 1e9 * slewing, "step_mv": 1e3 * step,
-            "window_ns": 1e9 * (read.end - read.start)}
+    # the ring (the largest turn back against the step) and the bus less its final value 30,
+    # 40 and 50 ns after EN
+    ring, errors = settle_profile(time, waves["bus"], read.start, read.end)
+    result = {"d1_ns": 1e9 * delay, "slewing_ns": 1e9 * slewing, "step_mv": 1e3 * step,
+              "window_ns": 1e9 * (read.end - read.start), "ring_mv": 1e3 * ring}
+    for after, error in zip((30, 40, 50), errors):
+        result[f"error_{after}ns_mv"] = 1e3 * error
+    return result
 
 
 BENCHES = {"ramp": ramp, "inl": inl, "offset": offset, "supply": supply, "testmode": testmode,

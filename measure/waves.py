@@ -100,6 +100,31 @@ def settling_time(time, value, start, final_at, tolerance):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def settle_profile(time, value, start, final_at, after=(30e-9, 40e-9, 50e-9)):
+    """The ring and the error at given times after start, all against the value at final_at.
+
+    The ring is the largest turn back against the step: how far the value falls back from the
+    furthest it has gone in the step's direction, whether it had overshot the final value or
+    not (0 for a monotonic step). Each error is the value less the final value at that time
+    after start, with its sign.
+    """
+    final = float(np.interp(final_at, time, value))
+    if start + max(after) > final_at:
+        raise WaveError("the window ends before the last time that the error is read at")
+    window = (time >= start) & (time <= final_at)
+    t, v = time[window], value[window]
+    if t.size < 2:
+        raise WaveError("no samples between the step and the final value")
+    initial = float(np.interp(start, time, value))
+    if initial == final:
+        raise WaveError("the value takes no step")
+    direction = np.sign(final - initial)
+    travel = direction * v
+    ring = float((np.maximum.accumulate(travel) - travel).max())
+    errors = [float(np.interp(start + delay, time, value)) - final for delay in after]
+    return ring, errors
+
+
 def slewing_interval(time, value, start, end, span=5e-9):
     """Time from start until the slope, taken over span, falls below half of its peak for good.
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import reads
-from measure.waves import WaveError, crossings, load, settling_time, slewing_interval
+from measure.waves import WaveError, crossings, load, settle_profile, settling_time, slewing_interval
 from tests import synth
 
 RAMP = [(1.0 - step, 1.0) for step in (0.0, 0.07, 0.14, 0.21, 0.28, 0.35)]
@@ -367,3 +367,63 @@ def test_slewing_interval_of_short_window_fails():
     time, value = slewing_step(1)
     with pytest.raises(WaveError):
         slewing_interval(time, value, 0.0, 5e-9)
+
+
+# SETTLING PROFILE
+
+def ringing_step(sign, ring=0.05, tau=5e-9):
+    """A ramp from 0.2 V past the final 0.6 V by ring in 10 ns, then an exponential return."""
+    time = np.arange(0.0, 150e-9, 0.05e-9)
+    peak = 0.4 + ring
+    rising = peak * np.clip(time / 10e-9, 0.0, 1.0)
+    value = np.where(time < 10e-9, rising, 0.4 + ring * np.exp(-(time - 10e-9) / tau))
+    return time, 0.2 + sign * value
+
+
+def test_settle_profile_of_known_ring():
+    for sign in (1, -1):
+        time, value = ringing_step(sign)
+        ring, errors = settle_profile(time, value, 0.0, 149e-9)
+        assert ring == pytest.approx(0.05, rel=1e-3)
+        expected = [sign * 0.05 * np.exp(-(after - 10) / 5) for after in (30, 40, 50)]
+        assert errors == pytest.approx(expected, rel=1e-3, abs=1e-9)
+
+
+def test_settle_profile_reads_a_dip_short_of_the_final_value():
+    for sign in (1, -1):
+        # up to 0.55 V in 10 ns, back to 0.52 V by 12 ns, then on to 0.6 V
+        time = np.arange(0.0, 150e-9, 0.05e-9)
+        value = np.interp(time, [0, 10e-9, 12e-9, 30e-9, 150e-9], [0.2, 0.55, 0.52, 0.6, 0.6])
+        ring, errors = settle_profile(time, 0.2 + sign * (value - 0.2), 0.0, 149e-9)
+        assert ring == pytest.approx(0.03, rel=1e-3)
+        assert errors == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+
+
+def test_settle_profile_without_ring_reads_the_shortfall():
+    for sign in (1, -1):
+        time = np.arange(0.0, 150e-9, 0.05e-9)
+        value = 0.6 + sign * (-0.4 * np.exp(-time / 8e-9))
+        ring, errors = settle_profile(time, value, 0.0, 149e-9)
+        assert ring == pytest.approx(0.0, abs=1e-6)
+        # the bus sits short of its final value, below it for a rise and above it for a fall
+        assert errors[0] == pytest.approx(-sign * 0.4 * (np.exp(-30 / 8) - np.exp(-149 / 8)), rel=1e-3)
+        assert abs(errors[0]) > abs(errors[1]) > abs(errors[2])
+
+
+def test_settle_profile_of_short_window_fails():
+    time, value = ringing_step(1)
+    with pytest.raises(WaveError):
+        settle_profile(time, value, 0.0, 45e-9)
+
+
+def test_settle_profile_of_flat_value_fails():
+    time = np.arange(0.0, 150e-9, 0.05e-9)
+    with pytest.raises(WaveError):
+        settle_profile(time, np.full(time.size, 0.6), 0.0, 149e-9)
+
+
+def test_settle_prints_ring_and_errors(tmp_path):
+    figures = run(tmp_path, "settle", levels=[(0.8, 1.0)], tau=4e-9)
+    assert figures["ring_mv"] >= 0.0
+    assert abs(figures["error_30ns_mv"]) > abs(figures["error_50ns_mv"])
+    assert abs(figures["error_30ns_mv"]) < 0.4
