@@ -172,6 +172,17 @@ def output(c, amplifier, difference, vref, vcm):
     return brentq(mismatch, low, high, xtol=1e-9)
 
 
+def island_swing(c, amplifier, difference, vref, vcm):
+    """Move of island P from VCM (V) with an input VR - VS: the input pair's common-mode swing.
+
+    With CTP and CTN shorted onto the islands in normal rows nothing holds the islands to a
+    fixed net but CFP and the wiring, so they swing further than with CT on VCM; the pair's
+    input range must take this move at full scale.
+    """
+    bus = output(c, amplifier, difference, vref, vcm)
+    return float(common_mode(c, bus - vref, difference))
+
+
 def pixel_value(c, amplifier, difference, vref, vcm):
     """D1 - D2 for an input VR - VS."""
     return output(c, amplifier, difference, vref, vcm) - output(c, amplifier, 0.0, vref, vcm)

@@ -64,6 +64,11 @@ def figures(parameters, first_input, second_input):
                   raw_sigma_mv=1e3 * raw_sigma, injection_sigma_mv=1e3 * injection,
                   leakage_uv=1e6 * channel.leakage_error(p["bottom_leakage"], p["wait_s"], c["cs"]))
 
+    # HEADROOM
+    # island P at full scale, which the input pair must hold in its range
+    swing = channel.island_swing(c, amplifier, p["full_scale_input_v"], vref, vcm)
+    result.update(island_swing_mv=1e3 * swing, island_full_scale_v=vcm + swing)
+
     # NOISE
     terms = noise_terms(p, c, gain, p["temperature_c"])
     for name, value in terms.items():

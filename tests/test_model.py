@@ -107,6 +107,18 @@ def test_raw_offset_is_the_input_offset_times_the_noise_gain():
     assert channel.raw_offset(c, amplifier, 0.2, 0.12) == pytest.approx(-1e-3 / beta, rel=1e-3)
 
 
+def test_island_swing_scales_with_the_input_and_grows_with_ct_shorted():
+    amplifier = linear_amplifier(1e5)
+    shorted = bare()
+    # the same network with CTP and CTN on fixed nets, as when they sat on VCM
+    held = bare(wiring_p0=150e-15, wiring_n0=150e-15)
+    small = channel.island_swing(shorted, amplifier, 0.1, 0.2, 0.12)
+    large = channel.island_swing(shorted, amplifier, 0.2, 0.2, 0.12)
+    assert large == pytest.approx(2 * small, rel=1e-3)
+    assert abs(small) > 1e-3
+    assert abs(small) > abs(channel.island_swing(held, amplifier, 0.1, 0.2, 0.12)) * 1.1
+
+
 def test_common_mode_term_moves_the_gain():
     c = bare()
     flat = channel.read_gain(c, linear_amplifier(1e5), 0.04, 0.28, 0.2, 0.12)
