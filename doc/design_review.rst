@@ -3,13 +3,19 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan added R2-1. The first transistor
 channel was then reviewed against its waveforms (R3-1 to R3-14), and the revised budgets once more (R4-1 to R4-5).
-The table keeps each finding with its failing case, its fix, the test or run that covers it, and the result
-measured so far. Every channel bench now simulates the extracted netlist of the drawn core (Magic, capacitance
-only) with the other blocks from their schematics. Results are from the whole sign-off run in the clean-clone
-``.ci/run`` of 2026-12-23 on commit 95a31bc (extracted core, island balance at 2.4 um), except where a result
-names the local sign-off run of the same day with the balance at 3 um, and except the crossings (doc/crossings.md)
-and the long-wait read (doc/long_runs.md), which were run on the schematic before the core was drawn into the
-channel. Where a result says 'not run', no run was made.
+The whole channel on the extracted core was reviewed as at a design review (R5-1 to R5-14), and the plan's revised
+noise and offset budgets once more (R6-1 to R6-5). The table keeps each finding with its failing case, its fix,
+the test or run that covers it, and the result measured so far. Every channel bench simulates the extracted
+netlist of the drawn core (Magic, capacitance only) with the other blocks from their schematics.
+
+The results of R5-1 to R6-5 are from the whole sign-off run in the clean-clone ``.ci/run`` of 2026-12-23 on
+commit a3b1f7e (28.2 minutes on 8 cores), except where a result names a single-bench run. The rows before them
+keep the results of the clean-clone CI run of 95a31bc, made before the test capacitors were shorted onto the
+islands, the pair went to 40 um and the islands were redrawn as mirror images; where the newer rows measure the
+same thing again (noise in R5-1, the test mode and feedback factor in R5-4, the switch term in R5-5, the island
+balance and offset in R5-6, settling in R5-7), the newer figure holds. The crossings (doc/crossings.md) and the
+long-wait read (doc/long_runs.md) were run on the schematic before the core was drawn into the channel, and the
+200 seeds on an earlier core. Where a result says 'not run', no run was made.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +207,120 @@ channel. Where a result says 'not run', no run was made.
      - SB and EN open after the D2 strobe, and the next channel's EN rises after this one has fallen
      - settle prints bus_pf; the sequencer bench checks that one EN at most is on
      - SB and EN open after the D2 strobe and the next EN rises half a tick after this one falls; bus 1.49 pF at typ; the sequencer bench asserts one EN at most on every half cycle and a half tick between one EN's fall and the next one's rise (logic.failures 0)
+   * - R5-1
+     - noise 332 uV (typ) and 344 uV (fast_hot): kT/C 97, 97, 143 and 198 uV at fast_hot (280 uV together) and the amplifier over both slots 200 uV
+     - blocking
+     - meet the revised budget (277 uV at typ, at most 290 uV at every corner): CT shorted onto the islands in normal rows (R5-4), the weighting for the strobe gap (R5-3), pair 40u/0.13u, XBAR 12u; the noise bench's operating point mended (doc/failures.md)
+     - noise bench, every corner, 70 C
+     - not met: 317.8 uV at typ, 298.2 uV at slow_cold and slow_hot, 338.6 uV at fast_hot; at fast_hot CS 97.3, CR 97.3, D1 reset 115.4, D2 reset 179.9 (257 uV of kT/C) and the amplifier over both slots 223.6 uV (pair 155.0, sinks 102.3, loads 86.7, switches 69.3, output 30.9, bias 27.2, rest 38.5); four amplifier attempts recorded in doc/failures.md, the row stays in signoff/pending with the analysis
+   * - R5-2
+     - the slot state's bus density falls from 58 nV/rtHz at 1 MHz to a floor near 18 nV/rtHz that holds to about 150 MHz; 56 % of the power above 50 MHz, pair flicker 18 %
+     - blocking
+     - a pair of longer L, a noise path no wider than the loop; ``make density`` draws the density beside the closed-loop response; the model's amplifier term within 10 % of the bench
+     - noise bench; ``make density``; model bench
+     - density at fast_hot 65.7 nV/rtHz at 1 MHz, 29.6 at 10 MHz, 23.3 at 100 MHz (doc/noise_density.png; the failing case's figures were read before the noise bench's operating point was mended, doc/failures.md); the floor still holds to 150 MHz, where the charge-to-bus response peaks, because the Ahuja Cc carries the first stage's noise to the bus above the loop's crossover; longer pairs (0.2 and 0.26 um) left the sum within 1 % and lowered the crossover, and the isolation resistor that narrowed the band cost phase margin (doc/failures.md), so the band is not narrowed; within 10 %: the model bench's amplifier over both slots at 70 C reads 223.9 uV at fast_hot against the noise bench's 223.6 uV, and 2 % to 3 % high at typ and slow_cold (214.1 against 209.8, 199.6 against 193.6 uV), with a band of 43 MHz (fast_hot) to 78 MHz (typ) and a flicker share of 19 % to 26 % (the model reads its amplifier term, band and flicker from a .noise run of its own rig of the same transfer state, weighted as the bench weights it, so the agreement checks the rig and the weighting, not an independent estimate)
+   * - R5-3
+     - the amplifier's noise in D1 and D2 counted as independent, though the strobes are 140 ns apart
+     - major
+     - devices biased between the strobes weighted by 4 sin^2(pi f dt), the others and the kT/C terms independent; tested on a known density
+     - noise bench (``--strobe-gap 140e-9``, the D1V to D2V spacing that the sequencer bench asserts); make test
+     - weighted: the amplifier over both slots 223.6 uV against 231.0 uV counted independent at fast_hot (338.6 against 343.4 uV in all); tests of the weighting on a flat and a 1/f density in tests/test_noise.py pass
+   * - R5-4
+     - CTN and CTP, a whole unit each, sat on the islands in normal rows: 150 fF on each island, in both reset terms and in beta
+     - major
+     - each test capacitor shorted to its island in normal rows (MTSHP, MTSHN); only test rows (TROW) put VCM and VTST on its outer plates
+     - noise (D1 and D2 terms); testmode at every corner
+     - D1 and D2 resets at fast_hot 115.4 and 179.9 uV (from 143 and 198); feedback factor 0.253 to 0.270 (from 0.195 to 0.212); test-mode error 0.33 % at typ, 0.23 % at slow_cold, 0.20 % at slow_hot and 0.75 % at fast_hot; on the first drawing of TROW the test-mode error read 6.4 % at fast_hot from T's wiring beside P, fixed by shields and a row of its own for MBSP (doc/failures.md)
+   * - R5-5
+     - sinks, loads and the transfer switches give 138 uV over both slots
+     - major
+     - sinks degenerated or at a lower gm/Id within the fold-node headroom, the switch term down through XBAR, bias lines quiet
+     - noise by group; headroom, test mode, offset rows
+     - not met: at fast_hot sinks 102.3, loads 86.7, switches 69.3, bias 27.2 uV; XBAR went to 12 um; sinks with twice the fold current left the folding nodes at 0.16 V at slow_cold and D1 unsettled (doc/failures.md), so the sinks stay at gm/Id near 10 with no degeneration
+   * - R5-6
+     - the islands balanced only through CBAL, a 9 fF trim; offset without mismatch 0.08 to 0.56 mV over the corners
+     - major
+     - islands drawn as mirror images (spines in a shielded corridor on the axis, mirrored track order and rows), CBAL removed
+     - offset_corners under 0.3 mV at every corner; the core bench prints both islands' capacitance (difference under 2 fF)
+     - CBAL is gone; the islands differ by 0.40 to 0.44 fF over the corners (core bench of dts_core.toml); offset without mismatch 0.338 mV at typ, 0.242 at fast_hot, 0.033 at slow_cold, 0.006 at slow_hot: under 0.3 mV except at typ, where it is 13 % over this target (the row's limit is 1.5 mV); the residual changes sign between typ and fast_hot, so it is not the islands' balance, which would keep its sign
+   * - R5-7
+     - settling 39.5 ns at fast_hot with a slow tail (0.88 mV at 35 ns, 0.40 at 40, 0.16 at 50 ns) decaying with 12 to 19 ns, a doublet that the loop bench does not show
+     - major
+     - find the doublet and take it out; under 50 ns, the stretch row if the amplifier allows
+     - settle at every corner prints the ring and the error at 30, 40 and 50 ns
+     - D1 34.6 ns (slow_hot) to 37.9 ns (fast_hot), met; stretch (30 ns) missed; at fast_hot the ring is 55.3 mV and the error -1.54, -0.31 and -0.14 mV at 30, 40 and 50 ns. The doublet was found: slewing kicks VBP, VBN, VBCN and the load gate LEFT, which recover through their 0.1 MOhm filters (40 to 80 ns); at slow_cold the bus sits 0.19 mV above its final value at 50 ns. Filters about 15 times lower in resistance made it worse (74 to 88 ns, doc/failures.md), so it is not taken out
+   * - R5-8
+     - the datasheet's plots came from another run than its tables
+     - minor
+     - plots and tables from one run, named on each
+     - make plots and make density from the final CI run
+     - every plot and table of the datasheet comes from the clean-clone CI run of a3b1f7e (plots by make plots and make density from its run folders)
+   * - R5-9
+     - the offset rows judge only the first slot of a two-column bus; the last slot of a 32-channel bus reads 1.2 mV more at fast_hot
+     - major
+     - offset at every slot
+     - open
+     - open (next issue)
+   * - R5-10
+     - 200 seeds at typ: mean -0.37 mV, deviation 0.51 mV, one seed at 1.57 mV
+     - major
+     - offset spread
+     - open
+     - open (next issue)
+   * - R5-11
+     - the idle channels' BUS wiring (651 fF) in spice/busload.spice is copied by hand from one extraction
+     - minor
+     - bus load from the extraction
+     - open
+     - open (next issue)
+   * - R5-12
+     - crossings and the long wait ran on the schematic, not on the extracted core
+     - major
+     - both on the extracted core
+     - open
+     - open (next issue)
+   * - R5-13
+     - tb/model_core.inc rebuilds the noise bench's switch rig, and model/netlist.py walks subcircuits as measure/noise.py does
+     - minor
+     - one rig and one netlist walk
+     - open
+     - open (next issue)
+   * - R5-14
+     - 256 channels draw 169 mW with every amplifier on, though 8 drive a bus at a time
+     - major
+     - power modes
+     - open
+     - open (power-modes issue)
+   * - R6-1
+     - shorting CT lets each island swing about 27 % further; sink degeneration needs fold-node voltage; a wider SB loads the bus 31 times
+     - major
+     - each change's headroom and bus cost checked before its noise counts; the input range shown at slow_cold at full scale
+     - inl at slow_cold at full scale; settle prints bus_pf; the model prints island P's swing at full scale
+     - inl at slow_cold 0.039 % FS from D1 0.115 V to 0.93 V, met; the model's island swing at full scale 189 to 201 mV, island P at 0.31 to 0.32 V; SB unchanged, bus 1.39 to 1.59 pF (settle bench); sink degeneration not made
+   * - R6-2
+     - mean 0.3 mV and deviation 0.4 mV leave about one chance in four that one of 200 seeds misses; seed 86 at 3.8 deviations
+     - major
+     - mean and deviation under 0.3 mV; seed 86 traced
+     - open
+     - open (offset issue)
+   * - R6-3
+     - the gated power left out the column mirror and the switch drivers
+     - minor
+     - mirror only through pre-discharge and sampling
+     - open
+     - open (power-modes issue)
+   * - R6-4
+     - a row has no idle slot, so waking amplifiers load VCM while every column samples; a sleep between strobes enters D1 - D2
+     - blocking
+     - wake in the previous row's read part, edges just after a strobe, references loaded as 256 channels load them
+     - open
+     - open (power-modes issue)
+   * - R6-5
+     - a fallback to larger sampling capacitors leaves the specification's capacitors near 500 fF, where the kT/C part alone is about 312 uV
+     - major
+     - CS stays at 600 fF; after three recorded attempts the row is printed as unmet with its best figure and the analysis
+     - noise bench; signoff/pending
+     - CS and CR at 600 fF; noise pending with its best figure (338.6 uV at fast_hot) and the analysis
 
 Found on the extracted core
 ---------------------------
@@ -219,54 +339,60 @@ in failures.md.
   and the offset without mismatch 1.03 mV. A cap_cmim from P to VSS (CBAL) balances them. At 3 um (about 14 fF)
   the test gain at fast_hot came right (0.05 %), but the offset at typ read 0.95 mV and the 20 seeds 1.70 mV at
   worst (local sign-off run); at 2.4 um (about 9 fF) the offset without mismatch is 0.08 to 0.56 mV and the
-  test-mode error 0.13 to 0.50 % over the four corners (single-bench runs). The balance is a trim of the drawn
-  wiring: a symmetric island layout would make it unneeded, and that is not done.
+  test-mode error 0.13 to 0.50 % over the four corners (single-bench runs). The balance was a trim of the drawn
+  wiring. The islands are now drawn as mirror images and CBAL is gone (R5-6): they differ by 0.40 to 0.44 fF.
+- The test charge (R5-4). The first drawing of the TROW devices ran T's spine and lines beside those of P and SP,
+  and the test-mode error read 6.4 % at fast_hot; with T behind VSS shields it read 1.55 %, and with MBSP in a row
+  of its own, so that MTSHP's two stubs no longer run 6 um side by side, 0.75 %.
 
 What sets each met row
 ----------------------
 
-The settling (fast_hot), supply-step (slow_hot), offset (typ) and test-mode (fast_hot) waveforms were read on
-the extracted core in the run folders named above, the test-mode one with the island balance at 3 um. The
-margin and INL were read on the extracted core from the loop and inl records of the clean-clone CI run of
-2251a49, drawn by ``make plots`` (doc/loop.png, doc/transfer.png). The headroom account comes from the
-schematic's waveforms in an earlier sign-off run, because the column is not part of the drawn core.
+Each waveform below was read at the corner where its figure is worst, in the run folders of the clean-clone CI
+run of a3b1f7e (extracted core; the column, sampler and level shifters from their schematics). The margin and
+INL were read from the plots that ``make plots`` drew from the same run (doc/loop.png, doc/transfer.png), and the
+noise from the density that ``make density`` drew (doc/noise_density.png).
 
-- Settling (39.5 ns, fast_hot; 39.3 ns in the local run the waveform was read from). The bus slews from its idle level to about 0.6 V in 9 ns, undershoots by about
-  50 mV at 12 ns and rings once more by 20 ns. From about 4 mV short at 26 ns it closes with the loop's own time
-  constant of about 6 ns (crossover 32 MHz, feedback factor 0.195) and enters the 0.42 mV band at 39 ns. At
-  slow_hot (35.0 ns) slewing lasts longer (19.5 ns) and the ringing less. The slewing interval now reads 7 to
-  20 ns (it read 1.1 ns before its measure was mended).
-- Phase margin (73.2 degrees, slow_cold, test configuration) is set by the Ahuja compensation with 3.5 pF on F2
-  against the output pole of the class-AB stage on the 1.5 pF bus. The loop gain falls at 20 dB a decade from
-  63 dB at 10 kHz to its crossover at 32 MHz, and the phase, flat near 90 degrees of margin up to 10 MHz, drops
-  steeply above 50 MHz toward the output pole near 100 MHz. The D1 and test configurations lie on one curve.
-- INL (0.12 % FS, slow_hot) is a bow over the seven reads: the lowest read (D1 0.13 V, just below the row's
-  0.15 V, where the output NMOS nears triode) and the highest (0.94 V) both sit 0.12 % above the fit, the middle
-  reads up to 0.08 % below it.
-- Offset without mismatch (0.56 mV, typ). In the dark read D1 (225.6 mV) is flat from 15 ns after EN rises and D2
-  (194.5 mV) from 20 ns after EN rises again, so the residual is a charge difference, not settling. D1 and D2 both sit
-  about 6 mV below VREF at typ (14 mV at fast_hot), the amplifier's own offset, and D1 - D2 takes all but 0.56 mV
-  of it out. What is left is the part of the island
-  charge that differs between the D1 read and the D2 reset, as the islands' balance showed: moving CBAL from
-  14 fF to 9 fF moved it from -0.95 to -0.56 mV at typ.
-- Test mode (0.50 %, fast_hot). The test read's D1 - D2 (115 mV for a 0.23 V test step) carries the island
-  balance's share, half of k - 1, and the residual offset; the waveform settles like any small read (one ring on
-  the 0.1 V step, gone by 20 ns).
-- Supply step (0.088 mV, slow_hot). The 30 mV step 20 ns before BR opens moves D1 by -0.98 mV and D2 by -1.08 mV
-  (the amplifier's output follows VDD through its PSRR), and the subtraction takes all but 0.1 mV of it out; the
-  part left was not traced further. During slewing the stepped read differs from the quiet one by up to 36 mV,
-  which is gone by the strobe.
+- Settling (37.9 ns, fast_hot). The bus rises from 22 mV at EN to 595 mV in 10 ns, falls back to 555 mV at
+  12 ns (the 55 mV ring), rings once more below its final value (610 mV at 16 ns, 602 mV at 18 ns) and approaches
+  it from below. From 30 ns, 1.54 mV short, it closes
+  with about 6 ns to 0.31 mV at 40 ns, and then with about 12 ns (0.14 mV at 50 ns): the bias lines VBP, VBN,
+  VBCN and LEFT recovering from the kick of slewing through their filters. It enters the 0.43 mV band at 37.9 ns.
+  At slow_cold (36.4 ns) slewing lasts 14 ns, the ring is 13 mV, and the same recovery carries the bus 0.19 mV
+  past its final value at 50 ns.
+- Phase margin (74.3 degrees, slow_cold, D1 configuration; 77.2 in the test configuration) is set by the Ahuja
+  compensation, 3.5 pF on F2, against the class-AB output pole on the 1.5 pF bus: the loop crosses at 32 MHz with
+  the feedback factor at 0.270, the phase lag holds near 90 degrees from 100 kHz to 10 MHz and turns down steeply
+  above 30 MHz, where the loop gain shows the shelf of the Ahuja path.
+- INL (0.092 % FS, slow_hot) is a bow over the seven reads: the lowest read (D1 0.13 V) and the highest (D1 0.93 V,
+  0.15 V below VDD at 1.08 V) sit 0.080 % and 0.092 % above the fit, the middle ones up to 0.046 % below it.
+- Offset without mismatch (0.34 mV, typ). In the dark read D1 (226.05 mV) is within 0.2 mV of its strobe value from
+  20 ns after EN and D2 (195.04 mV) from 30 ns, 140.0 ns later, so the residual is a charge difference, not
+  settling. D2 sits 5 mV below VREF (the amplifier's own offset times the noise gain), and D1 - D2
+  (31.01 mV) lies 0.34 mV below the gain line through the brighter read for the dark read's 15.69 mV of input.
+  The residual is -0.34 mV at typ and +0.24 mV at fast_hot, so it is not the islands' balance, which would keep its
+  sign; it was not traced further.
+- Test mode (0.75 %, fast_hot). D_test (302.7 mV) and D2 (187.1 mV) give 115.6 mV for the 0.23 V test step; D_test
+  is within 0.3 mV of its strobe value from 30 ns. The test gain reads 2.0098 against the normal 1.9949. On the
+  schematic the same bench read 0.53 % at fast_hot (an earlier single run); the drawing adds T's 1.51 fF of wiring
+  to P, against the 0.91 fF that a CS unit carries from its bottom plate to SP.
+- Supply step (0.31 mV, slow_cold). The 30 mV step 20 ns before BR opens moves D1 by -1.10 mV and D2 by -0.81 mV,
+  and the subtraction leaves -0.31 mV. Both reads still rise by 0.1 to 0.2 mV between 40 and 45 ns after EN, the
+  bias lines' slow recovery, so part of what is left may be that recovery, which the step disturbs; it was not
+  traced further.
 - Headroom (414 mV, slow_cold) is the column at full swing against the mirror's 1 % drop at 0.28 V.
-- Noise is not met. The D2 island reset (188 uV at typ) and the amplifier's input pair (144 uV) are the largest
-  terms.
-- Model agreement (0.34 %, fast_hot; model bench runs on commit 993074a). The transistors read 2.0086 between
-  inputs of 55 and 294 mV and the model 2.0154. The model's ideal gain from the extracted capacitors is already
-  2.0135, so most of the gap is the islands' parasitic account, which the model takes from the wiring capacitors
-  by pair of nets and the devices' share from one AC probe. The finite loop gain (6,245 at fast_hot, the lowest)
-  takes 0.08 % off.
-- Logic bench and reset test (0 failures, 0 unknowns; ``signoff sim`` of the logic bench on commit 4e5e970). The
-  relation with the least room is the hand-over of EN between columns, half a tick, which the bench asserts on
-  every half cycle.
-- Flow (0 violations, setup 0.42 ns at slow, hold 0.13 ns at fast; ``signoff sim`` of the flow bench on commit
-  ecb2c06). Setup is set by the falling-edge EN register to the EN outputs, a half-period path with a 3 ns output
-  delay. Hold is set by the register that marks the first readout, which feeds back to itself.
+- Noise is not met (338.6 uV at fast_hot). The density at fast_hot falls as 1/f from 234 nV/rtHz at 100 kHz to
+  about 30 nV/rtHz at 10 MHz, the input pair's flicker, which the 140 ns strobe gap does not cancel above a few
+  MHz, and stays near 23 nV/rtHz to 150 MHz, where the charge-to-bus response peaks and then falls: above the
+  loop's crossover the Ahuja Cc ties the output to F2, and the first stage's noise current reaches the bus with a
+  gain near gm1/gm7 while the loop can no longer hold it. The D2 reset term (179.9 uV) and the pair (155.0 uV) are
+  the largest.
+- Model agreement (0.16 %, fast_hot; the model bench in the same run). The transistors read 1.9949 between inputs of
+  55 and 294 mV and the model 1.9981; the model's ideal gain from the extracted capacitors is 1.9960, so most of
+  the gap is the islands' parasitic account, and the finite loop gain (5,583 at fast_hot, the lowest) takes
+  0.07 % off.
+- Logic bench and reset test (0 failures, 0 unknowns; the same CI run). The relation with the least room is the
+  hand-over of EN between columns, half a tick, which the bench asserts on every half cycle.
+- Flow (0 violations, setup 0.433 ns at slow, hold 0.189 ns at fast; the same CI run). Setup is set by the
+  falling-edge EN register to the EN outputs, a half-period path with a 3 ns output delay. Hold is set by the
+  register that marks the first readout, which feeds back to itself.

@@ -7,6 +7,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
  + 255 idle rows +- SHS - TS -+                     drawn core dts_core (layout/dts_core.tcl)
                  +- SHR - TR -+--> |CS|- BS/BSP - P -+- folded cascode - class AB (EN) -+- BUS (1.5 pF,
                     XBAR ties     |CR|- BR/BRN - N -+   CF to BUS, CFP to VREF, CTN, CTP |   32 channels)
+                                    (CTN, CTP shorted onto the islands except in test rows)
  sequencer (SystemVerilog, d_cosim) -> lv switches, hv switches through level shifters
 ```
 
@@ -14,7 +15,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 The datasheet, doc/datasheet.md, gives every row of the specification with its limit, its worst figure, its corner, its source and the run that made it, the model's FPN and temporal-noise predictions, the sequencer's figures and the main curves. Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics.
 
-Every analog row is met at every corner except noise, which reads 319 to 344 uV against 300 uV (an estimate from .noise at 70 C) and stays in signoff/pending with its attempts, and the stretch settling row (39.5 ns against 30 ns), which gates nothing. The model matches the transistors' column gain within 0.34 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners.
+Every analog row is met at every corner except noise, which reads 298 to 339 uV against 300 uV (an estimate from .noise at 70 C, fast_hot worst) and stays in signoff/pending with its attempts and analysis, and the two stretch rows, settling (37.9 ns against 30 ns) and PSRR (43.9 dB against 45 dB), which gate nothing. The model matches the transistors' column gain within 0.16 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners. These figures are from the clean-clone CI run of a3b1f7e, which took 28.2 minutes on 8 cores.
 
 The error and noise model is described in doc/model.md, the crossings of the specification's ranges in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 
@@ -33,3 +34,4 @@ The project needs `signoff`, the sign-off command installed on the machine, with
     make linearity  # model bench at every corner, then the model's transfer over the whole range
     make fpn        # model bench at every corner, then the 256-column FPN map
     make plots      # datasheet curves from the run folders of a whole sign-off run
+    make density    # the noise bench's bus density beside the charge-to-bus response, from the same run

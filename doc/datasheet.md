@@ -9,8 +9,8 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 ```
  pixel 2T --COL--+- colbias (hv low-voltage cascode mirror, PRE)
  + 255 idle rows +- SHS - TS -+                         dts_core (drawn)
-                 +- SHR - TR -+-> CS - BS/BSP - P -+- CFP to VREF, CTP to VCM or VTST
-                    XBAR ties    CR - BR/BRN - N -+- CF to BUS, CTN to VCM
+                 +- SHR - TR -+-> CS - BS/BSP - P -+- CFP to VREF, CTP shorted to P (test rows: VCM, VTST)
+                    XBAR ties    CR - BR/BRN - N -+- CF to BUS, CTN shorted to N (test rows: VCM)
                                                   +- folded cascode, Ahuja Cc - class AB (EN) -+- BUS
  sequencer (rtl/sequencer.sv) -> lv switches directly, hv switches through level shifters (VGH)
 ```
@@ -19,9 +19,9 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 |---|---|---|
 | colbias | xschem/colbias.sch | hv low-voltage cascode mirror (2 uA), its cascode bias branch, PRE pull-down |
 | lvlshift | xschem/lvlshift.sch | hv PMOS latch on VGH, hv NMOS pull-downs, lv input inverter |
-| sampler | xschem/sampler.sch | hv SHS, SHR and XBAR, with 100 fF holds on TS and TR |
-| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island and bottom-plate switches, TST transmission gate, hv SB |
-| foldcascode | xschem/foldcascode.sch | PMOS pair 70u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.5 pF on F2 behind an hv switch |
+| sampler | xschem/sampler.sch | hv SHS and SHR, XBAR 12u/0.6u, with 100 fF holds on TS and TR |
+| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island and bottom-plate switches; CTP and CTN shorted onto their islands in normal rows and put on VCM and VTST by TROW in test rows; TST transmission gate, hv SB |
+| foldcascode | xschem/foldcascode.sch | PMOS pair 40u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.5 pF on F2 behind an hv switch |
 | classab | xschem/classab.sch | floating-pair class-AB output, EN parks the output gates |
 | ampbias | xschem/ampbias.sch | cascode and floating-pair bias from IBAMP |
 | dts_core | spice/dts_core.spice, layout/dts_core.tcl | the amplifier and the DTS network, drawn in Magic |
@@ -44,6 +44,7 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | VTST | VCM to VCM + 0.3 V | test-charge reference |
 | PRE, SHS, SHR, XBAR, SB | lv logic | hv switch gates through level shifters |
 | BS, BR, BSP, BRN, NRST, PRST, SL, TST, EN | lv logic | DTS network and output enable |
+| TROW | lv logic | high through a test row: CTP and CTN off their islands, onto VCM (and CTP onto VTST with TST) |
 
 VCM, VREF and VTST are ground-referred references from outside the IP. Every bias comes from IBCOL and IBAMP, so no block is self-biased and none needs a start-up circuit.
 
@@ -65,70 +66,70 @@ The tied tops carry the turn-off charge of SHS, SHR and XBAR to both islands ali
 
 ## Test mode
 
-While the test input is high at the start of a row, XBAR stays on through sampling and BS and BR open at one instant, so the inputs are shorted. After the island step TST moves CTP from VCM to VTST, and
+In a normal row TROW is low and CTP and CTN have both plates on their islands, so they hold no charge and add neither to the islands' kT/C nor to the feedback factor. While the test input is high at the start of a row, the sequencer raises TROW with the row's pre-discharge and holds it to the row's end: CTP's and CTN's outer plates leave the islands for VCM, XBAR stays on through sampling, and BS and BR open at one instant, so the inputs are shorted. After the island step TST moves CTP from VCM to VTST, and
 
     D_test - D2 = CTP (VTST - VCM) / CF
 
-The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain CS / CF when the units match. A request that arrives mid-row takes effect at the next row, so a read is never split.
+The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain CS / CF when the units match. A request that arrives mid-row takes effect at the next row, so a read is never split. In the drawing T and TN run behind VSS shields, because their wiring to P adds to the test charge (about 0.7 % of the test gain for each fF, from two testmode runs at fast_hot on trial drawings).
 
 ## Performance
 
-Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, except the model's, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 2251a49, whose circuits and benches are those of this tree.
+Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, the model's included, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit a3b1f7e, whose circuits and benches are those of this tree; that run took 28.2 minutes on 8 cores.
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 2.0112 | typ | extracted core | met |
-| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 2.0112 (2.0079 at the least) | typ | extracted core | met |
-| phase margin in the DTS loop with the bus | at least 60 deg | 73.2 | slow_cold | extracted core | met |
-| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 39.5 | fast_hot | extracted core | met |
-| D1 settling, stretch | at most 30 ns | 39.5 | fast_hot | extracted core | missed (stretch) |
-| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.123 | slow_hot | extracted core | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 1.15 | typ, seed 2 | extracted core | met |
-| offset after subtraction, no mismatch | at most 1.5 mV | 0.56 | typ | extracted core | met |
-| shift for a 30 mV supply step | at most 1 mV | 0.088 | slow_hot | extracted core | met |
-| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 344 | fast_hot | extracted core | missed, pending |
-| test-mode gain error | at most 1 % | 0.50 | fast_hot | extracted core | met |
-| power, both supplies, at typ | at most 800 uW | 661 | typ | extracted core | met |
-| amplifier PSRR at 100 kHz, stretch | at least 45 dB | 45.1 | slow_hot | extracted core | met (stretch) |
+| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 1.9973 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 1.9953 (1.9993 at the most) | fast_hot | extracted core | met |
+| phase margin in the DTS loop with the bus | at least 60 deg | 74.3 | slow_cold | extracted core | met |
+| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 37.9 | fast_hot | extracted core | met |
+| D1 settling, stretch | at most 30 ns | 37.9 | fast_hot | extracted core | missed (stretch) |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.092 | slow_hot | extracted core | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 1.25 | typ, seed 8 | extracted core | met |
+| offset after subtraction, no mismatch | at most 1.5 mV | 0.34 | typ | extracted core | met |
+| shift for a 30 mV supply step | at most 1 mV | 0.31 | slow_cold | extracted core | met |
+| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 338.6 | fast_hot | extracted core | missed, pending |
+| test-mode gain error | at most 1 % | 0.75 | fast_hot | extracted core | met |
+| power, both supplies, at typ | at most 800 uW | 660 | typ | extracted core | met |
+| amplifier PSRR at 100 kHz, stretch | at least 45 dB | 43.9 | slow_hot | extracted core | missed (stretch) |
 | column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
-| model's column gain against the transistors | at most 1 % | 0.34 | fast_hot | model, parameters from the extracted core | met |
+| model's column gain against the transistors | at most 1 % | 0.16 | fast_hot | model, parameters from the extracted core | met |
 
-The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 77,849 um2, 1,591 fF of extracted wiring, and a core phase margin of 73.6 deg at slow_cold on the extracted netlist.
+The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 80,352 um2, 1,670 fF of extracted wiring, and a core phase margin of 74.3 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.40 to 0.44 fF over the corners (380.3 and 379.9 fF at typ, core bench).
 
-Printed beside the rows: the bus is 1.49 pF at typ (1.39 to 1.59 pF), of which an idle channel brings 42 fF; the feedback factor is 0.195 to 0.212; the quiescent current of the amplifier is 556 uA at typ (514 uA at slow_cold, 596 uA at fast_hot); the largest hv gate voltage is 3.33 V; the ramp reads monotonic at every corner, an over-range pixel included.
+Printed beside the rows: the bus is 1.49 pF at typ (1.39 to 1.59 pF); the feedback factor is 0.253 to 0.270; VDD takes 612 uW at typ over the ramp read; the largest hv gate voltage is 3.38 V (fast_hot); the ramp reads monotonic at every corner, an over-range pixel included. The settle bench prints the bus's ring and its error 30, 40 and 50 ns after EN: at fast_hot 55 mV and -1.54, -0.31 and -0.14 mV; at slow_cold the bus passes its final value and sits 0.19 mV above it at 50 ns, as the bias lines recover from the kick of slewing.
 
-Noise misses its row by 11 % at typ (332 uV) and 15 % at fast_hot. The D2 island reset (198 uV at fast_hot) and the amplifier over both slots (200 uV, of which the input pair gives 143 uV) are the largest terms. Four redesigns of the amplifier and the test capacitors are recorded in signoff/pending and doc/failures.md.
+Noise misses its row by 6 % at typ (317.8 uV) and 13 % at fast_hot (338.6 uV). At fast_hot the kT/C terms are CS 97.3, CR 97.3, D1 reset 115.4 and D2 reset 179.9 uV (257 uV together) and the amplifier over both slots 223.6 uV (input pair 155.0, sinks 102.3, loads and cascodes 86.7, switches 69.3). The noise bench runs .noise of the bus in the transfer state from 100 kHz, with the islands held at VCM and the bus near mid-range through 100 MOhm paths; the devices that stay biased between the D1 and D2 strobes (the folding stage, the floating pair and the bias) are weighted by 4 sin^2(pi f dt) with dt = 140 ns, the D1V to D2V spacing that the sequencer bench asserts, because their noise below a few MHz cancels in D1 - D2, and the devices that EN switches off between the strobes, and the kT/C terms, count as independent (counted all independent, the total at fast_hot would read 343.4 uV). The amplifier's density at fast_hot is 65.7 nV/rtHz at 1 MHz, 29.6 at 10 MHz and 23.3 at 100 MHz, and stays near that floor to about 150 MHz, where the charge-to-bus response peaks: above the loop's crossover the Ahuja Cc carries the first stage's noise to the bus (doc/noise_density.png). The attempts and the analysis are in signoff/pending and doc/failures.md.
 
 ## Model predictions
 
-The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner on commit 993074a (`make linearity fpn`, 2026-12-23). Across 256 columns it predicts:
+The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner in the clean-clone CI run of a3b1f7e, drawn from its parameters by `python3 -m model.records fpn` (the step that `make fpn` runs after its own model benches). Across 256 columns it predicts:
 
 | corner | FPN dark, output (mV) | FPN at 0.35 V input, output (mV) | gain spread (%) | temporal noise, input (uV) |
 |---|---|---|---|---|
-| typ | 0.465 | 0.685 | 0.072 | 333 |
-| slow_cold | 0.465 | 0.684 | 0.072 | 296 |
-| slow_hot | 0.465 | 0.684 | 0.072 | 328 |
-| fast_hot | 0.465 | 0.686 | 0.072 | 374 |
+| typ | 0.465 | 0.669 | 0.069 | 305 |
+| slow_cold | 0.465 | 0.668 | 0.069 | 272 |
+| slow_hot | 0.465 | 0.668 | 0.069 | 301 |
+| fast_hot | 0.465 | 0.670 | 0.070 | 338 |
 
-Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (200 seeds). The model's linearity over the whole range (0.006 % to 0.049 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.08 % to 0.12 %.
+The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (200 seeds on an earlier core, doc/long_runs.md). The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
 
 ![FPN map](model_fpn.png)
 
 ## Sequencer
 
-The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from `signoff sim signoff/channel.toml logic` and `... flow` at the merge of the flow (commit ecb2c06, 2026-12-23).
+The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from the same CI run of a3b1f7e.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | self-checking bench, mismatched output-cycles | 0 | 0 | RTL in Icarus | met |
 | outputs unknown after reset and through reset mid-row | 0 | 0 | RTL in Icarus | met |
 | routing and antenna violations | 0 | 0 | routed block | met |
-| worst setup slack, slow and fast, 5 % derate, 100 MHz | at least 0 ns | 0.419 (slow) | routed block, OpenSTA | met |
-| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.134 (fast) | routed block, OpenSTA | met |
+| worst setup slack, slow and fast, 5 % derate, 100 MHz | at least 0 ns | 0.433 (slow) | routed block, OpenSTA | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.189 (fast) | routed block, OpenSTA | met |
 
 The self-checking bench (tb/sequencer_tb.sv) holds the operation table as on and off times for each output and compares every output bit on every half cycle. It runs a 32-column bus, the 2-column bus of the channel benches and the settle bench's longer D1 slot side by side, over whole normal and test rows, with test requests arriving and leaving mid-row and a reset in the middle of a D2 slot. It also asserts the relations that the analog side needs: BS opens a tick before SHS, BS and BR open together in test rows, one EN at most is on, and each strobe comes while its EN is still on. The reset test (tb/sequencer_reset_tb.sv) counts every X or Z output bit before the first clock, on every half cycle, and around resets asserted in a D1 and a D2 slot.
 
-The routed sequencer (flow/run.sh, 32 columns) has 4,602 cells, 371 of them flip-flops, in 54,583 um2 of cells on a die of about 351 um square. It routes in about 5 minutes on two cores. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
+The routed sequencer (flow/run.sh, 32 columns) has 4,654 cells in 55,071 um2 of cells on a die of 125,667 um2 (about 354 um square). It routed in 8.1 minutes in the CI run, beside the channel's benches. The self-checking bench compared 1,497 to 6,457 normal and 600 to 3,000 test half cycles on its three buses with no mismatch, and the reset test 4,595 samples of 422 outputs with no unknown. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
 
 ## Planted faults
 
@@ -143,15 +144,15 @@ Each sign-off run applies four deliberate slips to a copy of the project and exp
 
 ## Curves
 
-Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here come from the clean-clone CI run of 2251a49 (extracted core).
+Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here, and the density below, come from the clean-clone CI run of a3b1f7e (extracted core), the run of the tables above.
 
 ![Ramp transfer and INL](transfer.png)
 
-The inl bench's reads at slow_hot. The INL is a bow, largest at the lowest read, which lies just below 0.15 V at the output.
+The inl bench's reads at slow_hot. The INL is a bow: the lowest read (D1 0.13 V) and the highest (D1 0.93 V, 0.15 V below VDD at 1.08 V) sit 0.080 % and 0.092 % above the fit, the middle reads up to 0.046 % below it.
 
 ![D1 settling](settling.png)
 
-D1 of the settle bench at fast_hot. The bus slews for about 9 ns, rings once and then closes with the loop's time constant of about 6 ns, entering the 0.1 % band at 39.5 ns.
+D1 of the settle bench at fast_hot. The bus slews for about 8 ns, falls back by 55 mV at 12 ns and rings once more, closes with about 6 ns from 30 to 40 ns and then more slowly, entering the 0.1 % band at 37.9 ns.
 
 ![Loop gain and phase](loop.png)
 
@@ -160,6 +161,10 @@ The return ratio of the DTS loop with the bus at slow_cold, in the D1 and the te
 ![Noise breakdown](noise.png)
 
 The input-referred terms at fast_hot and 70 C, with the amplifier's share split by device group.
+
+![Noise density](noise_density.png)
+
+The noise bench's bus density at fast_hot in the transfer state, in total and by group, beside the charge-to-bus response (`make density`). The lines mark 1/dt and 1/(2 dt) for the 140 ns strobe gap, below which the weighting cancels the biased devices' noise.
 
 ![Drawn core](dts_core_layout.png)
 

@@ -6,12 +6,12 @@ The model (model/) predicts the channel's gain, offset, noise, settling and colu
 
 | parameter | from |
 |---|---|
-| CS, CR, CF, CFP, CTP, CTN, CBAL, top holds | the cap_cmim instances of the extracted core in the bench's netlist |
+| CS, CR, CF, CFP, CTP, CTN, top holds | the cap_cmim instances of the extracted core in the bench's netlist |
 | island and top wiring, by pair of nets | the extracted core's parasitic capacitors in the same netlist |
 | device capacitance of P, N and the tops | AC probe of the channel in the D1 state, islands moved together and apart |
 | open-loop transfer and common-mode slope | DC sweep of the amplifier in its loop |
 | feedback factor, loop crossover, tail current | AC run of the core in D1 and its operating point |
-| noise factor nf, switch and other slot noise | .noise of the bus in the transfer state, summed by device group |
+| noise factor nf, switch and other slot noise, noise band, flicker share | .noise of the bus in the transfer state from 100 kHz, summed by device group, the devices biased between the strobes weighted for the 140 ns strobe gap as the noise bench weights them |
 | island differential capacitance in D1 and D2 release | AC probes of the released islands |
 | offset mean and spread of D1 - D2 | the 200-seed offset run (doc/long_runs.md) |
 | capacitor unit matching | the kit's cap_cmim: 1 % over the square root of the area in um2 |
@@ -22,52 +22,55 @@ The three nodes that float during D1 and D2 (island P with SP, island N with SN,
 
 - Gain. The ideal gain is (dP - dN) for a 1 V input over the feedback factor beta = dN - dP for a 1 V bus move. It equals CS/CF when the islands are balanced and moves with their parasitics. The finite loop gain scales it by 1 / (1 + 1 / (A beta)). The read gain is solved with the amplifier's large-signal transfer at the two inputs that the transistor reads used.
 - Offset. The raw offset is D2 - VREF with the measured transfer, and its spread the pair's Pelgrom sigma times the noise gain 1 / beta. After subtraction the island reset injection mismatch and the leakage of a bottom plate over the longest wait (6.2 us) are left.
-- Noise. Each sample carries kT (C + Cb) / C^2, each island reset 4 kT C_dm moved to the bus and referred back by the gain, and the amplifier nf kT / (beta Cc) in each of the two slots, with the transfer switches' and the remaining devices' slot noise from the same .noise run.
+- Noise. Each sample carries kT (C + Cb) / C^2, each island reset 4 kT C_dm moved to the bus and referred back by the gain, and the amplifier nf kT / (beta Cc) in each of the two slots, with the transfer switches' and the remaining devices' slot noise from the same .noise run. The devices that stay biased between the D1 and D2 strobes (the folding stage but its Cc switch, the floating pair of the class-AB stage and the bias) give D1 and D2 correlated noise, so their density counts with 4 sin^2(pi f dt) in D1 - D2 and the others with 2; nf carries half of that power, a slot's share. The noise band printed is the amplifier's power without flicker over twice its density at 100 kHz, and the flicker share the flicker generators' part of the weighted power.
+- Headroom. Island P's move from VCM at full scale (island_swing_mv) is solved from the same charge equations with the read's bus level; it is the input pair's common-mode range that the CT short widens.
 - Settling. The bus slews at I_tail / Cc until the needed rate falls below it, then closes with tau = 1 / (2 pi f_c) to 0.1 % of the 400 mV step.
 - Columns. Each of 256 columns draws its offset from the recorded spread and each capacitor unit of CS, CR, CF and CFP from the kit's matching (fixed seed 1). FPN is the rms across columns of D1 - D2 at an input level.
 
 ## Agreement
 
-Model bench runs of 2026-12-23 on commit 993074a (`make linearity fpn JOBS=4`, one `signoff sim` a corner), parameters from the extracted core.
+Model bench runs in the clean-clone CI run of a3b1f7e (2026-12-23), one a corner, parameters from the extracted core, beside the benches of the same run.
 
-| corner | transistor gain | model gain | error (%) | model nf | model noise at 70 C (uV) | model settling (ns) |
-|---|---|---|---|---|---|---|
-| typ | 2.0087 | 2.0121 | 0.17 | 13.2 | 356 | 31.9 |
-| slow_cold | 2.0076 | 2.0093 | 0.09 | 12.9 | 332 | 34.6 |
-| slow_hot | 2.0068 | 2.0091 | 0.11 | 12.1 | 329 | 40.7 |
-| fast_hot | 2.0086 | 2.0154 | 0.34 | 12.1 | 374 | 31.4 |
+| corner | transistor gain | model gain | error (%) | model nf | model noise at 70 C (uV) | noise bench (uV) | model amplifier, both slots, 70 C (uV) | noise bench (uV) | model settling (ns) | settle bench (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.9966 | 1.9975 | 0.04 | 15.7 | 326.3 | 317.8 | 214.1 | 209.8 | 30.7 | 36.0 |
+| slow_cold | 1.9990 | 1.9972 | 0.09 | 15.2 | 304.9 | 298.2 | 199.6 | 193.6 | 34.2 | 36.4 |
+| slow_hot | 1.9993 | 1.9971 | 0.11 | 14.3 | 301.3 | 298.2 | 193.9 | 193.6 | 39.3 | 34.6 |
+| fast_hot | 1.9949 | 1.9981 | 0.16 | 14.7 | 338.2 | 338.6 | 223.9 | 223.6 | 29.1 | 37.9 |
 
-The row model_agreement (at most 1 %) is met at every corner. The model reads the gain a little high at every corner and most at fast_hot, where its amplifier gain (6,245) is lowest.
+The row model_agreement (at most 1 %) is met at every corner. The model's noise at 70 C lies within 3 % of the noise bench's at every corner, and its amplifier term within 3.1 % (slow_cold worst), which meets the 10 % that this revision asked of it. That agreement is not an independent estimate: the model reads its amplifier term, noise band (43 to 78 MHz) and flicker share (19 % to 26 %) from a .noise run of its own rig of the same transfer state, weighted for the strobe gap as the bench weights it, so it checks the rig, the weighting and the kT/C account. Its settling misses the bench's order of corners: 29 ns at fast_hot against the bench's 37.9 ns, and 39 ns at slow_hot against 34.6 ns; the single-pole account leaves out the ring after slewing and the bias lines' recovery. Its test-mode error (0.45 % to 0.54 %) lies within the testmode bench's 0.20 % to 0.75 %. Its island swing at full scale is 189 to 201 mV (island P at 0.31 to 0.32 V), the input pair's common-mode range that the inl bench then held at slow_cold (0.039 % FS). Its leakage term over the wait is 1.5 uV at most (fast_hot), while the long-wait read on an earlier extracted core found a 1.2 mV offset in the last slot (doc/long_runs.md), so the model does not hold what sets that read.
 
-The model's noise at 70 C is 3 % to 9 % above the noise bench's (319 to 344 uV in the sign-off run of 2251a49), so it judges a noise change conservatively. Its settling misses the bench's order of corners: 31 ns at fast_hot against the bench's 39.5 ns, and 41 ns at slow_hot against 35 ns. The single-pole account leaves out the ring after slewing, which sets fast_hot, and takes the slow corners' slewing as longer than it is. Its test-mode error (0.45 % to 0.47 %) lies within the testmode bench's 0.13 % to 0.50 %. Its leakage term over the wait is 1.5 uV at most (fast_hot), while the long-wait read on the extracted core found a 1.2 mV offset in the last slot (doc/long_runs.md), so the model does not hold what sets that read.
+### Candidates of the noise revision
+
+The candidates of this revision (the CT short, the pair's length and width, the folding current with Cc, the cascodes' width, an isolation resistor, the bias filters, XBAR) were simulated on the schematic and on the extracted core directly, and their figures are in doc/failures.md. The model was not run on each candidate before its simulation, so no model prediction stands beside those figures; the table above gives the model beside the benches for the design as it stands.
 
 ## Records
 
 ### Linearity over the whole range
 
-`make linearity` draws the model's transfer from D1 = 0.15 V to VDD - 0.15 V at each corner from the bench's parameters (picture doc/model_linearity.png).
+The model's transfer from D1 = 0.15 V to VDD - 0.15 V at each corner, from the parameters of the CI run of a3b1f7e (`python3 -m model.records linearity`, the step that `make linearity` runs after its own model benches; picture doc/model_linearity.png).
 
 | corner | INL (% FS) | gain | D1 range (V) |
 |---|---|---|---|
-| typ | 0.0157 | 2.01198 | 0.150 to 1.050 |
-| slow_cold | 0.0061 | 2.00925 | 0.150 to 0.930 |
-| slow_hot | 0.0191 | 2.00893 | 0.150 to 0.930 |
-| fast_hot | 0.0491 | 2.01487 | 0.150 to 1.170 |
+| typ | 0.0138 | 1.99735 | 0.150 to 1.050 |
+| slow_cold | 0.0055 | 1.99713 | 0.150 to 0.930 |
+| slow_hot | 0.0168 | 1.99690 | 0.150 to 0.930 |
+| fast_hot | 0.0423 | 1.99760 | 0.150 to 1.170 |
 
-The model holds only the amplifier's large-signal transfer, so its INL is a floor. The inl bench on the transistors reads 0.08 % to 0.12 % (sign-off run of 2251a49), set by the column and the sampler as much as by the amplifier.
+The model holds only the amplifier's large-signal transfer, so its INL is a floor. The inl bench on the transistors reads 0.035 % to 0.092 % in the same run, set by the column and the sampler as much as by the amplifier.
 
 ### Fixed-pattern and temporal noise across 256 columns
 
-`make fpn` draws the 256-column map (picture doc/model_fpn.png at typ). FPN is at the output, the rms of D1 - D2 across columns about their mean. Temporal noise is input-referred at the corner's own temperature.
+The 256-column map from the same parameters (`python3 -m model.records fpn`, the step of `make fpn`; picture doc/model_fpn.png at typ). FPN is at the output, the rms of D1 - D2 across columns about their mean. Temporal noise is input-referred at the corner's own temperature.
 
 | corner | FPN dark (mV) | FPN at 0.35 V input (mV) | gain spread (%) | temporal noise (uV) |
 |---|---|---|---|---|
-| typ | 0.465 | 0.685 | 0.0717 | 333 |
-| slow_cold | 0.465 | 0.684 | 0.0715 | 296 |
-| slow_hot | 0.465 | 0.684 | 0.0715 | 328 |
-| fast_hot | 0.465 | 0.686 | 0.0719 | 374 |
+| typ | 0.465 | 0.669 | 0.0693 | 305 |
+| slow_cold | 0.465 | 0.668 | 0.0691 | 272 |
+| slow_hot | 0.465 | 0.668 | 0.0691 | 301 |
+| fast_hot | 0.465 | 0.670 | 0.0696 | 338 |
 
-The dark FPN is the recorded offset spread (0.51 mV over 200 seeds), drawn here for 256 columns, and the same at every corner because that spread was measured at typ only. The capacitor matching adds a gain spread of 0.07 %, which lifts the FPN at full scale to 0.69 mV. Referred to the input, the dark FPN is 0.23 mV and the temporal noise 0.30 to 0.37 mV, so the FPN stays below the temporal noise over the whole range.
+The dark FPN is the recorded offset spread (0.51 mV over 200 seeds on an earlier core), drawn here for 256 columns, and the same at every corner because that spread was measured at typ only. The capacitor matching adds a gain spread of 0.07 %, which lifts the FPN at full scale to 0.67 mV. Referred to the input, the dark FPN is 0.23 mV and the temporal noise 0.27 to 0.34 mV, so the FPN stays below the temporal noise over the whole range.
 
 ## Planted fault
 
