@@ -224,7 +224,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - major
      - devices biased between the strobes weighted by 4 sin^2(pi f dt), the others and the kT/C terms independent; tested on a known density
      - noise bench (``--strobe-gap 140e-9``, the D1V to D2V spacing that the sequencer bench asserts); make test
-     - weighted: the amplifier over both slots 223.6 uV against 231.0 uV counted independent at fast_hot (338.6 against 343.4 uV in all); tests of the weighting on a flat and a 1/f density in tests/test_noise.py pass
+     - weighted: the amplifier over both slots 223.6 uV against 231.0 uV counted independent at fast_hot (338.6 against 343.4 uV in all); tests/test_noise.py checks the weighting on a white density (by hand and as independent), a 1/f^2 density below 1/dt, narrow bands at 1/dt (cancelled) and 1/(2 dt) (doubled), a switch density left independent and a gap that is not positive (make test passes)
    * - R5-4
      - CTN and CTP, a whole unit each, sat on the islands in normal rows: 150 fF on each island, in both reset terms and in beta
      - major

@@ -117,9 +117,9 @@ foreach {left right} $images {
 # centre out, with a shield spine on VSS at the centre and on either side. T and TN sit
 # on the islands in normal rows and SP and SN in D1. An empty pair is a shield spine and,
 # in the channels, a VSS line: T and TN step from VCM to VTST in test rows, and beside P or
-# SP their coupling would add to the test charge (9 fF beside P read 6 % at fast_hot). TM, between MTROW and MTCM, is off the
-# islands in normal rows and has no image, so it only joins its two devices on metal 1 and
-# takes no track.
+# SP their coupling would add to the test charge (9 fF beside P read 6 % at fast_hot). TM,
+# between MTROW and MTCM, is off the islands in normal rows and has no image, so it only
+# joins its two devices on metal 1 and takes no track.
 set corridor {{P N} {SP SN} {} {T TN}}
 set local {TM}
 

@@ -1,41 +1,6 @@
 DTS core alone with the bus load, loop gain in D1 and the capacitance of its islands
 
-.include spice/busload.spice
-
-* ONE DRAWN CORE
-* Switch gates sit at static levels, given as 0 or 1 by the parameters, with TST and
-* TROW low as in a normal row. The tops are tied as by XBAR. The defaults are D1: BSP,
-* BRN, SB, EN and the Cc switch on, BS, BR, the resets and SL off.
-.subckt core_copy vdd vgh bus params: gbs=0 gbsp=1 gsl=0 gsb=1 gen=1 rnbus=200meg rngnd=300meg
-+ rnvcm=1e15 rbusref=1e15
-ibamp vdd ibamp 10u
-vcm vcm_s 0 0.12
-rcm vcm_s vcm 1k
-vref vref_s 0 0.2
-rref vref_s vref 1k
-vtst vtst_s 0 0.35
-rtst vtst_s vtst 1k
-vbs bs 0 {gbs*vdd}
-vbsp bsp 0 {gbsp*vdd}
-vsl sl 0 {gsl*vdd}
-vsb sb 0 {gsb*vgh}
-ven en 0 {gen*vdd}
-vccen ccen 0 {vgh}
-xcore tops tops bus vcm vref vtst bs bs bsp bsp 0 0 sl sb 0 0 en ccen ibamp vdd 0 dts_core
-xbus bus vdd 0 busload
-
-* DC PATHS
-* The islands and the tops float, so these paths give them a DC level and are open
-* above 10 kHz. In D1 the divider on N holds N at VCM (0.12 V) with the output at VREF
-* (0.2 V). Paths of 100 to 300 MOhm keep the off switches' leakage from moving the
-* operating point, which 1 GOhm did at fast_hot. A path of 1e15 Ohm is open.
-rtop tops vcm 100meg
-rpdc xcore.p vcm 100meg
-rnbus bus xcore.n {rnbus}
-rngnd xcore.n 0 {rngnd}
-rnvcm xcore.n vcm {rnvcm}
-rbusref bus vref {rbusref}
-.ends core_copy
+.include tb/d1channel.inc
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -46,11 +11,11 @@ vgh vgh 0 {vgh}
 * cut at the output from outside. Three copies each take one unit current (at BUS, at
 * island P, at island N), and measure.loop solves the return ratio from their bus and
 * island voltages.
-xd1b vdd vgh bus_d1b core_copy
+xd1b vdd vdd vgh 0 bus_d1b tops_d1b tops_d1b d1_channel
 ib_d1 0 bus_d1b dc 0 ac 1
-xd1p vdd vgh bus_d1p core_copy
+xd1p vdd vdd vgh 0 bus_d1p tops_d1p tops_d1p d1_channel
 ip_d1 0 xd1p.xcore.p dc 0 ac 1
-xd1n vdd vgh bus_d1n core_copy
+xd1n vdd vdd vgh 0 bus_d1n tops_d1n tops_d1n d1_channel
 in_d1 0 xd1n.xcore.n dc 0 ac 1
 
 * ISLAND PROBES
@@ -58,11 +23,11 @@ in_d1 0 xd1n.xcore.n dc 0 ac 1
 * VCM, CF's outer plate is on VREF through SL, and with TROW low each test capacitor
 * sits on its own island. EN is off, so the bus stays at VREF. One copy takes a unit
 * current at P and the other at N, and measure.island solves the islands' admittances.
-xip vdd vgh bus_ip core_copy gbs=1 gbsp=0 gsl=1 gsb=0 gen=0 rnbus=1e15 rngnd=1e15 rnvcm=100meg
-+ rbusref=100meg
+xip vdd vdd vgh 0 bus_ip tops_ip tops_ip d1_channel gbs=1 gbsp=0 gsl=1 gsb=0 gen=0
++ rnbus=1e15 rngnd=1e15 rnvcm=100meg rbusref=100meg
 ip_is 0 xip.xcore.p dc 0 ac 1
-xin vdd vgh bus_in core_copy gbs=1 gbsp=0 gsl=1 gsb=0 gen=0 rnbus=1e15 rngnd=1e15 rnvcm=100meg
-+ rbusref=100meg
+xin vdd vdd vgh 0 bus_in tops_in tops_in d1_channel gbs=1 gbsp=0 gsl=1 gsb=0 gen=0
++ rnbus=1e15 rngnd=1e15 rnvcm=100meg rbusref=100meg
 in_is 0 xin.xcore.n dc 0 ac 1
 
 .control

@@ -145,7 +145,7 @@ C {lab_pin.sym} 20 770 0 0 {name=p87 lab=TM}
 C {lab_pin.sym} -20 800 0 0 {name=p88 lab=TSTB}
 C {lab_pin.sym} 20 830 0 0 {name=p89 lab=VCM}
 C {lab_pin.sym} 20 800 0 0 {name=p90 lab=VSS}
-T {holds T at VCM while TST is low in test rows} -60 845 0 0 0.2 0.2 {}
+T {holds T at VCM while TST is low in test rows; 0.5 um like the test gate, a few kOhm in series with MTROW on 150 fF (estimate)} -60 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MINVN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=p91 lab=TSTB}
 C {lab_pin.sym} 180 800 0 0 {name=p92 lab=TST}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 20 970 0 0 {name=p301 lab=T}
 C {lab_pin.sym} -20 1000 0 0 {name=p302 lab=TROW}
 C {lab_pin.sym} 20 1030 0 0 {name=p303 lab=TM}
 C {lab_pin.sym} 20 1000 0 0 {name=p304 lab=VSS}
-T {next to T, so that TM stays off island P in normal rows} -60 1045 0 0 0.2 0.2 {}
+T {0.5 um like MTCM, in series with it; next to T, so that TM stays off island P in normal rows} -60 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTSHP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=p305 lab=T}
 C {lab_pin.sym} 180 1000 0 0 {name=p306 lab=TROWB}
@@ -201,10 +201,10 @@ C {lab_pin.sym} 1020 970 0 0 {name=p321 lab=TROWB}
 C {lab_pin.sym} 980 1000 0 0 {name=p322 lab=TROW}
 C {lab_pin.sym} 1020 1030 0 0 {name=p323 lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=p324 lab=VSS}
-T {TROW inverter} 940 1045 0 0 0.2 0.2 {}
+T {TROW inverter, minimum NMOS: it drives three gates of 0.3 to 0.5 um and TROW changes only at a row's start} 940 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MRINVP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=p325 lab=TROWB}
 C {lab_pin.sym} 1180 1000 0 0 {name=p326 lab=TROW}
 C {lab_pin.sym} 1220 1030 0 0 {name=p327 lab=VDD}
 C {lab_pin.sym} 1220 1000 0 0 {name=p328 lab=VDD}
-T {TROW inverter} 1140 1045 0 0 0.2 0.2 {}
+T {TROW inverter, PMOS twice the NMOS for its lower mobility} 1140 1045 0 0 0.2 0.2 {}

@@ -43,3 +43,4 @@
 - **Bias filters made faster.** The settle tail at the slow corners (0.35 mV above the final value 50 ns after EN, decaying with about 40 ns) is the recovery of VBP, VBN and VBCN from the kick of slewing, behind their 0.1 MOhm filters. Filters about 15 times lower in resistance let the kick reach the weak diode nodes, and D1 took 74 to 88 ns at slow_cold and slow_hot (schematic). The filters are back at 0.1 MOhm.
 - **Test charge coupled from T into P in the drawing.** With the islands drawn as mirror images the test-mode error read 6.44 % at fast_hot on the extraction (0.53 % on the schematic): T's spine and channel lines ran beside those of P and SP, about 9 fF of T to P that adds to the test charge when T steps from VCM to VTST. T and TN moved behind a VSS shield spine and a VSS line in every channel, and the error read 1.55 %. The rest, 1.6 fF, was the two stubs of MTSHP (T and P of one 0.3 um switch) running 6 um side by side up to the channel, because the 6 um MBSP set the height of their row; found by taking MTSHP's source off P in a trial layout, which left T to P at 0.97 fF, the same as a CF unit's own wiring. MBSP now has a row of its own, T to P is 1.51 fF, and the error reads 0.74 % at fast_hot (single testmode run of f88cb86, extracted core).
 - **CI past 30 minutes again.** The clean-clone CI run of 1d81f5a took 31.9 minutes: the channel's benches add up to about 13,900 core-seconds, and the ramp, supply and testmode decks still held every step under their 0.2 ns print step, while inl and offset had run at a 1 ns step limit since the ramp read at typ showed it moved D1 by under 0.2 mV. Those three decks now take the same limit; the testmode read at fast_hot went from 5.0 to 4.1 minutes and its gain error from 0.742 % to 0.747 %, and the next CI run took 28.2 minutes.
+- **Offset without mismatch over its 0.3 mV target at typ.** After T moved behind its shields and MBSP into a row of its own, the offset without mismatch read 0.338 mV at typ (0.290 mV in a single run before the change) and +0.24 mV at fast_hot, inside the row's 1.5 mV but over the 0.3 mV that the review set for the redrawn islands. The residual changes sign between typ and fast_hot, so it is not the islands' 0.4 fF difference, which would keep its sign; the cause was not traced and nothing is fixed yet.
