@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1; set u
 VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist rtl read test signoff longwait mismatch crossings plots density clean
+.PHONY: all setup netlist rtl read test signoff longwait references mismatch crossings plots density clean
 
 all: netlist rtl
 
@@ -33,13 +33,20 @@ signoff: setup all
 # Too long for CI. The configuration under signoff/long/ adds its bench to the channel's.
 JOBS ?= 2
 
-# last column of a 32-channel bus after the full wait, at the corner with the most leakage
+# last column of a 32-channel bus after the full wait against its first column, a dark pixel at
+# every corner and a bright one at the corner with the most leakage, with the array on the
+# references
 longwait: setup all
-	signoff sim signoff/long/longwait.toml longwait --corner fast_hot
+	signoff sim signoff/long/longwait.toml longwait --corner typ,slow_cold,slow_hot,fast_hot --at units=0 -j $(JOBS) --out $(BUILD)/signoff/longwait_dark
+	signoff sim signoff/long/longwait.toml longwait --corner fast_hot --at units=5 -j 1 --out $(BUILD)/signoff/longwait_bright
 
-# offset over 200 fixed seeds
+# the offset bench with the other 255 channels of the array on VCM and VREF
+references: setup all
+	signoff sim signoff/long/references.toml references --corner typ,slow_cold,slow_hot,fast_hot -j $(JOBS) --out $(BUILD)/signoff/references
+
+# offset over 200 fixed seeds at typ and at fast_hot
 mismatch: setup all
-	signoff sim signoff/channel.toml offset --corner typ --samples 200 -j $(JOBS) --out $(BUILD)/signoff/mismatch
+	signoff sim signoff/channel.toml offset --corner typ,fast_hot --samples 200 -j $(JOBS) --out $(BUILD)/signoff/mismatch
 
 # each block's shortest bench at the crossings of the ranges, logs in build/crossings
 CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
@@ -121,6 +128,13 @@ layout: $(BUILD)/dts_core.spice
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dts_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $(BUILD)/dts_core.gds || { grep -i error $(BUILD)/magic.log; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/picture.py $(BUILD)/dts_core.gds doc/dts_core_layout.png
+
+# IDLE BUS WIRING
+# BUS of the drawn core in Magic's extraction, times the 31 idle channels, written into the
+# committed spice/busload_wire.spice. tests/test_bus_wiring.py fails when the two drift apart.
+.PHONY: buswire
+buswire: setup layout
+	python3 -m measure.bus_wiring --gds $(BUILD)/dts_core.gds --folder $(BUILD)/bus_wiring --out spice/busload_wire.spice
 
 # LOGIC
 # the sequencer's self-checking and reset testbenches in Icarus, built under the run folder

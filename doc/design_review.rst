@@ -258,33 +258,33 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
    * - R5-9
      - the offset rows judge only the first slot of a two-column bus; the last slot of a 32-channel bus reads 1.2 mV more at fast_hot
      - major
-     - offset at every slot
-     - open
-     - open (next issue)
+     - find the cause of the last slot's loss and fix it; the offset rows judge the worst slot, or every slot is shown alike within 0.1 mV
+     - ``make longwait`` (first against last slot, dark pixel at every corner, bright at fast_hot, the array on the references); runs in doc/long_runs.md
+     - cause found: BSP and BRN (thin oxide) leaked each waiting bottom plate into its island held at VCM, and the two bottoms wait at different distances from VCM; holding the clock for the wait moved the dark read by -0.365 mV, and by -0.021 mV with leak-free transfer switches. BSP and BRN are now thick-oxide 2u/0.45u, and the held clock moves the read by -0.024 mV. The 32-column deck still reads the last slot low by 0.181 mV (typ), 0.058 (slow_cold), 0.077 (slow_hot) and 0.332 mV (fast_hot) for a dark pixel, 0.229 mV for a bright one (0.77 mV before); that rest is neither the wait nor the references and was not traced, so the 0.1 mV agreement is missed at typ and fast_hot and the offset rows still judge the first slot. The model was not run on the change before its simulation and has no term for the transfer switches' turn-on charge; its column-gain agreement moved from 0.16 % to 0.30 % at fast_hot (CI run of 4119a70)
    * - R5-10
      - 200 seeds at typ: mean -0.37 mV, deviation 0.51 mV, one seed at 1.57 mV
      - major
-     - offset spread
-     - open
-     - open (next issue)
+     - trace the spread to its devices and reduce its largest part
+     - seeds 86, 8 (9fed5e2) and 1, 20, 10 (a15bc56) decomposed by device group in scratch runs outside the project, with a copy of the kit's models in which a group's draws are kept but scaled to nothing, because the kit's mm_ok=0 skips a draw and moves every later one; sensitivities of BSP and BRN to length and threshold; ``make mismatch``
+     - on 9fed5e2 the transfer switches' turn-on charge, which enters D1 alone, gave 0.37 of the 0.48 mV deviation (their length mismatch, 0.13 mV/nm), the amplifier offset left over by D1 - D2 about 0.16 mV and the capacitors about 0.1 mV; with BSP and BRN at 2u/0.45u thick oxide the 20 seeds read a mean of -0.12 mV and a deviation of 0.495 mV, so the deviation did not fall as the thin-oxide slope suggested: the charge per nm halved (0.063 mV/nm), but the kit draws 3 nm of length spread for an hv device against 2 nm and 7.4 mV of threshold spread at 2u/0.45u, so the switches still give 0.30 mV (length 0.27, threshold 0.12, width 0.06) beside 0.22 mV of amplifier offset that D1 - D2 leaves (6 % of the pair's, 12 to 20 % of the cascodes'), about 0.37 mV expected; the 20 seeds drew two length differences near 10 nm. An hv 1u/0.45u switch would give about 0.28 mV at twice the on-resistance (seeds 1 and 20 on it read within 0.02 mV of the prediction), not made; not met
    * - R5-11
      - the idle channels' BUS wiring (651 fF) in spice/busload.spice is copied by hand from one extraction
      - minor
      - bus load from the extraction
-     - open
-     - open (next issue)
+     - ``make buswire`` writes spice/busload_wire.spice from Magic's extraction of the drawn core; tests/test_bus_wiring.py extracts the core again and fails past 5 %
+     - BUS carries 21.00 fF a core (6.64 fF to VSS, 14.36 fF to other nets), 651 fF for the 31 idle channels, as in the sign-off extraction
    * - R5-12
      - crossings and the long wait ran on the schematic, not on the extracted core
      - major
      - both on the extracted core
-     - open
-     - open (next issue)
+     - ``make crossings`` and ``make longwait`` on commit 9285220
+     - crossings in doc/crossings.md: every row that the sign-off corners meet holds at the four crossings (settling 32.7 to 45.0 ns, margin 72.6 to 90.0 deg, headroom 414 mV and more); noise misses at each (304 to 337 uV); long wait as under R5-9
    * - R5-13
      - tb/model_core.inc rebuilds the noise bench's switch rig, and model/netlist.py walks subcircuits as measure/noise.py does
      - minor
      - one rig and one netlist walk
-     - open
-     - open (next issue)
+     - tb/static_channel.inc serves the noise bench and the model's decks, measure/netlist.py both scripts; noise bench and model bench run before and after
+     - in single-bench runs before and after, the noise bench's figures at fast_hot and slow_cold (input 338.55 and 298.16 uV) moved by 3.3e-6 at most, and the model's at typ by 2e-6, except the amplifier gain from the DC sweep's slope (10024.7 to 10023.3) and the finite-gain error that follows from it (1.3e-4)
    * - R5-14
      - 256 channels draw 169 mW with every amplifier on, though 8 drive a bus at a time
      - major
@@ -301,8 +301,8 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - mean 0.3 mV and deviation 0.4 mV leave about one chance in four that one of 200 seeds misses; seed 86 at 3.8 deviations
      - major
      - mean and deviation under 0.3 mV; seed 86 traced
-     - open
-     - open (offset issue)
+     - seed 86 and seed 8 decomposed by group; ``make mismatch``
+     - seed 86 reads -1.32 mV on 9fed5e2 (-1.57 mV on the earlier core of the 200-seed record, 2.35 deviations from that run's mean, not 3.8), of which -0.90 mV is BSP and BRN's turn-on charge from their length mismatch (-6.2 nm), +0.23 the sinks and -0.09 each the cascodes and capacitors; seed 8 (+1.25 mV) is +1.11 mV of the same term. On 9285220, 150 seeds at typ read a mean of -0.194 mV and a deviation of 0.342 mV (-1.003 to +0.686 mV, none past 1.5 mV), so the mean meets its 0.3 mV and the deviation misses it, and the mean plus four deviations is 1.56 mV; fast_hot and the full 200 seeds were not run; not met
    * - R6-3
      - the gated power left out the column mirror and the switch drivers
      - minor

@@ -5,8 +5,8 @@
 set sizes {
     MBS        nlv   0.5   0.13  1   SP      BS      VCM
     MBR        nlv   0.5   0.13  1   SN      BR      VCM
-    MBSP       nlv   6     0.13  1   SP      BSP     P
-    MBRN       nlv   6     0.13  1   SN      BRN     N
+    MBSP       nhv   2     0.45  1   SP      BSP     P
+    MBRN       nhv   2     0.45  1   SN      BRN     N
     MPRST      nlv   0.8   0.13  1   P       PRST    VCM
     MNRST      nlv   0.8   0.13  1   N       NRST    VCM
     MSL        nlv   1     0.13  1   FB      SL      VREF
@@ -216,12 +216,12 @@ set floorplan [list \
     [list mirror pair plv TAIL [concat d [centroid fold.M3 fold.M2]] $unit_gap] \
     [list mirror test plv VDD {d MINVP MTSTP} $corridor_gap] \
     [list mirror switches nlv VSS {d MSL MINVN MTSTN MTCM MTROW MTSHP MPRST MBS d} $corridor_gap] \
-    [list mirror transfer nlv VSS {d MBSP d} $corridor_gap] \
+    [list mirror transfer nhv VSS {d MBSP d} $corridor_gap] \
 ]
 
-# MBSP, six times wider than the rest of the switches, has a row of its own: in a shared row
-# the height of its units made the two stubs of MTSHP, T beside P, run 6 um side by side,
-# 1.6 fF more on the test charge (the test-mode error at fast_hot read 1.5 %).
+# MBSP has a row of its own. Drawn as a 6 um thin-oxide switch in a shared row, the height
+# of its units made the two stubs of MTSHP, T beside P, run 6 um side by side, 1.6 fF more on
+# the test charge (the test-mode error at fast_hot read 1.5 %).
 
 # The capacitor array is split about the axis, and units on the right are drawn as images.
 # CS and CR alternate in both rows, and the feedback and test units of island P face those

@@ -32,11 +32,11 @@ the schematic device with the same model and the same gate, drain-source and bod
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+from measure.netlist import MOS, flatten
 from measure.waves import WaveError, print_figures, read_values
 
 KV_NAMES = ["cs_sampling_v", "cr_sampling_v", "transfer_per_f", "island_dm_d1_f",
@@ -46,7 +46,10 @@ KV_NAMES = ["cs_sampling_v", "cr_sampling_v", "transfer_per_f", "island_dm_d1_f"
 GENERATORS = {"flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk",
               "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell"}
 
-# schematic devices of each group, by their path inside the core (or from the channel's top)
+# the channel's path in the noise bench and in the model's .noise deck
+CHANNEL = "x1.xch"
+
+# schematic devices of each group, by their path inside the core (or from the deck's top)
 GROUPS = {
     "pair": ["xamp.xfold.xm2", "xamp.xfold.xm3"],
     "sinks": ["xamp.xfold.xm1", "xamp.xfold.xm4", "xamp.xfold.xm5"],
@@ -55,7 +58,7 @@ GROUPS = {
     "output": ["xamp.xout.xm1", "xamp.xout.xm2", "xamp.xout.xm3", "xamp.xout.xm4"],
     "bias": [f"xamp.xbias.xm{i}" for i in range(1, 20)],
     "switches": ["xnet.xmsb", "xnet.xmbsp", "xnet.xmbrn", "xamp.xfold.xm12", "xamp.xout.xm9",
-                 "xamp.xout.xm10", "xamp.xout.xm11", "xamp.xout.xm12", "/xch.xsample.xmxbar"],
+                 "xamp.xout.xm10", "xamp.xout.xm11", "xamp.xout.xm12", f"/{CHANNEL}.xsample.xmxbar"],
 }
 
 # devices biased from the D1 strobe to the D2 strobe: first stage, floating pair, bias
@@ -65,8 +68,6 @@ BIASED = frozenset([f"xamp.xfold.xm{i}" for i in range(1, 12)]
 
 # bus density printed at these frequencies, Hz
 DENSITY_AT = {"100khz": 1e5, "1mhz": 1e6, "10mhz": 1e7, "100mhz": 1e8, "1ghz": 1e9}
-
-MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 
 
 def read_text(path):
@@ -157,62 +158,18 @@ def read_spectra(path):
 
 # NETLISTS
 
-def read_subcircuits(path):
-    """{name: (ports, element lines)} of every .subckt in a SPICE file, lower case."""
-    text = read_text(path).lower()
-    joined = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip() if not line.startswith("*") else ""
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip():
-            joined.append(line.strip())
-    subcircuits = {}
-    current = None
-    for line in joined:
-        fields = line.split()
-        if fields[0] == ".subckt":
-            current = fields[1]
-            subcircuits[current] = ([f for f in fields[2:] if "=" not in f], [])
-        elif fields[0] == ".ends":
-            current = None
-        elif current is not None and not fields[0].startswith("."):
-            subcircuits[current][1].append(fields)
-    return subcircuits
-
-
-def flatten(subcircuits, top):
-    """Transistors of subcircuit top, flattened: {path: (model, gate, (drain, source), body)}.
-
-    Paths join instance names with '.', nets join them with '_' as the extraction does. An X
-    line whose last non-parameter word is not a subcircuit of the file is a kit device.
-    """
-    if top not in subcircuits:
-        raise WaveError(f"the netlist has no subcircuit {top}")
-    devices = {}
-
-    def walk(name, path_prefix, net_prefix, net_of):
-        elements = subcircuits[name][1]
-        for fields in elements:
-            if not fields[0].startswith("x"):
-                continue
-            words = [f for f in fields[1:] if "=" not in f]
-            model = words[-1]
-            nets = [net_of.get(net, net_prefix + net) for net in words[:-1]]
-            path = path_prefix + fields[0]
-            if model in subcircuits:
-                inner_ports = subcircuits[model][0]
-                if len(inner_ports) != len(nets):
-                    raise WaveError(f"{path} has {len(nets)} nets for {len(inner_ports)} ports")
-                walk(model, path + ".", f"{net_prefix}{fields[0]}_", dict(zip(inner_ports, nets)))
-            elif MOS_MODEL.match(model):
-                if len(nets) != 4:
-                    raise WaveError(f"{path} is a transistor with {len(nets)} nets")
-                drain, gate, source, body = nets
-                devices[path] = (model, gate, tuple(sorted((drain, source))), body)
-
-    walk(top, "", "", {port: port for port in subcircuits[top][0]})
-    return devices
+def transistors(path, top):
+    """Transistors of subcircuit top in a SPICE file: {path: (model, gate, (drain, source), body)}."""
+    devices, _ = flatten(path, top)
+    found = {}
+    for device in devices:
+        if not MOS.match(device.model):
+            continue
+        if len(device.nets) != 4:
+            raise WaveError(f"{device.path} is a transistor with {len(device.nets)} nets")
+        drain, gate, source, body = device.nets
+        found[device.path] = (device.model, gate, tuple(sorted((drain, source))), body)
+    return found
 
 
 def schematic_names(extracted, schematic):
@@ -421,8 +378,8 @@ def figures(kv, frequency, total, named, gap, biased=BIASED):
 
 
 def core_names(directory, schematic_path, core_cell):
-    extracted = flatten(read_subcircuits(os.path.join(directory, "cells.spice")), core_cell)
-    schematic = flatten(read_subcircuits(schematic_path), core_cell)
+    extracted = transistors(os.path.join(directory, "cells.spice"), core_cell)
+    schematic = transistors(schematic_path, core_cell)
     return schematic_names(extracted, schematic)
 
 
@@ -450,7 +407,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--schematic", default="build/dts_core.spice",
                         help="schematic netlist that names the core's devices")
-    parser.add_argument("--core-instance", default="xch.xcore", help="path of the core in the deck")
+    parser.add_argument("--core-instance", default=f"{CHANNEL}.xcore", help="path of the core in the deck")
     parser.add_argument("--core-cell", default="dts_core", help="subcircuit of the core")
     parser.add_argument("--strobe-gap", type=float, required=True,
                         help="time from the D1 strobe to the D2 strobe, s")

@@ -106,7 +106,7 @@ def density_data(run, schematic=SCHEMATIC):
     """Sweep, bus density in total and by group (V/rtHz), the charge-to-bus response and the strobe gap."""
     kv = noise.read_kv(os.path.join(run, "noise.kv"))
     names = noise.core_names(run, schematic, "dts_core")
-    frequency, total, named = noise.slot_spectra(run, kv, "xch.xcore", names)
+    frequency, total, named = noise.slot_spectra(run, kv, f"{noise.CHANNEL}.xcore", names)
     groups = {group: sum((named.get(name, 0.0) for name in members), np.zeros_like(frequency))
               for group, members in noise.GROUPS.items()}
     groups["other"] = np.maximum(total - sum(groups.values()), 0.0)

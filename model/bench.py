@@ -11,6 +11,7 @@ import numpy as np
 
 from measure import noise as noise_reader
 from measure.loop import margin, return_ratio
+from measure.netlist import NetlistError, flatten
 from measure.reads import extract
 from measure.waves import WaveError, load, read_values
 from scipy.optimize import brentq
@@ -18,7 +19,6 @@ from scipy.optimize import brentq
 from model import netlist, predict
 from model.channel import feedback_factor, network
 from model.params import Parameter, ParameterError, dump, load as load_parameters, values
-from model.netlist import NetlistError
 
 CORE = "dts_core"
 RECORDED = "model/recorded.toml"
@@ -161,7 +161,7 @@ def wiring_parameters(capacitors):
 
 
 def core_netlist(path):
-    devices, capacitors = netlist.flatten(path, CORE)
+    devices, capacitors = flatten(path, CORE)
     units = netlist.capacitor_groups(devices)
     holds = {"top_hold": [], "cc": units.pop("cc")}
     for device in devices:
@@ -221,17 +221,17 @@ def probe_deck(settings, root, tail):
              "let tail_a = 0"]
     for device in tail:
         kind = device.model
-        lines.append(f"let tail_a = tail_a + abs(@n.xb.xcore.{device.path}.n{kind}[ids])")
+        lines.append(f"let tail_a = tail_a + abs(@n.xb.xch.xcore.{device.path}.n{kind}[ids])")
     lines += ["let bus_dc_v = v(bus_b)", "print tail_a > probe.kv", "print bus_dc_v >> probe.kv",
               "ac dec 20 10k 3g"]
     columns = []
-    for name, node in [("t_bus", "bus_t"), ("t_p", "xt.xcore.p"), ("t_n", "xt.xcore.n"),
-                       ("t_top", "xt.ts"),
-                       ("b_bus", "bus_b"), ("b_p", "xb.xcore.p"), ("b_n", "xb.xcore.n"),
-                       ("p_bus", "bus_p"), ("p_p", "xp.xcore.p"), ("p_n", "xp.xcore.n"),
-                       ("n_bus", "bus_n"), ("n_p", "xn.xcore.p"), ("n_n", "xn.xcore.n"),
-                       ("r1_p", "xr1.xcore.p"), ("r1_n", "xr1.xcore.n"),
-                       ("r2_p", "xr2.xcore.p"), ("r2_n", "xr2.xcore.n")]:
+    for name, node in [("t_bus", "bus_t"), ("t_p", "xt.xch.xcore.p"), ("t_n", "xt.xch.xcore.n"),
+                       ("t_top", "xt.xch.ts"),
+                       ("b_bus", "bus_b"), ("b_p", "xb.xch.xcore.p"), ("b_n", "xb.xch.xcore.n"),
+                       ("p_bus", "bus_p"), ("p_p", "xp.xch.xcore.p"), ("p_n", "xp.xch.xcore.n"),
+                       ("n_bus", "bus_n"), ("n_p", "xn.xch.xcore.p"), ("n_n", "xn.xch.xcore.n"),
+                       ("r1_p", "xr1.xch.xcore.p"), ("r1_n", "xr1.xch.xcore.n"),
+                       ("r2_p", "xr2.xch.xcore.p"), ("r2_n", "xr2.xch.xcore.n")]:
         lines.append(f"let {name}_re = real(v({node}))")
         lines.append(f"let {name}_im = imag(v({node}))")
         columns += [f"{name}_re", f"{name}_im"]
@@ -266,19 +266,19 @@ def sweep_deck(settings, root, levels):
         lines += [f"alter vplevel dc={level}", "alter vsweep dc=0", "op", "let start = v(bus_s)",
                   f"let low = (start - {vdd - 0.05:.3f}) / 3.16", "let high = (start - 0.05) / 3.16",
                   "dc vsweep $&low $&high 0.002",
-                  "let bus = v(bus_s)", "let p = v(xs.xcore.p)", "let n = v(xs.xcore.n)",
+                  "let bus = v(bus_s)", "let p = v(xs.xch.xcore.p)", "let n = v(xs.xch.xcore.n)",
                   f"wrdata sweep{index}.dat bus p n", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def sequencer_link(directory, root):
-    """A link to the sequencer under a name of this run's own.
+    """A link to the sequencer in the run folder, with a name in lower case.
 
-    Two d_cosim runs that start together from the same file name can come up with no ports,
-    which stops the sequencer and then the transient, so each run loads its own name.
+    ngspice lowers the case of the path in sim_args. A project path with capitals (a clone
+    under mktemp's /tmp/tmp.XXXXXXXXXX) then names no file, and d_cosim comes up with no ports.
     """
-    name = f"cosim{os.getpid()}"
+    name = "sequencer.vvp"
     link = os.path.join(directory, name)
     target = os.path.join(root, "build", "seq2.vvp")
     if not os.path.isfile(target):
@@ -371,15 +371,15 @@ def amplifier_table(paths, levels, vcm):
 
 def core_names(root):
     """Schematic name of each device of the core in the bench's netlist."""
-    extracted = noise_reader.flatten(noise_reader.read_subcircuits(os.environ["SIGNOFF_NETLIST"]), CORE)
-    schematic = noise_reader.flatten(noise_reader.read_subcircuits(os.path.join(root, "build", f"{CORE}.spice")), CORE)
+    extracted = noise_reader.transistors(os.environ["SIGNOFF_NETLIST"], CORE)
+    schematic = noise_reader.transistors(os.path.join(root, "build", f"{CORE}.spice"), CORE)
     return noise_reader.schematic_names(extracted, schematic)
 
 
 def slot_spectra(directory, names, flicker=False):
     """Sweep, bus density and {device name: density} of the probed copy, from slot.raw.
 
-    Devices are named as measure.noise names them from the channel's top. With flicker set
+    Devices are named as measure.noise names them in the noise bench. With flicker set
     only the flicker generators are taken, and the total is their sum.
     """
     frequency, spectra = noise_reader.read_spectra(os.path.join(directory, "slot.raw"))
@@ -387,13 +387,12 @@ def slot_spectra(directory, names, flicker=False):
         raise BenchError("slot.raw holds no output noise spectrum")
     if flicker:
         spectra = {name: power for name, power in spectra.items() if name.endswith("_flicker")}
-    powers = {}
-    for path, power in noise_reader.spectrum_powers(spectra).items():
-        if not path.startswith("x1."):
-            raise BenchError(f"slot.raw holds a device {path} outside the probed copy")
-        inner = path[len("x1."):]
-        powers[inner if inner.startswith("xcore.") else "xch." + inner] = power
-    named = noise_reader.named_powers(powers, "xcore", names)
+    powers = noise_reader.spectrum_powers(spectra)
+    copy = noise_reader.CHANNEL.split(".")[0] + "."
+    outside = sorted(path for path in powers if not path.startswith(copy))
+    if outside:
+        raise BenchError(f"slot.raw holds a device {outside[0]} outside the probed copy")
+    named = noise_reader.named_powers(powers, f"{noise_reader.CHANNEL}.xcore", names)
     total = sum(named.values(), np.zeros_like(frequency)) if flicker else spectra["onoise_spectrum"]
     return frequency, total, named
 

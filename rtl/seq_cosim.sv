@@ -6,13 +6,13 @@ module seq_cosim #(
   parameter int D1_TICKS = 5
 ) (
   input  logic [3:0] inputs,         // {last, test, rst_n, clk}
-  output logic [18:0] outputs        // probed column and row signals, PRE first, in the
+  output logic [19:0] outputs        // probed column and row signals, PRE first, in the
                                      // order of seqio's ports: PRE SEL RESET SHS SHR XBAR BS BR
-                                     // BSP BRN NRST PRST SL SB EN TST TROW D1V D2V
+                                     // BSP BRN NRST PRST SL SB EN TST TROW D1V D2V DUMP
 );
 
   logic [COLUMNS-1:0] shs, shr, xbar, bs, br, bsp, brn, nrst, prst, sl, sb, en, tst;
-  logic pre, trow, sel, reset, d1v, d2v;
+  logic pre, trow, sel, reset, d1v, d2v, dump;
   int probe;
 
   sequencer #(.COLUMNS(COLUMNS), .D1_TICKS(D1_TICKS)) sequencer (
@@ -44,10 +44,14 @@ module seq_cosim #(
   // LAST only in pre-discharge, after the last column has released its wrap.
   assign probe = inputs[3] ? COLUMNS - 1 : 0;
 
+  // A column's islands reset with its bottoms connected only in its D2 slot, so DUMP marks
+  // the D2 reset of whichever column reads in the slot, the probed one included.
+  assign dump = |(nrst & bsp);
+
   // D1V and D2V strobe every column, so only the probed column's strobes are passed.
   // d_cosim maps the first node of its output list to the top bit.
   assign outputs = {pre, sel, reset, shs[probe], shr[probe], xbar[probe], bs[probe], br[probe],
                     bsp[probe], brn[probe], nrst[probe], prst[probe], sl[probe], sb[probe],
-                    en[probe], tst[probe], trow, d1v & en[probe], d2v & en[probe]};
+                    en[probe], tst[probe], trow, d1v & en[probe], d2v & en[probe], dump};
 
 endmodule

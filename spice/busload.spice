@@ -1,5 +1,7 @@
 * Shared bus seen by the active channel: 31 idle channels, wire and next stage
 
+.include busload_wire.spice
+
 .subckt busload BUS VDD VSS
 
 * IDLE OUTPUT PAIRS
@@ -14,10 +16,10 @@ xsb BUS VSS VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=31
 xcc BUS VSS VSS VSS sg13_hv_nmos w=12u l=0.6u ng=1 m=31
 
 * IDLE WIRING
-* Each idle channel also brings the wiring of BUS inside its drawn core: 21 fF in the
-* extraction of layout/dts_core.tcl (to VSS, VDD, FB, Cc's top and the bias and gate
-* lines, all quiet in an idle channel), 31 times.
-xidlewire BUS VSS cparasitic c=651f
+* Each idle channel also brings the wiring of BUS inside its drawn core, to VSS and to
+* every other net of the core, all quiet in an idle channel. The total for the 31 idle
+* channels comes from the extraction of the drawn core.
+xidlewire BUS VSS idle_bus_wiring
 
 * WIRE
 * 32 channels at the 6.3 um column pitch make 200 um of metal 4, and the run to the

@@ -17,7 +17,7 @@ rref vref_s vref 1k
 vtst vtst_s 0 0.35
 rtst vtst_s vtst 1k
 vbs bs 0 {gbs*vdd}
-vbsp bsp 0 {gbsp*vdd}
+vbsp bsp 0 {gbsp*vgh}
 vsl sl 0 {gsl*vdd}
 vsb sb 0 {gsb*vgh}
 ven en 0 {gen*vdd}

@@ -4,6 +4,7 @@
 * LAST rises in the third row's pre-discharge, after the last column's wrap has ended
 .param vstep=0 tstep=1 vtstlevel=0.05 ttest=1 tlast={t0+2*trow+3.5*tick}
 .include tb/rig.inc
+.include tb/array.inc
 .ic v(fd)=0.3
 
 * SEQUENCER
@@ -24,7 +25,7 @@ iph fd 0 pwl(0 0
 .control
 set num_threads=1
 save v(col) v(bus) v(bs) v(br) v(en) v(d1v) v(d2v) v(vdda) v(vref) v(vcm) v(vtst)
-tran 0.2n 22.6u uic
+tran 0.2n 22.6u 0 1n uic
 .include tb/reads.inc
 .endc
 .end

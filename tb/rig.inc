@@ -29,10 +29,19 @@ iibcol vddpixa ibcol pwl(0 0 5n 2u)
 iibamp vdda ibamp pwl(0 0 5n 10u)
 
 * REFERENCES
+* VCM and VREF feed all 256 channels. Each comes through 10 Ohm, the most that the datasheet
+* allows, onto 1 nF of on-chip MIM decoupling (417 units of 2.4 pF), the least it allows.
+* The other channels of the array are in tb/array.inc, which the reference and long-wait
+* benches add. Their tops pull VCM 46 mV down at fast_hot as the columns return from
+* pre-discharge, and the 15 ns time constant with the array's 0.5 nF clears that long
+* before the BS instant.
+.param source_resistance=10 decoupling_units=417
 vvcm vcm_s 0 0.12
-rvcm vcm_s vcm 1k
+rvcm vcm_s vcm {source_resistance}
+xvcmdecap vcm 0 cap_cmim w=40u l=40u m={decoupling_units}
 vvref vref_s 0 0.2
-rvref vref_s vref 1k
+rvref vref_s vref {source_resistance}
+xvrefdecap vref 0 cap_cmim w=40u l=40u m={decoupling_units}
 vvtst vtst_s 0 {vtstlevel}
 rvtst vtst_s vtst 1k
 
@@ -48,7 +57,7 @@ rtest test_s test 50
 * LAST moves the channel from the bus's first column to its last
 vlast last_s 0 pwl(0 0 {tlast} 0 {tlast+1n} {vdd})
 rlast last_s last 50
-xseq clk rstn test last vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst trow d1v d2v seqio
+xseq clk rstn test last vddd 0 pre sel reset shs shr xbar bs br bsp brn nrst prst sl sb en tst trow d1v d2v dump seqio
 
 * ROW DRIVERS
 xlssel vddd vghb sel sel_h 0 lvlshift

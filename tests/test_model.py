@@ -257,29 +257,28 @@ def test_recorded_parameters_read():
 # BENCH READERS
 
 def test_netlist_roles_and_wiring():
-    devices, capacitors = netlist.flatten(case("model_core.spice"), "dts_core")
     core = bench.core_netlist(case("model_core.spice"))
     units = core["units"]
     assert len(units["cs"]) == 2 and len(units["cr"]) == 2 and len(units["cf"]) == 1
     assert units["ctp"] == [(9.95, 9.95)] and units["ctn"] == [(9.95, 9.95)]
     assert "cbal" not in units and len(units["top_hold"]) == 2
     wiring = core["wiring"]
-    assert wiring["wiring_pt"] == pytest.approx(5e-15)         # SP to TS and TR to P
-    assert wiring["wiring_pn"] == pytest.approx(16.3e-15)      # P to N and T to N
-    assert wiring["wiring_ctp"] == pytest.approx(0.7e-15)
-    assert wiring["wiring_ctn"] == pytest.approx(0.4e-15)
-    assert wiring["wiring_tp0"] == pytest.approx(2e-15)
-    assert wiring["wiring_tn0"] == pytest.approx(1.2e-15)
-    assert wiring["wiring_nt"] == pytest.approx(3e-15)
-    assert wiring["wiring_nb"] == pytest.approx(2e-15)
-    assert wiring["wiring_pb"] == pytest.approx(1.5e-15)
-    assert wiring["wiring_tb"] == pytest.approx(0.5e-15)
-    assert wiring["wiring_t0"] == pytest.approx(20e-15)
-    assert wiring["wiring_p0"] == pytest.approx(17e-15)
-    assert wiring["wiring_tr_p"] == pytest.approx(1e-15)
-    assert wiring["wiring_tr_n"] == pytest.approx(3e-15)
-    assert wiring["wiring_tr_rest"] == pytest.approx(20.5e-15)
-    assert wiring["sample_bottom"] == pytest.approx(17e-15)
+    assert wiring["wiring_pt"] == pytest.approx(5e-15, rel=1e-6, abs=0)         # SP to TS and TR to P
+    assert wiring["wiring_pn"] == pytest.approx(16.3e-15, rel=1e-6, abs=0)      # P to N and T to N
+    assert wiring["wiring_ctp"] == pytest.approx(0.7e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_ctn"] == pytest.approx(0.4e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tp0"] == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tn0"] == pytest.approx(1.2e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_nt"] == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_nb"] == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_pb"] == pytest.approx(1.5e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tb"] == pytest.approx(0.5e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_t0"] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_p0"] == pytest.approx(17e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tr_p"] == pytest.approx(1e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tr_n"] == pytest.approx(3e-15, rel=1e-6, abs=0)
+    assert wiring["wiring_tr_rest"] == pytest.approx(20.5e-15, rel=1e-6, abs=0)
+    assert wiring["sample_bottom"] == pytest.approx(17e-15, rel=1e-6, abs=0)
     assert core["pair"] == (pytest.approx(0.91), 0.13)
     assert len(core["tail"]) == 3 and core["reset"] == (pytest.approx(0.104), 0.13)
     assert {device.path for device in core["bottom"]} == {"x26", "x27"}
@@ -305,17 +304,9 @@ def test_netlist_with_ctn_on_vcm_or_a_balance_capacitor_fails(tmp_path):
         bench.core_netlist(str(balance))
 
 
-def test_numbers_with_scale_suffixes():
-    assert netlist.number("9.95u") == pytest.approx(9.95e-6)
-    assert netlist.number("2.4e-15") == pytest.approx(2.4e-15)
-    assert netlist.number("100meg") == pytest.approx(1e8)
-    with pytest.raises(netlist.NetlistError):
-        netlist.number("u9")
-
-
 def test_kv_reader():
     values = bench.read_kv(case("model_parts.kv"), ["leakage_a", "gate_f"])
-    assert values["cap0_f"] == pytest.approx(9e-15)
+    assert values["cap0_f"] == pytest.approx(9e-15, rel=1e-6, abs=0)
     with pytest.raises(bench.BenchError, match="cannot read the line"):
         bench.read_kv(case("model_parts_garbled.kv"), ["leakage_a"])
     with pytest.raises(bench.BenchError, match="lacks tail_a"):
@@ -351,7 +342,7 @@ def test_device_capacitances_from_a_known_network():
     moves = np.linalg.solve(matrix, charges)
     top = {"p": moves[0], "n": moves[1], "top": moves[2], "bus": bus}
     found = bench.device_capacitances(c, top, frequency)
-    assert found == pytest.approx([40e-15, 30e-15, 25e-15], rel=1e-9)
+    assert found == pytest.approx([40e-15, 30e-15, 25e-15], rel=1e-9, abs=0)
 
 
 def test_differential_capacitance_gives_the_measured_beta():
@@ -372,9 +363,9 @@ def test_bench_needs_its_environment(monkeypatch):
 
 # NOISE READER
 
-PAIR = "onoise_n.x1.xcore.xamp.xfold.xm2.nsg13_lv_pmos"
-OUTPUT = "onoise_n.x1.xcore.xamp.xout.xm1.nsg13_lv_nmos"
-SWITCH = "onoise_n.x1.xcore.xnet.xmsb.nsg13_hv_nmos"
+PAIR = "onoise_n.x1.xch.xcore.xamp.xfold.xm2.nsg13_lv_pmos"
+OUTPUT = "onoise_n.x1.xch.xcore.xamp.xout.xm1.nsg13_lv_nmos"
+SWITCH = "onoise_n.x1.xch.xcore.xnet.xmsb.nsg13_hv_nmos"
 
 
 def write_spectra(path, frequency, densities):
@@ -426,8 +417,8 @@ def test_slot_noise_weights_the_biased_devices_for_the_gap(tmp_path, gap):
     pair_flicker = weighted_flicker(1e-15 * 1e6, low, high, gap)
     output = 2 * 0.5e-15 * (high - low)
     assert found["amplifier"] == pytest.approx(pair_white + pair_flicker + output, rel=1e-3)
-    assert found["switches"] == pytest.approx(2 * 1e-15 * (high - low), rel=1e-6)
-    assert found["other"] == pytest.approx(2 * 0.3e-15 * (high - low), rel=1e-6)
+    assert found["switches"] == pytest.approx(2 * 1e-15 * (high - low), rel=1e-6, abs=0)
+    assert found["other"] == pytest.approx(2 * 0.3e-15 * (high - low), rel=1e-6, abs=0)
     assert found["flicker_share"] == pytest.approx(pair_flicker / found["amplifier"], rel=1e-3)
     # the white part of pair and output over twice their density at 100 kHz
     assert found["band_hz"] == pytest.approx((pair_white + output) / (2 * 2.5e-15), rel=1e-3)

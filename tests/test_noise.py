@@ -8,6 +8,7 @@ from measure.waves import WaveError
 
 KT = 1.380649e-23 * 343.15
 GAP = 140e-9
+CORE = f"{noise.CHANNEL}.xcore"
 
 SCHEMATIC = """* core of two levels
 .subckt core ts tr bus p n vdd vss
@@ -69,7 +70,7 @@ def write_raw(path, frequency, vectors):
 
 
 def generator(device, name, model="nsg13_lv_pmos"):
-    return f"onoise_n.xch.xcore.{device}.{model}_{name}"
+    return f"onoise_n.{CORE}.{device}.{model}_{name}"
 
 
 def record(tmp_path, densities, frequency=SWEEP, order=1):
@@ -80,7 +81,7 @@ def record(tmp_path, densities, frequency=SWEEP, order=1):
     vectors["onoise_spectrum"] = total
     vectors["inoise_spectrum"] = 0.5 * total
     # the device's own total is wrong in the kit's models and must not be summed
-    vectors["onoise_n.xch.xcore.x0.nsg13_lv_pmos"] = 1e-3 * np.ones_like(frequency)
+    vectors[f"onoise_n.{CORE}.x0.nsg13_lv_pmos"] = 1e-3 * np.ones_like(frequency)
     (tmp_path / "cells.spice").write_text(EXTRACTED)
     (tmp_path / "schematic.spice").write_text(SCHEMATIC)
     write_raw(tmp_path / "slot.raw", frequency, vectors)
@@ -94,7 +95,7 @@ def white(level, frequency=SWEEP):
 
 
 def measure(tmp_path, gap=GAP, biased=noise.BIASED):
-    return noise.measure(str(tmp_path), str(tmp_path / "schematic.spice"), "xch.xcore", "core",
+    return noise.measure(str(tmp_path), str(tmp_path / "schematic.spice"), CORE, "core",
                          gap, biased)
 
 
@@ -139,7 +140,7 @@ def test_islands_in_the_right_slots(tmp_path):
 def test_band_power_of_white_and_falling_densities():
     # 1e-16 V^2/Hz from 1 kHz to 100 GHz, and 1e-10 / f^2, which a power law follows exactly
     assert noise.band_power(SWEEP, white(1e-8) ** 2) == pytest.approx(1e-16 * (1e11 - 1e3), rel=1e-9)
-    assert noise.band_power(SWEEP, 1e-10 / SWEEP ** 2) == pytest.approx(1e-10 * (1e-3 - 1e-11), rel=2e-5)
+    assert noise.band_power(SWEEP, 1e-10 / SWEEP ** 2) == pytest.approx(1e-10 * (1e-3 - 1e-11), rel=2e-5, abs=0)
 
 
 def test_weighted_white_density_by_hand():
@@ -219,7 +220,7 @@ def test_biased_set_holds_the_first_stage_and_not_the_switched_devices():
     assert {"xamp.xfold.xm2", "xamp.xfold.xm11", "xamp.xout.xm3", "xamp.xout.xm4",
             "xamp.xbias.xm19"} <= noise.BIASED
     assert not {"xamp.xfold.xm12", "xamp.xout.xm1", "xamp.xout.xm2", "xamp.xout.xm5",
-                "xamp.xout.xm12", "xnet.xmsb", "/xch.xsample.xmxbar"} & noise.BIASED
+                "xamp.xout.xm12", "xnet.xmsb", f"/{noise.CHANNEL}.xsample.xmxbar"} & noise.BIASED
 
 
 # GROUPS AND DENSITIES
@@ -246,7 +247,7 @@ def test_duplicate_generators_add(tmp_path):
                                (generator("x0", "flicker"), [4e-9, 4e-9])])
     frequency, spectra = noise.read_spectra(raw)
     powers = noise.spectrum_powers(spectra)
-    assert powers["xch.xcore.x0"] == pytest.approx([25e-18, 25e-18])
+    assert powers[f"{CORE}.x0"] == pytest.approx([25e-18, 25e-18], rel=1e-6, abs=0)
 
 
 def test_device_order_does_not_matter(tmp_path):
@@ -351,4 +352,4 @@ def test_one_point_record_joins_duplicate_generators(tmp_path):
     raw.write_text("\n".join(lines) + "\n")
     values = noise.read_raw(raw)
     assert values["onoise_total_n.x1.xm2.nsg13_lv_pmos_flicker"] == pytest.approx(5e-6)
-    assert noise.generator_powers(values) == {"x1.xm2": pytest.approx(25e-12)}
+    assert noise.generator_powers(values) == {"x1.xm2": pytest.approx(25e-12, rel=1e-6, abs=0)}

@@ -15,7 +15,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 The datasheet, doc/datasheet.md, gives every row of the specification with its limit, its worst figure, its corner, its source and the run that made it, the model's FPN and temporal-noise predictions, the sequencer's figures and the main curves. Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics.
 
-Every analog row is met at every corner except noise, which reads 298 to 339 uV against 300 uV (an estimate from .noise at 70 C, fast_hot worst) and stays in signoff/pending with its attempts and analysis, and the two stretch rows, settling (37.9 ns against 30 ns) and PSRR (43.9 dB against 45 dB), which gate nothing. The model matches the transistors' column gain within 0.16 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners. These figures are from the clean-clone CI run of a3b1f7e, which took 28.2 minutes on 8 cores.
+Every analog row is met at every corner except noise, which reads 304 to 342 uV against 300 uV (an estimate from .noise at 70 C, fast_hot worst) and stays in signoff/pending with its attempts and analysis, and the two stretch rows, settling (39.6 ns against 30 ns) and PSRR (43.9 dB against 45 dB), which gate nothing. The model matches the transistors' column gain within 0.30 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners. These figures are from the clean-clone CI run of 4119a70, which took 30.6 minutes on 8 cores, past the 30 minutes allowed.
 
 The error and noise model is described in doc/model.md, the crossings of the specification's ranges in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 
@@ -26,9 +26,11 @@ The project needs `signoff`, the sign-off command installed on the machine, with
     make read       # sets up and runs the whole-channel ramp read at typical (D1, D2, gain)
     make test       # sets up and passes the tests
     make layout     # draws the core into build/dts_core.gds and doc/dts_core_layout.png
+    make buswire    # the idle channels' BUS wiring from the drawn core, into spice/busload_wire.spice
     make crossings  # each block's shortest bench at the crossings of the ranges
-    make longwait   # last channel of a 32-channel bus after the full wait, fast_hot
-    make mismatch   # offset over 200 fixed seeds
+    make longwait   # last channel of a 32-channel bus after the full wait against its first, every corner
+    make references # offset with the other 255 channels of the array on VCM and VREF
+    make mismatch   # offset over 200 fixed seeds at typ and fast_hot
     make logic      # sequencer testbench and reset test in Icarus
     make flow       # sequencer through the stock OpenROAD flow, timed at slow and fast
     make linearity  # model bench at every corner, then the model's transfer over the whole range

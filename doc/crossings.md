@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with `make crossings` on 2026-12-23. The corners are in signoff/long/crossings.toml and add to the locked ones. Every figure in the table is from the schematic netlists, run before the channel was moved onto the drawn core's extraction; the crossings were not run again on the extracted core. The noise bench runs at 70 C at every corner, as its row asks.
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI, with `make crossings`. The corners are in signoff/long/crossings.toml and add to the locked ones. The figures below are from the run of commit 9285220 on 2026-12-24, on the extracted core, with the column, sampler and level shifters from their schematics. The noise bench runs at 70 C at every corner, as its row asks.
 
 | corner | process | VDD | temperature | passives | VDDPIX, VGH |
 |---|---|---|---|---|---|
@@ -14,17 +14,16 @@ Each block's shortest bench was run once at the crossings that the specification
 | bench and figure | limit | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
 | colbias headroom_mv | at least 100 | 414 | 635 | 427 | 860 |
-| loop pm_deg | at least 60 | 76.1 | 78.5 | 72.0 | 88.7 |
-| psrr psrr_db (stretch) | at least 45 | 46.2 | 46.3 | 45.1 | 50.2 |
-| settle d1_ns | at most 50 | 36.2 | 33.7 | 29.8 | 40.9 |
-| settle bus_pf | | 1.59 | 1.41 | 1.43 | 1.55 |
-| noise input_uv at 70 C | at most 300 | 314 | 340 | 347 | 307 |
+| loop pm_deg | at least 60 | 76.9 | 79.5 | 72.6 | 90.0 |
+| psrr psrr_db (stretch) | at least 45 | 44.9 | 45.2 | 43.9 | 48.9 |
+| settle d1_ns | at most 50 | 38.8 | 32.7 | 33.8 | 45.0 |
+| settle bus_pf | | 1.58 | 1.41 | 1.43 | 1.55 |
+| noise input_uv at 70 C | at most 300 | 304 | 337 | 335 | 313 |
 
-Every block keeps working at every crossing. The rows that hold at the four sign-off corners hold at the crossings too. Noise misses at every crossing as it does at every sign-off corner. It is worst at slow_bcs (347 uV), where the capacitors are 10 % low, so every kT/C term rises (sampling 100 uV each, D1 reset 140 uV, D2 reset 195 uV), and where the slow input pair adds 147 uV of the amplifier's 206 uV. That row stays on the pending list with the others. No crossing became a row of its own, because none broke a block or missed a row that the sign-off corners meet.
+Every block keeps working at every crossing, and the rows that hold at the four sign-off corners hold at the crossings too. Settling is slowest at fast_wcs (45.0 ns), where the fast output stage rings 165 mV after the step at 0 C with the wcs capacitors, against 39.2 ns at fast_hot (single settle run of a15bc56). Noise misses at every crossing as it does at every sign-off corner, worst at fast_hot_low (337 uV), and stays on the pending list. The PSRR stretch row, which gates nothing, misses at slow_cold and slow_bcs (44.9 and 43.9 dB). No crossing became a row of its own, because none broke a block or missed a row that the sign-off corners meet.
 
-The loop and PSRR rows above were run after the D1 bench's DC paths were changed to hold the output at VREF. The first crossing run, with the output held at 0.5 to 0.7 V, read margins of 74.4 to 90.6 degrees.
+The table's first version, run on the schematic netlists before the core was drawn, read settling 29.8 to 40.9 ns and noise 307 to 347 uV.
 
 ## INL at fast_hot_low
 
-The whole-channel benches take their unit photocharge from the corner's VDD (tb/rig.inc), so at fast_hot_low, fast transistors at 1.08 V, the reads get the slow corners' larger charge. `make crossings` now also runs the inl bench there. In its first run (`signoff sim signoff/long/crossings.toml inl --corner fast_hot_low`, 2026-12-23, extracted core before the bus and island changes of failures.md) the reads span D1 = 0.11 V to 1.03 V, past the 0.15 V to 0.93 V range at both ends, with INL 0.109 % FS and gain 2.025. The range is covered there; the stimulus stays keyed on VDD.
-
+The whole-channel benches take their unit photocharge from the corner's VDD (tb/rig.inc), so at fast_hot_low, fast transistors at 1.08 V, the reads get the slow corners' larger charge. `make crossings` therefore also runs the inl bench there. In the run of 9285220 the reads span D1 = 0.112 V to 1.016 V, past the 0.15 V to 0.93 V range at both ends, with INL 0.101 % FS and gain 1.991. The range is covered there, and the stimulus stays keyed on VDD.

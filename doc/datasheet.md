@@ -20,7 +20,7 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | colbias | xschem/colbias.sch | hv low-voltage cascode mirror (2 uA), its cascode bias branch, PRE pull-down |
 | lvlshift | xschem/lvlshift.sch | hv PMOS latch on VGH, hv NMOS pull-downs, lv input inverter |
 | sampler | xschem/sampler.sch | hv SHS and SHR, XBAR 12u/0.6u, with 100 fF holds on TS and TR |
-| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island and bottom-plate switches; CTP and CTN shorted onto their islands in normal rows and put on VCM and VTST by TROW in test rows; TST transmission gate, hv SB |
+| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island resets and bottom-plate sampling switches, hv transfer switches BSP and BRN (2u/0.45u, no leakage from the waiting bottom plates); CTP and CTN shorted onto their islands in normal rows and put on VCM and VTST by TROW in test rows; TST transmission gate, hv SB |
 | foldcascode | xschem/foldcascode.sch | PMOS pair 40u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.5 pF on F2 behind an hv switch |
 | classab | xschem/classab.sch | floating-pair class-AB output, EN parks the output gates |
 | ampbias | xschem/ampbias.sch | cascode and floating-pair bias from IBAMP |
@@ -42,11 +42,49 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | VCM | 0.12 V | bottom plates, island resets, amplifier input common mode |
 | VREF | 0.2 V | output zero level |
 | VTST | VCM to VCM + 0.3 V | test-charge reference |
-| PRE, SHS, SHR, XBAR, SB | lv logic | hv switch gates through level shifters |
-| BS, BR, BSP, BRN, NRST, PRST, SL, TST, EN | lv logic | DTS network and output enable |
+| PRE, SHS, SHR, XBAR, SB, BSP, BRN | lv logic | hv switch gates through level shifters |
+| BS, BR, NRST, PRST, SL, TST, EN | lv logic | DTS network and output enable |
 | TROW | lv logic | high through a test row: CTP and CTN off their islands, onto VCM (and CTP onto VTST with TST) |
 
 VCM, VREF and VTST are ground-referred references from outside the IP. Every bias comes from IBCOL and IBAMP, so no block is self-biased and none needs a start-up circuit.
+
+### Reference sources
+
+VCM and VREF are shared by all 256 channels, so their sources are specified for the array. Each must come through the resistance and onto the on-chip decoupling below.
+
+| reference | source resistance, up to 20 MHz | on-chip decoupling to VSS |
+|---|---|---|
+| VCM | at most 10 Ohm | 1 nF to 2 nF |
+| VREF | at most 10 Ohm | 1 nF to 2 nF |
+
+The time constant of the resistance with the decoupling and the array's own 0.5 nF must stay under 25 ns, so more decoupling needs proportionally less resistance. 1 nF of cap_cmim takes about 0.67 mm2.
+
+The largest load comes at the start of every row. When SHS closes after pre-discharge, the top plates of all columns fall toward the discharged columns and come back with them, and the charge moves through CS onto VCM. VCM must recover within the 370 ns before the BS instant and stand at the same level at the BS and BR instants, because D1 takes the difference of the two bottom-plate samples. VREF carries the idle islands' CFP and CF (about 150 pF to VCM) and must stand at the same level at the D1 and D2 strobes. The D2 resets in each slot, one channel on each of the eight buses, moved VCM by at most 61 uV and VREF by at most 0.11 mV in the run of the rig below. In a bright row each of those resets also returns CF (D1 - VREF) to VREF, up to 1.7 pC a slot. The copy holds a dark row, so this charge is an estimate. It moves VREF by 0.8 mV to 1.5 mV, and with 1 nF to 2 nF of decoupling at 10 Ohm at most 3 uV of it is left at the channel's D2 strobe 120 ns later, a gain error under 0.001 %.
+
+We checked this with the offset bench at fast_hot on the extracted core, with the other 255 channels of a dark row on both lines as scaled kit devices (spice/refload.spice). The runs below are single `signoff sim` runs of that bench with no mismatch on commit 533a59b, before BSP and BRN became thick-oxide switches. The rows at 0.1 Ohm, 2 nF and 30 Ohm are the same deck with the source changed, and the first row is the rig of commit 9fed5e2, where each line was driven through 1 kOhm into the channel alone. Each reference is read against its median over the run, at the mid-swing of the BS and BR gates and of NRST at the island release.
+
+| source | residual D1 - D2 (mV) | VCM at BS, BR, release (uV) | VCM peak (mV) | VREF peak (mV) |
+|---|---|---|---|---|
+| 1 kOhm, one channel's load | 0.242 | -4606, -4971, -19687 | -94 | 52 |
+| 0.1 Ohm, 2 nF | 0.211 | -0.6, -0.6, -0.6 | -3.9 | -0.05 |
+| 10 Ohm, 1 nF (the rig) | 0.215 | -35, -36, -28 | -46 | -5.0 |
+| 10 Ohm, 2 nF | 0.216 | -33, -35, -39 | -28 | -1.7 |
+| 30 Ohm, 2 nF | 0.326 | 110, -105, -127 | -29 | -1.9 |
+
+At 10 Ohm the references add about 5 uV to the residual, against the 0.3 mV offset budget. The offset bench prints these reference figures with every run (measure/references.py). At 30 Ohm the row-start charge has not decayed by the BS instant, and VCM stands 0.21 mV apart at the two samples.
+
+With the 10 Ohm and 1 nF source and the copy in the rig, every other whole-channel bench held its row at the corner where it is worst (single `signoff sim` runs of 533a59b, extracted core).
+
+| bench, corner | figure | limit |
+|---|---|---|
+| ramp, typ | gain 1.9973, power 659.8 uW | 1.94 to 2.06, at most 800 uW |
+| settle, fast_hot | D1 settling 38.1 ns | at most 50 ns |
+| inl, slow_hot | 0.086 % FS | at most 0.5 % |
+| supply, slow_cold | 0.350 mV (0.309 mV on commit 9fed5e2) | at most 1 mV |
+| testmode, fast_hot | 0.745 % | at most 1 % |
+| model, fast_hot | model's column gain against the transistors, 0.162 % | at most 1 % |
+
+The copy adds 55 to 75 % to a whole-channel transient, so CI's benches drive VCM and VREF from the same 10 Ohm and 1 nF without it, and `make references` runs the offset bench with it at every corner (doc/long_runs.md). On commit 9285220 it moves the residual by 2 to 4 uV.
 
 ## Operation
 
@@ -74,35 +112,35 @@ The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain C
 
 ## Performance
 
-Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, the model's included, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit a3b1f7e, whose circuits and benches are those of this tree; that run took 28.2 minutes on 8 cores.
+Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, the model's included, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-24 on commit 4119a70, whose circuits and benches are those of this tree; that run took 30.6 minutes on 8 cores, over the 30 minutes that CI is allowed (doc/failures.md).
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 1.9973 | typ | extracted core | met |
-| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 1.9953 (1.9993 at the most) | fast_hot | extracted core | met |
-| phase margin in the DTS loop with the bus | at least 60 deg | 74.3 | slow_cold | extracted core | met |
-| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 37.9 | fast_hot | extracted core | met |
-| D1 settling, stretch | at most 30 ns | 37.9 | fast_hot | extracted core | missed (stretch) |
-| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.092 | slow_hot | extracted core | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 1.25 | typ, seed 8 | extracted core | met |
-| offset after subtraction, no mismatch | at most 1.5 mV | 0.34 | typ | extracted core | met |
-| shift for a 30 mV supply step | at most 1 mV | 0.31 | slow_cold | extracted core | met |
-| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 338.6 | fast_hot | extracted core | missed, pending |
-| test-mode gain error | at most 1 % | 0.75 | fast_hot | extracted core | met |
-| power, both supplies, at typ | at most 800 uW | 660 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 1.9972 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 1.9961 (1.9985 at the most) | fast_hot | extracted core | met |
+| phase margin in the DTS loop with the bus | at least 60 deg | 76.9 | slow_cold | extracted core | met |
+| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 39.6 | fast_hot | extracted core | met |
+| D1 settling, stretch | at most 30 ns | 39.6 | fast_hot | extracted core | missed (stretch) |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.063 | slow_hot | extracted core | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 0.81 | typ, seed 15 | extracted core | met |
+| offset after subtraction, no mismatch | at most 1.5 mV | 0.33 | fast_hot | extracted core | met |
+| shift for a 30 mV supply step | at most 1 mV | 0.29 | slow_cold | extracted core | met |
+| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 342.1 | fast_hot | extracted core | missed, pending |
+| test-mode gain error | at most 1 % | 0.89 | fast_hot | extracted core | met |
+| power, both supplies, at typ | at most 800 uW | 661 | typ | extracted core | met |
 | amplifier PSRR at 100 kHz, stretch | at least 45 dB | 43.9 | slow_hot | extracted core | missed (stretch) |
 | column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
-| model's column gain against the transistors | at most 1 % | 0.16 | fast_hot | model, parameters from the extracted core | met |
+| model's column gain against the transistors | at most 1 % | 0.30 | fast_hot | model, parameters from the extracted core | met |
 
-The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 80,352 um2, 1,670 fF of extracted wiring, and a core phase margin of 74.3 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.40 to 0.44 fF over the corners (380.3 and 379.9 fF at typ, core bench).
+The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 79,735 um2, 1,665 fF of extracted wiring, and a core phase margin of 76.9 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.39 to 0.44 fF over the corners (374.1 and 373.7 fF at typ, core bench).
 
-Printed beside the rows: the bus is 1.49 pF at typ (1.39 to 1.59 pF); the feedback factor is 0.253 to 0.270; VDD takes 612 uW at typ over the ramp read; the largest hv gate voltage is 3.38 V (fast_hot); the ramp reads monotonic at every corner, an over-range pixel included. The settle bench prints the bus's ring and its error 30, 40 and 50 ns after EN: at fast_hot 55 mV and -1.54, -0.31 and -0.14 mV; at slow_cold the bus passes its final value and sits 0.19 mV above it at 50 ns, as the bias lines recover from the kick of slewing.
+Printed beside the rows in the CI run of a3b1f7e (not updated from 4119a70): the bus is 1.49 pF at typ (1.39 to 1.59 pF); the feedback factor is 0.253 to 0.270; VDD takes 612 uW at typ over the ramp read; the largest hv gate voltage is 3.38 V (fast_hot); the ramp reads monotonic at every corner, an over-range pixel included. The settle bench prints the bus's ring and its error 30, 40 and 50 ns after EN: at fast_hot 55 mV and -1.54, -0.31 and -0.14 mV; at slow_cold the bus passes its final value and sits 0.19 mV above it at 50 ns, as the bias lines recover from the kick of slewing.
 
-Noise misses its row by 6 % at typ (317.8 uV) and 13 % at fast_hot (338.6 uV). At fast_hot the kT/C terms are CS 97.3, CR 97.3, D1 reset 115.4 and D2 reset 179.9 uV (257 uV together) and the amplifier over both slots 223.6 uV (input pair 155.0, sinks 102.3, loads and cascodes 86.7, switches 69.3). The noise bench runs .noise of the bus in the transfer state from 100 kHz, with the islands held at VCM and the bus near mid-range through 100 MOhm paths; the devices that stay biased between the D1 and D2 strobes (the folding stage, the floating pair and the bias) are weighted by 4 sin^2(pi f dt) with dt = 140 ns, the D1V to D2V spacing that the sequencer bench asserts, because their noise below a few MHz cancels in D1 - D2, and the devices that EN switches off between the strobes, and the kT/C terms, count as independent (counted all independent, the total at fast_hot would read 343.4 uV). The amplifier's density at fast_hot is 65.7 nV/rtHz at 1 MHz, 29.6 at 10 MHz and 23.3 at 100 MHz, and stays near that floor to about 150 MHz, where the charge-to-bus response peaks: above the loop's crossover the Ahuja Cc carries the first stage's noise to the bus (doc/noise_density.png). The attempts and the analysis are in signoff/pending and doc/failures.md.
+Noise misses its row by 8 % at typ (323.0 uV) and 14 % at fast_hot (342.1 uV). At fast_hot the kT/C terms are CS 97.5, CR 97.6, D1 reset 114.6 and D2 reset 178.4 uV and the amplifier over both slots 230.4 uV (input pair 150.7, sinks 98.4, loads and cascodes 84.0, switches 102.3; the thick-oxide transfer switches, at about three times the on-resistance of the thin-oxide ones, raised the switch term from 69.3 uV). The noise bench runs .noise of the bus in the transfer state from 100 kHz, with the islands held at VCM and the bus near mid-range through 100 MOhm paths; the devices that stay biased between the D1 and D2 strobes (the folding stage, the floating pair and the bias) are weighted by 4 sin^2(pi f dt) with dt = 140 ns, the D1V to D2V spacing that the sequencer bench asserts, because their noise below a few MHz cancels in D1 - D2, and the devices that EN switches off between the strobes, and the kT/C terms, count as independent (counted all independent, the total at fast_hot would read 343.4 uV). The amplifier's density at fast_hot is 65.7 nV/rtHz at 1 MHz, 29.6 at 10 MHz and 23.3 at 100 MHz, and stays near that floor to about 150 MHz, where the charge-to-bus response peaks: above the loop's crossover the Ahuja Cc carries the first stage's noise to the bus (doc/noise_density.png). The attempts and the analysis are in signoff/pending and doc/failures.md.
 
 ## Model predictions
 
-The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner in the clean-clone CI run of a3b1f7e, drawn from its parameters by `python3 -m model.records fpn` (the step that `make fpn` runs after its own model benches). Across 256 columns it predicts:
+The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner in the clean-clone CI run of a3b1f7e, before BSP and BRN became thick-oxide switches (not drawn again from the run of 4119a70), drawn from its parameters by `python3 -m model.records fpn` (the step that `make fpn` runs after its own model benches). Across 256 columns it predicts:
 
 | corner | FPN dark, output (mV) | FPN at 0.35 V input, output (mV) | gain spread (%) | temporal noise, input (uV) |
 |---|---|---|---|---|
@@ -111,13 +149,13 @@ The error and noise model (doc/model.md) takes its parameters from block simulat
 | slow_hot | 0.465 | 0.668 | 0.069 | 301 |
 | fast_hot | 0.465 | 0.670 | 0.070 | 338 |
 
-The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (200 seeds on an earlier core, doc/long_runs.md). The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
+The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (150 seeds on commit 9285220, doc/long_runs.md). The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
 
 ![FPN map](model_fpn.png)
 
 ## Sequencer
 
-The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from the same CI run of a3b1f7e.
+The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from the CI run of 4119a70 (the sequencer is unchanged since a3b1f7e, and its figures are the same).
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -129,7 +167,7 @@ The sequencer is checked by two Icarus testbenches and taken through the kit's s
 
 The self-checking bench (tb/sequencer_tb.sv) holds the operation table as on and off times for each output and compares every output bit on every half cycle. It runs a 32-column bus, the 2-column bus of the channel benches and the settle bench's longer D1 slot side by side, over whole normal and test rows, with test requests arriving and leaving mid-row and a reset in the middle of a D2 slot. It also asserts the relations that the analog side needs: BS opens a tick before SHS, BS and BR open together in test rows, one EN at most is on, and each strobe comes while its EN is still on. The reset test (tb/sequencer_reset_tb.sv) counts every X or Z output bit before the first clock, on every half cycle, and around resets asserted in a D1 and a D2 slot.
 
-The routed sequencer (flow/run.sh, 32 columns) has 4,654 cells in 55,071 um2 of cells on a die of 125,667 um2 (about 354 um square). It routed in 8.1 minutes in the CI run, beside the channel's benches. The self-checking bench compared 1,497 to 6,457 normal and 600 to 3,000 test half cycles on its three buses with no mismatch, and the reset test 4,595 samples of 422 outputs with no unknown. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
+The routed sequencer (flow/run.sh, 32 columns) has 4,654 cells in 55,071 um2 of cells on a die of 125,667 um2 (about 354 um square). It routed in 7.5 minutes in the CI run, beside the channel's benches. The self-checking bench compared 1,497 to 6,457 normal and 600 to 3,000 test half cycles on its three buses with no mismatch, and the reset test 4,595 samples of 422 outputs with no unknown. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
 
 ## Planted faults
 
@@ -144,7 +182,7 @@ Each sign-off run applies four deliberate slips to a copy of the project and exp
 
 ## Curves
 
-Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here, and the density below, come from the clean-clone CI run of a3b1f7e (extracted core), the run of the tables above.
+Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here, and the density below, come from the clean-clone CI run of a3b1f7e (extracted core), the run of the tables above. The plots were not drawn again from the run of 4119a70, so they show the core before the thick-oxide transfer switches.
 
 ![Ramp transfer and INL](transfer.png)
 

@@ -31,7 +31,7 @@
 - **Compensation fault in the schematic only.** With the channel simulating the extracted core, a patch to the schematic alone no longer reached the simulated netlist, and LVS would have failed first. The planted fault now makes the slip in both the schematic and the layout script, as a designer who draws from the schematic would.
 - **Test mode off by 1.8 % on the extracted core.** The first channel run on the extracted core read a test-mode gain error of 1.84 % at fast_hot (0.41 % on the schematic), a normal gain of 2.026 and an offset without mismatch of 1.03 mV. Island N carried about 15 fF more wiring to quiet nets than island P: its bottom-plate spine runs beside VSS all along, while P's runs beside VREF, which stops short, and its track in the test-capacitor row lies beside VCM. With k the ratio of N's to P's capacitance, the normal read goes as (k + 1) / 2 and the test read, whose charge enters P alone, as k, so the test gain moves by half of the imbalance. An AC probe of both paths (scratch decks on the extraction) read k - 1 = 2.7 %; a VSS shield beside P's spine took away only 1.6 fF of it. A 3 um cap_cmim from P to VSS (CBAL, about 14 fF) brought the test-mode error to 0.05 % at fast_hot (single-bench run), but see the next entry.
 - **Island balance too large for the offset.** With CBAL at 3 um the local whole sign-off run read the offset without mismatch at -0.95 mV at typ (0.39 mV on the schematic) and the 20 seeds at 1.70 mV at worst, past the 1.5 mV row: the imbalance also turns the islands' common-mode reset charge into offset, and 14 fF over-corrected it at typ. At 2.4 um (9 fF) the offset without mismatch reads 0.08 to 0.56 mV and the test-mode error 0.13 to 0.50 % over the four corners, and the 20 seeds 1.15 mV at worst (clean-clone CI run of 95a31bc). The balance is a trim on an asymmetric island layout; the symmetric layout that would make it unneeded is not drawn.
-- **Model bench lost its sequencer in CI.** In the first clean-clone CI run with the model bench, its four whole-channel read runs started within seconds of each other and all loaded build/seq2.vvp by the same path. Each d_cosim came up with no ports (4/0 inputs, 18/0 outputs), the sequencer stood still, and the transients stopped with a time step too small at the pixel photodiode (three corners) or ran on until the bench's own 600 s limit (typ), so model_agreement had no value. The plain decks, which signoff runs through a link of each run's own name, never showed this. Each model run now loads the sequencer through a link named for its process in its run folder, and the bench sets no wall-clock limit of its own, leaving hangs to signoff's time-out.
+- **Model bench lost its sequencer in CI.** In the first clean-clone CI run with the model bench, its four whole-channel read runs loaded build/seq2.vvp by the project's absolute path, and each d_cosim came up with no ports (4/0 inputs, 18/0 outputs). The sequencer stood still, and the transients stopped with a time step too small at the pixel photodiode (three corners) or ran on until the bench's own 600 s limit (typ), so model_agreement had no value. The four runs had started within seconds of each other, which was first taken for the cause. The deck tests/cases/cosim_path.sp shows the real one in a single run: ngspice lowers the case of the path in sim_args, so Icarus finds no file wherever the path holds a capital, and d_cosim comes up with no ports (the clean clone of a later CI run lay under /tmp/tmp.Ezb4ifTsxY). The plain decks never showed this, because signoff loads their sequencer through a link with a lower-case name in the run folder. The model bench does the same with its own link (sequencer.vvp), which stays, because the lowering is ngspice's. tests/test_cosim.py runs the deck by the capital name and through the bench's link. The bench sets no wall-clock limit of its own, leaving hangs to signoff's time-out.
 - **CI past 30 minutes.** The same run took 37.8 minutes: the machine ran every transient about a fifth slower than the run of the morning, and the flow and the model bench, listed last, ran on alone after the other benches had ended. The benches now run with the flow first and the longest transients ahead of the short ones.
 - **Noise bench off its operating point.** The transfer state held P at VCM and N from the bus through 1 GOhm, and the off switches' leakage took P to 0.22 V (typ) and 0.37 V (fast_hot) and the bus to 0.11 and 0.07 V, where the output stage starves. The amplifier's noise read 10 % (typ) to 22 % (fast_hot) low in every earlier figure. The holders are now 100 MOhm, with a divider from the bus to N that puts the bus near 0.5 V, as in the model's probes. With them the same circuit reads 317 uV at typ and 337 uV at fast_hot instead of 303 and 294 uV (single noise runs on the extracted core).
 - **Gate current counted over a whole row.** Starting the noise band at 1 kHz counted the gate current of BSP and BRN into the floating islands over about a millisecond, and the switch group rose from 63 to 164 uV at fast_hot. The islands float for at most 200 ns before a strobe, so the band starts at 100 kHz again, where that current no longer dominates.
@@ -44,3 +44,10 @@
 - **Test charge coupled from T into P in the drawing.** With the islands drawn as mirror images the test-mode error read 6.44 % at fast_hot on the extraction (0.53 % on the schematic): T's spine and channel lines ran beside those of P and SP, about 9 fF of T to P that adds to the test charge when T steps from VCM to VTST. T and TN moved behind a VSS shield spine and a VSS line in every channel, and the error read 1.55 %. The rest, 1.6 fF, was the two stubs of MTSHP (T and P of one 0.3 um switch) running 6 um side by side up to the channel, because the 6 um MBSP set the height of their row; found by taking MTSHP's source off P in a trial layout, which left T to P at 0.97 fF, the same as a CF unit's own wiring. MBSP now has a row of its own, T to P is 1.51 fF, and the error reads 0.74 % at fast_hot (single testmode run of f88cb86, extracted core).
 - **CI past 30 minutes again.** The clean-clone CI run of 1d81f5a took 31.9 minutes: the channel's benches add up to about 13,900 core-seconds, and the ramp, supply and testmode decks still held every step under their 0.2 ns print step, while inl and offset had run at a 1 ns step limit since the ramp read at typ showed it moved D1 by under 0.2 mV. Those three decks now take the same limit; the testmode read at fast_hot went from 5.0 to 4.1 minutes and its gain error from 0.742 % to 0.747 %, and the next CI run took 28.2 minutes.
 - **Offset without mismatch over its 0.3 mV target at typ.** After T moved behind its shields and MBSP into a row of its own, the offset without mismatch read 0.338 mV at typ (0.290 mV in a single run before the change) and +0.24 mV at fast_hot, inside the row's 1.5 mV but over the 0.3 mV that the review set for the redrawn islands. The residual changes sign between typ and fast_hot, so it is not the islands' 0.4 fF difference, which would keep its sign; the cause was not traced and nothing is fixed yet.
+- **References loaded by one channel.** Every whole-channel bench drove VCM and VREF through 1 kOhm into its own channel, so the other 255 channels were missing from both lines, and the 1 kOhm let the channel's own switch edges move VCM by 4.6 mV and 5.0 mV at the BS and BR instants, 0.37 mV apart. The residual at fast_hot read 0.242 mV, against 0.211 mV with the array's load on a 0.1 Ohm source. The rig now drives both lines through 10 Ohm onto 1 nF, and the reference and long-wait benches add a scaled copy of the other channels of a dark row (spice/refload.spice), with which the residual reads 0.215 mV. The copy adds 55 to 75 % to a whole-channel transient, so CI's benches run without it. The largest load turned out to be the columns' return from pre-discharge, which moves all top plates at once. At 30 Ohm on 2 nF it had not decayed by the BS instant and the residual read 0.326 mV (offset runs at fast_hot, extracted core).
+- **Last slot of the bus read low at fast_hot.** On the extracted core the last slot of a 32-channel bus read 0.77 mV lower at the output than the first slot for the same pixel (`make longwait` at fast_hot on 9fed5e2; 1.2 mV on an earlier drawing). The held charge moved during the 6.2 us wait. The transfer switches BSP and BRN (6u/0.13u thin oxide), off between a floating bottom plate and an island held at VCM, leaked each bottom's charge towards VCM in proportion to its distance from VCM, and the two bottoms wait at different distances, because SHS and SHR pull their tops down by about 13 mV when they open and TR's step at the reset sample lifts TS through the 19 fF of the TS and TR lines. Holding the clock for 6.2 us in the offset bench moved its dark read by -0.365 mV, and by -0.021 mV with BSP and BRN replaced by switches without leakage (doc/long_runs.md). BSP and BRN are now thick-oxide 2u/0.45u devices behind level shifters, and the held-clock read moves by -0.024 mV. A 6u thick-oxide switch first tried here put 53 mV more common-mode charge on the islands in D1 than in D2 and the residual at fast_hot went from 0.24 mV to 0.78 mV; at 2u it reads 0.34 mV.
+- **Offset spread held by the transfer switches.** Over 20 seeds at typ the offset read a deviation of 0.48 mV (9fed5e2), of which 0.37 mV came from BSP and BRN: they close after the islands are released, so their channel charge leaves the islands in D1 and not in D2, and the kit draws each device's length with an absolute spread (2 nm for thin oxide), which a 6 um switch turns into 0.13 mV of offset per nm. The thick-oxide 2u/0.45u switch of the last-slot fix halved the charge per nm, but the kit draws 3 nm of length and 7.4 mV of threshold spread for it, and the term fell only to 0.30 mV; 20 seeds read 0.495 mV (a15bc56), about 0.37 mV expected. The other part, about 0.22 mV, is amplifier offset that D1 - D2 leaves, 6 % of the input pair's and 12 to 20 % of the cascodes' (scratch decompositions by device group). A 1 um thick-oxide switch would bring the switch term to about 0.17 mV at twice the on-resistance; it is not made yet, and the deviation misses its 0.3 mV budget.
+- **CI past 30 minutes a third time.** The clean-clone CI run of 4119a70 took 30.6 minutes (green: channel SIGNOFF OPEN with noise its only open row, dts_core SIGNOFF PASS). The channel's benches took about 13,300 core-seconds and ended 29.2 minutes after they started, with the testmode runs last. The offset runs took 182 s each against about 168 s before; the reference decoupling, the reference figures and the level shifters of BSP and BRN were added to that bench since. Nothing is shortened yet, so the run stays over its 30 minutes.
+- **make test hung once.** The d_cosim deck that loads the sequencer by a capitalised name, whose d_cosim comes up with no ports, sometimes leaves ngspice waiting instead of ending, and the test had no time limit, so the test run never ended. The test now gives ngspice 120 s with line-buffered output: where the missing file is the expected failure it reads the log printed before the limit, and elsewhere the limit fails the test. A second test run under load failed once at the limit before this change.
+- **Floating-source copy in the diode branch.** To bring the folding cascode M6's drain down to XN, as M7's is, a copy of the output stage's floating pair (10u/0.5u NMOS, 20u/0.5u PMOS on VBFN and VBFP) was put between LEFT and M6. The raw offset fell from -11.2 to -2.5 mV at fast_hot, but the residual rose to 6.7 mV: the mirror's diode node LEFT sits 50 to 100 mV above XP, so the copy's PMOS was over-driven and its NMOS off, and the node between them sat at 0.46 V in D1 and 0.71 V in D2 (offset runs at typ and fast_hot, extracted core). It was taken out again.
+- **Longer input pair for the offset.** With the thick-oxide transfer switches a 40u/0.3u pair brought the residual at fast_hot from 0.78 to -0.14 mV but read -0.40 mV at typ, and D1 settled in 55.9 ns at fast_hot, past the 50 ns row; 40u/0.2u read -0.33 and +0.21 mV. The pair stays at 0.13 um. Adding 1 fF to island P or N moves the residual at typ by -0.34 or +0.34 mV, so the 0.4 fF between the drawn islands gives about 0.14 mV of it; the rest, and the sign change between typ and fast_hot, is not traced. A D1 slot three times longer moved the residual by only 0.08 to 0.11 mV, so it is not D1's settling (offset runs, extracted core).
