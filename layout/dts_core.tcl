@@ -5,8 +5,8 @@
 set sizes {
     MBS        nlv   0.5   0.13  1   SP      BS      VCM
     MBR        nlv   0.5   0.13  1   SN      BR      VCM
-    MBSP       nhv   2     0.45  1   SP      BSP     P
-    MBRN       nhv   2     0.45  1   SN      BRN     N
+    MBSP       nhv   1     0.45  1   SP      BSP     P
+    MBRN       nhv   1     0.45  1   SN      BRN     N
     MPRST      nlv   0.8   0.13  1   P       PRST    VCM
     MNRST      nlv   0.8   0.13  1   N       NRST    VCM
     MSL        nlv   1     0.13  1   FB      SL      VREF

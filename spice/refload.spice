@@ -71,8 +71,8 @@ xcs sp ts cap_cmim w=9.95u l=9.95u m=1020
 xcr sn tr cap_cmim w=9.95u l=9.95u m=1020
 xbs sp bs_b VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=255
 xbr sn br_b VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=255
-xbsp p VSS sp VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=255
-xbrn n VSS sn VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=255
+xbsp p VSS sp VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=255
+xbrn n VSS sn VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=255
 * 41 fF of extracted bottom wiring a channel
 xbottomwires sp VSS cparasitic c=10.4p
 xbottomwirer sn VSS cparasitic c=10.4p

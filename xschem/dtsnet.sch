@@ -92,13 +92,13 @@ C {lab_pin.sym} 580 400 0 0 {name=p52 lab=BR}
 C {lab_pin.sym} 620 430 0 0 {name=p53 lab=VCM}
 C {lab_pin.sym} 620 400 0 0 {name=p54 lab=VSS}
 T {bottom-plate sample, matches MBS} 540 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MBSP w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MBSP w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=p55 lab=SP}
 C {lab_pin.sym} 780 400 0 0 {name=p56 lab=BSP}
 C {lab_pin.sym} 820 430 0 0 {name=p57 lab=P}
 C {lab_pin.sym} 820 400 0 0 {name=p58 lab=VSS}
-T {in the loop during the transfer; thick oxide, because a 0.13 um switch leaked the waiting bottom plate into the island held at VCM (the last slot of a 32-channel bus read 0.77 mV low at fast_hot); 2 um, because at 6 um its turn-on charge put 53 mV more common mode on the islands in D1 than in D2 and the offset at fast_hot read 0.78 mV; its length and threshold mismatch still give about 0.30 mV of the offset spread} 740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MBRN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {in the loop during the transfer; thick oxide, because a 0.13 um switch leaked the waiting bottom plate into the island held at VCM (the last slot of a 32-channel bus read 0.77 mV low at fast_hot); 1 um, because its turn-on charge leaves the islands in D1 and not in D2: at 6 um it put 53 mV more common mode on the islands in D1 and the offset at fast_hot read 0.78 mV, and at 2 um its length and threshold spread gave about 0.30 mV of the offset deviation (1 um: 20 seeds at typ read 0.22 mV in all, for 8 uV more noise and 2 ns more D1 settling at fast_hot)} 740 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MBRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=p59 lab=SN}
 C {lab_pin.sym} 980 400 0 0 {name=p60 lab=BRN}
 C {lab_pin.sym} 1020 430 0 0 {name=p61 lab=N}
