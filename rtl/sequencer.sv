@@ -109,8 +109,13 @@ module sequencer #(
   assign sel_next = in_signal || in_reset;
   assign reset_next = in_reset && reset_tick < WIDTH'(RESET_PULSE_TICKS);
   assign shs_next = in_signal && signal_tick < WIDTH'(SIGNAL_TICKS - 1);
-  assign shr_next = in_reset && reset_tick >= WIDTH'(RESET_PULSE_TICKS)
-                    && reset_tick < WIDTH'(RESET_TICKS - 1);
+  // SHR also follows SHS through the signal phase, so that TR stands at this row's signal
+  // level, not at the previous read's crossbar level, when BS opens: the 0.5 fF of TR's
+  // wiring against SP's carries TR's level into the charge that SP holds, and a floating TR
+  // made each read depend on the row before it (0.36 mV at fast_hot between a dark read after
+  // a bright one and after a dark one).
+  assign shr_next = shs_next || (in_reset && reset_tick >= WIDTH'(RESET_PULSE_TICKS)
+                                 && reset_tick < WIDTH'(RESET_TICKS - 1));
 
   // TEST ROW
   // TROW takes the row's test mode on the row's first edge, with PRE, and holds it through

@@ -150,6 +150,7 @@ module sequencer_check #(
     row_window(SEL,    SIGNAL_START,               READ_START,               ANY);
     row_window(RESET,  RESET_START,                RESET_START + RESET_PULSE, ANY);
     row_window(SHS,    SIGNAL_START,               RESET_START - TICK,       ANY);
+    row_window(SHR,    SIGNAL_START,               RESET_START - TICK,       ANY);
     row_window(SHR,    RESET_START + RESET_PULSE,  READ_START - TICK,        ANY);
     row_window(BS,     0,                          RESET_START - 2 * TICK,   NORMAL);
     row_window(BS,     0,                          READ_START - 2 * TICK,    TEST);
@@ -429,6 +430,7 @@ module sequencer_check #(
     end
   end
 
+  time shs_fell [COLUMNS];
   time bs_fell [COLUMNS], br_fell [COLUMNS], en_rose [COLUMNS], en_fell [COLUMNS];
   logic test_at_d1 [COLUMNS];
   logic read_open [COLUMNS];         // from the release of the islands to the D2V strobe
@@ -445,6 +447,7 @@ module sequencer_check #(
     always @(negedge rst_n) read_open[k] = 1'b0;
     always @(negedge nrst[k]) if (rst_n) read_open[k] = 1'b1;
 
+    always @(negedge shs[k]) shs_fell[k] = $time;
     always @(negedge bs[k]) bs_fell[k] = $time;
     always @(negedge br[k]) br_fell[k] = $time;
     always @(negedge en[k]) en_fell[k] = $time;
@@ -460,9 +463,14 @@ module sequencer_check #(
         timing_failure($sformatf("BS[%0d] did not open one tick before SHS[%0d]", k, k));
     end
 
+    // SHR falls with SHS at the end of the signal phase, while BR still holds SN; its fall in
+    // the reset phase ends the reset sample, a tick after BR opened
     always @(negedge shr[k]) if (checking && rst_n) begin
       #1;
-      if (br[k] || $time - 1 - br_fell[k] != TICK)
+      if ($time - 1 == shs_fell[k]) begin
+        if (!br[k])
+          timing_failure($sformatf("SHR[%0d] fell with SHS[%0d] after BR[%0d] opened", k, k, k));
+      end else if (br[k] || $time - 1 - br_fell[k] != TICK)
         timing_failure($sformatf("BR[%0d] did not open one tick before SHR[%0d]", k, k));
     end
 
