@@ -260,7 +260,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - major
      - find the cause of the last slot's loss and fix it; the offset rows judge the worst slot, or every slot is shown alike within 0.1 mV
      - ``make longwait`` (first against last slot, dark pixel at every corner, bright at fast_hot, the array on the references); runs in doc/long_runs.md
-     - cause found: BSP and BRN (thin oxide) leaked each waiting bottom plate into its island held at VCM, and the two bottoms wait at different distances from VCM; holding the clock for the wait moved the dark read by -0.365 mV, and by -0.021 mV with leak-free transfer switches. BSP and BRN are now thick-oxide 2u/0.45u, and the held clock moves the read by -0.024 mV. The 32-column deck still reads the last slot low by 0.181 mV (typ), 0.058 (slow_cold), 0.077 (slow_hot) and 0.332 mV (fast_hot) for a dark pixel, 0.229 mV for a bright one (0.77 mV before); that rest is neither the wait nor the references and was not traced, so the 0.1 mV agreement is missed at typ and fast_hot and the offset rows still judge the first slot. The model was not run on the change before its simulation and has no term for the transfer switches' turn-on charge; its column-gain agreement moved from 0.16 % to 0.30 % at fast_hot (CI run of 4119a70)
+     - two causes. First, BSP and BRN (thin oxide) leaked each waiting bottom plate into its island held at VCM; holding the clock for the wait moved the dark read by -0.365 mV, and by -0.021 mV with leak-free transfer switches; they are thick-oxide switches now and the held clock moves the read by -0.024 mV. Second, the rest (-0.181 mV at typ, -0.332 mV at fast_hot for a dark pixel) was not the slot: the deck's first slot follows a large read and its last a dark one, and TR, floating through the signal phase at the previous read's crossbar level, put that level into SP's charge through 0.49 fF of wiring (two dark reads in one slot after a large and after a dark read: -0.356 mV; -0.091 mV without that capacitance in the extraction; 9 uV with SHR closed through the signal phase). SHR now follows SHS through the signal phase. ``make longwait`` on f7d8b85 reads the last slot against the first at +0.001 (typ), +0.007 (slow_cold), -0.029 (slow_hot) and -0.039 mV (fast_hot) for a dark pixel and -0.093 mV for a bright one at fast_hot: every slot alike within 0.1 mV, so the offset rows hold for the whole bus; met. The waveforms behind it: the held tops, bottoms and islands at both strobes in doc/long_runs.md
    * - R5-10
      - 200 seeds at typ: mean -0.37 mV, deviation 0.51 mV, one seed at 1.57 mV
      - major
@@ -277,8 +277,8 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - crossings and the long wait ran on the schematic, not on the extracted core
      - major
      - both on the extracted core
-     - ``make crossings`` and ``make longwait`` on commit 9285220
-     - crossings in doc/crossings.md: every row that the sign-off corners meet holds at the four crossings (settling 32.7 to 45.0 ns, margin 72.6 to 90.0 deg, headroom 414 mV and more); noise misses at each (304 to 337 uV); long wait as under R5-9
+     - ``make crossings``, ``make longwait`` and ``make references`` on commit f7d8b85
+     - crossings in doc/crossings.md: every row that the sign-off corners meet holds at the four crossings (settling 34.6 to 46.8 ns, margin 76.2 to 93.5 deg, headroom 414 mV and more, INL_FHL); noise misses at each (311 to 345 uV); long wait as under R5-9, every slot within 0.1 mV of the first; references in doc/long_runs.md; met
    * - R5-13
      - tb/model_core.inc rebuilds the noise bench's switch rig, and model/netlist.py walks subcircuits as measure/noise.py does
      - minor
@@ -366,12 +366,13 @@ noise from the density that ``make density`` drew (doc/noise_density.png).
   above 30 MHz, where the loop gain shows the shelf of the Ahuja path.
 - INL (0.092 % FS, slow_hot) is a bow over the seven reads: the lowest read (D1 0.13 V) and the highest (D1 0.93 V,
   0.15 V below VDD at 1.08 V) sit 0.080 % and 0.092 % above the fit, the middle ones up to 0.046 % below it.
-- Offset without mismatch (0.34 mV, typ). In the dark read D1 (226.05 mV) is within 0.2 mV of its strobe value from
-  20 ns after EN and D2 (195.04 mV) from 30 ns, 140.0 ns later, so the residual is a charge difference, not
-  settling. D2 sits 5 mV below VREF (the amplifier's own offset times the noise gain), and D1 - D2
-  (31.01 mV) lies 0.34 mV below the gain line through the brighter read for the dark read's 15.69 mV of input.
-  The residual is -0.34 mV at typ and +0.24 mV at fast_hot, so it is not the islands' balance, which would keep its
-  sign; it was not traced further.
+- Offset without mismatch (0.389 mV, typ; single offset run of f7d8b85, not the CI run above). In the dark read D1
+  (226.02 mV) is within 0.14 mV of its strobe value 29 ns after EN and within 0.03 mV at 40 ns, and D2 (195.02 mV)
+  sits 4.98 mV below VREF, the amplifier's own offset times the noise gain. D1 - D2 (30.99 mV) lies 0.389 mV
+  below the gain line through the brighter read (1.9985) for the dark read's 15.70 mV of input, so the residual
+  is a charge difference, not settling. Over the seeds about 2 to 3 % of the amplifier's own offset (the raw
+  offset D2 - VREF) stays in D1 - D2 at typ, about -0.1 to -0.16 mV of the nominal residual; the rest follows the
+  capacitors (the seeds' residual tracks their gain). The residual is -0.389 mV at typ and +0.182 mV at fast_hot.
 - Test mode (0.75 %, fast_hot). D_test (302.7 mV) and D2 (187.1 mV) give 115.6 mV for the 0.23 V test step; D_test
   is within 0.3 mV of its strobe value from 30 ns. The test gain reads 2.0098 against the normal 1.9949. On the
   schematic the same bench read 0.53 % at fast_hot (an earlier single run); the drawing adds T's 1.51 fF of wiring

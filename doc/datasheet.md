@@ -59,9 +59,9 @@ VCM and VREF are shared by all 256 channels, so their sources are specified for 
 
 The time constant of the resistance with the decoupling and the array's own 0.5 nF must stay under 25 ns, so more decoupling needs proportionally less resistance. 1 nF of cap_cmim takes about 0.67 mm2.
 
-The largest load comes at the start of every row. When SHS closes after pre-discharge, the top plates of all columns fall toward the discharged columns and come back with them, and the charge moves through CS onto VCM. VCM must recover within the 370 ns before the BS instant and stand at the same level at the BS and BR instants, because D1 takes the difference of the two bottom-plate samples. VREF carries the idle islands' CFP and CF (about 150 pF to VCM) and must stand at the same level at the D1 and D2 strobes. The D2 resets in each slot, one channel on each of the eight buses, moved VCM by at most 61 uV and VREF by at most 0.11 mV in the run of the rig below. In a bright row each of those resets also returns CF (D1 - VREF) to VREF, up to 1.7 pC a slot. The copy holds a dark row, so this charge is an estimate. It moves VREF by 0.8 mV to 1.5 mV, and with 1 nF to 2 nF of decoupling at 10 Ohm at most 3 uV of it is left at the channel's D2 strobe 120 ns later, a gain error under 0.001 %.
+The largest load comes at the start of every row. When SHS and SHR close after pre-discharge, both top plates of all columns fall toward the discharged columns and come back with them, and the charge moves through CS onto VCM. VCM must recover within the 370 ns before the BS instant and stand at the same level at the BS and BR instants, because D1 takes the difference of the two bottom-plate samples. VREF carries the idle islands' CFP and CF (about 150 pF to VCM) and must stand at the same level at the D1 and D2 strobes. The D2 resets in each slot, one channel on each of the eight buses, moved VCM by at most 61 uV and VREF by at most 0.11 mV in the run of the rig below. In a bright row each of those resets also returns CF (D1 - VREF) to VREF, up to 1.7 pC a slot. The copy holds a dark row, so this charge is an estimate. It moves VREF by 0.8 mV to 1.5 mV, and with 1 nF to 2 nF of decoupling at 10 Ohm at most 3 uV of it is left at the channel's D2 strobe 120 ns later, a gain error under 0.001 %.
 
-We checked this with the offset bench at fast_hot on the extracted core, with the other 255 channels of a dark row on both lines as scaled kit devices (spice/refload.spice). The runs below are single `signoff sim` runs of that bench with no mismatch on commit 533a59b, before BSP and BRN became thick-oxide switches. The rows at 0.1 Ohm, 2 nF and 30 Ohm are the same deck with the source changed, and the first row is the rig of commit 9fed5e2, where each line was driven through 1 kOhm into the channel alone. Each reference is read against its median over the run, at the mid-swing of the BS and BR gates and of NRST at the island release.
+The offset bench at fast_hot on the extracted core checks this, with the other 255 channels of a dark row on both lines as scaled kit devices (spice/refload.spice). The runs below are single `signoff sim` runs of that bench with no mismatch. All but the last were made on commit 533a59b, before BSP and BRN became thick-oxide switches and before SHR closed with SHS; that commit was lost with the machine that made it and is not in this history. The last row is `make references` on commit f7d8b85, where both top plates of every column make the row-start trip. The rows at 0.1 Ohm, 2 nF and 30 Ohm are the same deck with the source changed, and the first row is the rig of commit 9fed5e2, where each line was driven through 1 kOhm into the channel alone. Each reference is read against its median over the run, at the mid-swing of the BS and BR gates and of NRST at the island release.
 
 | source | residual D1 - D2 (mV) | VCM at BS, BR, release (uV) | VCM peak (mV) | VREF peak (mV) |
 |---|---|---|---|---|
@@ -70,10 +70,11 @@ We checked this with the offset bench at fast_hot on the extracted core, with th
 | 10 Ohm, 1 nF (the rig) | 0.215 | -35, -36, -28 | -46 | -5.0 |
 | 10 Ohm, 2 nF | 0.216 | -33, -35, -39 | -28 | -1.7 |
 | 30 Ohm, 2 nF | 0.326 | 110, -105, -127 | -29 | -1.9 |
+| 10 Ohm, 1 nF (the rig), f7d8b85 | 0.154 | -53, -37, -28 | -77 | -8.4 |
 
-At 10 Ohm the references add about 5 uV to the residual, against the 0.3 mV offset budget. The offset bench prints these reference figures with every run (measure/references.py). At 30 Ohm the row-start charge has not decayed by the BS instant, and VCM stands 0.21 mV apart at the two samples.
+At 10 Ohm the references added about 5 uV to the residual on 533a59b and -28 uV on f7d8b85 (0.182 mV without the copy), against the 0.3 mV offset budget; `make references` gives every corner in doc/long_runs.md. The offset bench prints these reference figures with every run (measure/references.py). At 30 Ohm the row-start charge has not decayed by the BS instant, and VCM stands 0.21 mV apart at the two samples.
 
-With the 10 Ohm and 1 nF source and the copy in the rig, every other whole-channel bench held its row at the corner where it is worst (single `signoff sim` runs of 533a59b, extracted core).
+With the 10 Ohm and 1 nF source and the copy in the rig, every other whole-channel bench held its row at the corner where it is worst (single `signoff sim` runs of 533a59b, the lost commit above, extracted core).
 
 | bench, corner | figure | limit |
 |---|---|---|
@@ -93,14 +94,14 @@ One row takes 750 ticks of 10 ns with 32 channels on a bus. The sequencer's outp
 | phase | events | length |
 |---|---|---|
 | pre-discharge | PRE pulls COL low; NRST, PRST, BS, BR on | 5 ticks |
-| signal | SEL high, SHS on; BS opens (the sample instant), SHS a tick later | 40 ticks |
+| signal | SEL high, SHS and SHR on; BS opens (the sample instant), SHS and SHR a tick later | 40 ticks |
 | reset | RESET pulse (10 ticks), then SHR on; BR opens (the sample instant), SHR a tick later | 50 ticks |
 | wait | samples held as bottom-plate charge until the channel's turn | up to 6.2 us |
 | island step | in the previous channel's D2 slot: NRST and PRST off, BSP and BRN on, XBAR on, SL off, SB on | 15 ticks |
 | D1 slot | EN on, the loop closes through the bus, D1V strobes the bus 50 ns after EN rises | 5 ticks |
 | D2 slot | EN and SB off, SL on, NRST and PRST pulse with the tops tied, SL off, SB and EN on, D2V strobes, then EN and SB open | 15 ticks |
 
-The tied tops carry the turn-off charge of SHS, SHR and XBAR to both islands alike, so it cancels in the pseudo-differential pair. D1 = VREF + (CS/CF)(VR - VS) + offset, and D2 = VREF + offset, where the offset is the amplifier's input offset times the noise gain. An over-range pixel clips D1 high and reads white.
+SHR follows the column through the signal phase so that TR stands at this row's signal level when BS opens; a TR left floating at the previous read's crossbar level put that level into SP's charge through the wiring between them, and a read moved by up to about 0.4 mV with the row before it. The tied tops carry the turn-off charge of SHS, SHR and XBAR to both islands alike, so it cancels in the pseudo-differential pair. D1 = VREF + (CS/CF)(VR - VS) + offset, and D2 = VREF + offset, where the offset is the amplifier's input offset times the noise gain. An over-range pixel clips D1 high and reads white.
 
 ## Test mode
 

@@ -21,7 +21,7 @@ What sets it. While a column waits for its slot its islands are held at VCM by N
 
 The fix. BSP and BRN are thick-oxide devices (2u/0.45u) driven from VGH through a level shifter each. At 12 mV their leakage is 0.06 pA at fast_hot against 38 pA. Their on-resistance is 0.8 to 0.9 kOhm against 0.25 to 0.37 kOhm, which costs 3.5 uV of noise at fast_hot and 1.3 ns of D1 settling. The same pair of runs on the new core reads -0.024 mV between the held clock and slot 0.
 
-On the new core, with the other 255 channels on the references (`make longwait` on commit 9285220), the change between the first and the last slot reads as follows. The dark pixel is the offset rows' case, and it still carries 67 mV of droop at fast_hot because a 32-column row lasts 7.5 us.
+On that core, with the other 255 channels on the references, `make longwait` read the change between the first and the last slot as follows. The run was made on the circuit that commit ef481eb holds, from a commit that was lost with the machine that ran it; the fast_hot dark row was run again on ef481eb (`signoff sim signoff/long/longwait.toml longwait --corner fast_hot --at units=0`) and read the same figures (-0.332 mV). The dark pixel is the offset rows' case, and it still carries 67 mV of droop at fast_hot because a 32-column row lasts 7.5 us.
 
 | corner, pixel | input, first and last slot | D1 - D2, first and last slot | change at the output |
 |---|---|---|---|
@@ -31,20 +31,50 @@ On the new core, with the other 255 channels on the references (`make longwait` 
 | fast_hot, dark | 67.26, 69.04 mV | 134.87, 138.10 mV | -0.332 mV |
 | fast_hot, bright | 259.24, 260.92 mV | 518.23, 521.36 mV | -0.229 mV |
 
-The loss fell from 0.77 mV to 0.23 mV for the bright pixel at fast_hot, but the last slot still reads 0.18 mV (typ) and 0.33 mV (fast_hot) low for a dark pixel, over the 0.1 mV within which the slots should agree. The rest is not the wait and not the references: the offset bench with the clock held for the wait reads within 24 uV of slot 0 with and without the array's copy (-0.024 mV both), and the fast_hot long-wait deck without the copy reads -0.331 mV. What else differs between the two slots of the 32-column deck (the time since the channel's own previous read, 13.7 us against 7.5 us, and the level from which the floating bus starts D1) was not bisected. Until it is, the offset rows judge the first slot, and the last slot sits up to 0.33 mV further out at fast_hot.
+The loss fell from 0.77 mV to 0.23 mV for the bright pixel at fast_hot, but the last slot still read 0.18 mV (typ) and 0.33 mV (fast_hot) low for a dark pixel. The offset bench with the clock held for the wait read within 24 uV of slot 0 with and without the array's copy, and the fast_hot long-wait deck without the copy read -0.331 mV, so the rest was neither the wait nor the references.
+
+### The rest: the row before, not the slot
+
+The runs below found it. The first is the long-wait deck at fast_hot without the array's copy, with the tops, bottoms and islands saved (commit ef481eb). The others are copies of the fast_hot offset bench of commit c806e0c with one thing changed each, and with three reads: the first row only resets the pixel (a read of about 556 mV that is not judged), then two dark reads. Each figure is D1 - D2 less 1.9955 times the input, the same gain for both reads.
+
+| run | what changed | dark read after the first row's large read | dark read after a dark read | shows |
+|---|---|---|---|---|
+| long-wait deck, waveforms | nothing (ef481eb) | slot 0: tops before the row at 1261 mV | slot 31: tops before the row at 1490 mV | over the 6.2 us wait TS, TR, SP and SN drift together by 80 to 95 uV, and SP - SN by -15 uV: the held charge does not move; before their samples the tops stand where the previous read's crossbar left them |
+| two dark reads | the bright row taken out | +0.554 mV | +0.198 mV | -0.356 mV between two reads of the same dark level in the same slot, as between the long-wait deck's slots (-0.331 mV) |
+| TS to TR wiring taken out | the 19.3 fF between the TS and TR lines removed from the extraction | +0.631 mV | +0.167 mV | -0.464 mV: not this coupling, which takes some of it back |
+| TR to SP wiring taken out | the 0.49 fF between the TR and SP lines removed from the extraction | +0.064 mV | +0.155 mV | +0.091 mV: this coupling carries it |
+| SHR with SHS | the sequencer of f7d8b85: SHR also closes through the signal phase | +0.240 mV | +0.249 mV | +0.009 mV: the fix |
+
+What sets it. The last slot's read follows a dark read in the long-wait deck, and the first slot's follows the first row's large read, so the two slots differed in the row before them, not in their position. TR floats through the signal phase at the level where the previous read's crossbar left it (1261 mV after a large read, 1490 to 1520 mV after a dark one). When BS opens, the 0.49 fF between the TR and SP lines in the drawn core is held in SP's charge with TR's level on its far side, and TR moves to the reset level before the transfer, so the previous read's level enters D1: about 1.4 uV per mV of the previous crossbar level at fast_hot, 0.1 fC over 260 mV. A bright row before a dark one moves the dark read by up to about 0.4 mV, and the direction depends on the pixels, so no fixed correction covers it.
+
+The fix. SHR now closes with SHS at the start of the signal phase and opens with it, so that TR follows the column through the signal phase and stands at this row's signal level when BS opens; then it closes again after the RESET pulse as before. What the 0.49 fF carries is then a fixed share of this pixel's own signal, a part of the gain. The sequencer bench checks the new window, and a planted fault (tests/faults/shr_floats_in_signal.patch) takes it out again. The two dark reads then agree within 9 uV.
+
+### Every slot alike
+
+`make longwait` on commit f7d8b85 (the 1u/0.45u transfer switches and the sequencer with SHR through the signal phase), with the other 255 channels on the references, reads the first and the last slot as follows.
+
+| corner, pixel | input, first and last slot | D1 - D2, first and last slot | change at the output |
+|---|---|---|---|
+| typ, dark | 25.80, 22.20 mV | 51.22, 44.02 mV | +0.001 mV |
+| slow_cold, dark | 18.17, 11.92 mV | 36.24, 23.74 mV | +0.007 mV |
+| slow_hot, dark | 51.62, 48.57 mV | 103.15, 97.01 mV | -0.029 mV |
+| fast_hot, dark | 67.18, 68.86 mV | 134.34, 137.65 mV | -0.039 mV |
+| fast_hot, bright | 259.20, 260.77 mV | 518.01, 521.04 mV | -0.093 mV |
+
+The first and the last slot agree within 0.1 mV at every corner, for the dark pixel that the offset rows read and for a bright one, so the offset rows, which read the first slot of a two-column bus, hold for every slot of the bus.
 
 ## Loaded references
 
-`make references` runs the offset bench with the other 255 channels of a dark row on VCM and VREF (spice/refload.spice, added by tb/array.inc), both driven through 10 Ohm onto 1 nF as the datasheet specifies. CI's benches drive the references from the same source and decoupling without the copy, which adds 55 to 75 % to a whole-channel transient. The run on commit 9285220 (no mismatch) reads as follows. Each reference is read against its median over the run.
+`make references` runs the offset bench with the other 255 channels of a dark row on VCM and VREF (spice/refload.spice, added by tb/array.inc), both driven through 10 Ohm onto 1 nF as the datasheet specifies. CI's benches drive the references from the same source and decoupling without the copy, which adds 55 to 75 % to a whole-channel transient. The run on commit f7d8b85 (no mismatch) reads as follows. Each reference is read against its median over the run.
 
 | corner | residual D1 - D2 | same bench without the copy | VCM at BS, BR, island release | VCM apart at BS and BR | VCM peak | VREF peak |
 |---|---|---|---|---|---|---|
-| typ | -0.308 mV | -0.310 mV | -13, -14, -22 uV | 1.0 uV | -40 mV | -4.3 mV |
-| slow_cold | -0.021 mV | | -4, -5, -19 uV | 1.0 uV | -26 mV | -2.7 mV |
-| slow_hot | +0.029 mV | | -26, -31, -24 uV | 4.8 uV | -28 mV | -2.8 mV |
-| fast_hot | +0.329 mV | +0.325 mV | -35, -37, -28 uV | 1.8 uV | -46 mV | -5.0 mV |
+| typ | -0.377 mV | -0.389 mV | -11, -14, -23 uV | 5.7 uV | -65 mV | -7.1 mV |
+| slow_cold | -0.097 mV | | +9, -5, -18 uV | 13.8 uV | -42 mV | -4.4 mV |
+| slow_hot | +0.072 mV | | -11, -30, -24 uV | 25.5 uV | -45 mV | -4.7 mV |
+| fast_hot | +0.154 mV | +0.182 mV | -53, -37, -28 uV | 16.4 uV | -77 mV | -8.4 mV |
 
-The row start, where every column's top plates follow the discharged columns back up, pulls VCM down by up to 46 mV, and the line has recovered to within 37 uV by the BS instant, 1.8 uV apart between the BS and BR instants. The array moves the residual by 2 to 4 uV. The figures without the copy are single `signoff sim` runs of the CI offset bench on the same commit.
+The row start, where every column's top plates follow the discharged columns back up, pulls VCM down by up to 77 mV at fast_hot. Since SHR closes with SHS, both top plates of every column make that trip, and the peak is larger than the 46 mV of the circuit before (commit ef481eb's circuit, where only TS did). The line has recovered to within 53 uV by the BS instant, and stands within 26 uV at the BS and BR instants (slow_hot), which D1 reads as about 0.05 mV at the output. The array moves the residual by +12 uV at typ and -28 uV at fast_hot. The figures without the copy are single `signoff sim` runs of the CI offset bench on the same commit.
 
 ## Mismatch over seeds
 
