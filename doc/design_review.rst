@@ -265,7 +265,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - 200 seeds at typ: mean -0.37 mV, deviation 0.51 mV, one seed at 1.57 mV
      - major
      - trace the spread to its devices and reduce its largest part
-     - seeds 86, 8 (9fed5e2) and 1, 20, 10 (a15bc56) decomposed by device group in scratch runs outside the project, with a copy of the kit's models in which a group's draws are kept but scaled to nothing, because the kit's mm_ok=0 skips a draw and moves every later one; sensitivities of BSP and BRN to length and threshold; ``make mismatch``
+     - seeds 86, 8 (9fed5e2) and 1, 20, 10 (a15bc56, a commit lost with the machine that made it) decomposed by device group in scratch runs outside the project, with a copy of the kit's models in which a group's draws are kept but scaled to nothing, because the kit's mm_ok=0 skips a draw and moves every later one; sensitivities of BSP and BRN to length and threshold; ``make mismatch``; the 1u/0.45u switch over 20 seeds at typ (c806e0c); ``make mismatch`` on f7d8b85 at typ and fast_hot
      - on 9fed5e2 the transfer switches' turn-on charge, which enters D1 alone, gave 0.37 of the 0.48 mV deviation (their length mismatch, 0.13 mV/nm), the amplifier offset left over by D1 - D2 about 0.16 mV and the capacitors about 0.1 mV; with BSP and BRN at 2u/0.45u thick oxide the 20 seeds read a mean of -0.12 mV and a deviation of 0.495 mV, so the deviation did not fall as the thin-oxide slope suggested: the charge per nm halved (0.063 mV/nm), but the kit draws 3 nm of length spread for an hv device against 2 nm and 7.4 mV of threshold spread at 2u/0.45u, so the switches still give 0.30 mV (length 0.27, threshold 0.12, width 0.06) beside 0.22 mV of amplifier offset that D1 - D2 leaves (6 % of the pair's, 12 to 20 % of the cascodes'), about 0.37 mV expected; the 20 seeds drew two length differences near 10 nm. An hv 1u/0.45u switch would give about 0.28 mV at twice the on-resistance (seeds 1 and 20 on it read within 0.02 mV of the prediction), not made; not met
    * - R5-11
      - the idle channels' BUS wiring (651 fF) in spice/busload.spice is copied by hand from one extraction
@@ -278,7 +278,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - major
      - both on the extracted core
      - ``make crossings``, ``make longwait`` and ``make references`` on commit f7d8b85
-     - crossings in doc/crossings.md: every row that the sign-off corners meet holds at the four crossings (settling 34.6 to 46.8 ns, margin 76.2 to 93.5 deg, headroom 414 mV and more, INL_FHL); noise misses at each (311 to 345 uV); long wait as under R5-9, every slot within 0.1 mV of the first; references in doc/long_runs.md; met
+     - crossings in doc/crossings.md: every row that the sign-off corners meet holds at the four crossings (settling 34.6 to 46.8 ns, margin 76.2 to 93.5 deg, headroom 414 mV and more, INL 0.116 % FS at fast_hot_low); noise misses at each (311 to 345 uV); long wait as under R5-9, every slot within 0.1 mV of the first; references in doc/long_runs.md; met
    * - R5-13
      - tb/model_core.inc rebuilds the noise bench's switch rig, and model/netlist.py walks subcircuits as measure/noise.py does
      - minor

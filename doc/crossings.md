@@ -26,4 +26,4 @@ The table's first version, run on the schematic netlists before the core was dra
 
 ## INL at fast_hot_low
 
-The whole-channel benches take their unit photocharge from the corner's VDD (tb/rig.inc), so at fast_hot_low, fast transistors at 1.08 V, the reads get the slow corners' larger charge. `make crossings` therefore also runs the inl bench there. In the run of 9285220 the reads span D1 = 0.112 V to 1.016 V, past the 0.15 V to 0.93 V range at both ends, with INL 0.101 % FS and gain 1.991. The range is covered there, and the stimulus stays keyed on VDD.
+The whole-channel benches take their unit photocharge from the corner's VDD (tb/rig.inc), so at fast_hot_low, fast transistors at 1.08 V, the reads get the slow corners' larger charge. `make crossings` therefore also runs the inl bench there. In the run of f7d8b85 the reads span D1 = 0.112 V to 1.016 V, past the 0.15 V to 0.93 V range at both ends, with INL 0.116 % FS and gain 1.992. The range is covered there, and the stimulus stays keyed on VDD.

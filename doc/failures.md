@@ -46,8 +46,8 @@
 - **Offset without mismatch over its 0.3 mV target at typ.** After T moved behind its shields and MBSP into a row of its own, the offset without mismatch read 0.338 mV at typ (0.290 mV in a single run before the change) and +0.24 mV at fast_hot, inside the row's 1.5 mV but over the 0.3 mV that the review set for the redrawn islands. The residual changes sign between typ and fast_hot, so it is not the islands' 0.4 fF difference, which would keep its sign; the cause was not traced and nothing is fixed yet.
 - **References loaded by one channel.** Every whole-channel bench drove VCM and VREF through 1 kOhm into its own channel, so the other 255 channels were missing from both lines, and the 1 kOhm let the channel's own switch edges move VCM by 4.6 mV and 5.0 mV at the BS and BR instants, 0.37 mV apart. The residual at fast_hot read 0.242 mV, against 0.211 mV with the array's load on a 0.1 Ohm source. The rig now drives both lines through 10 Ohm onto 1 nF, and the reference and long-wait benches add a scaled copy of the other channels of a dark row (spice/refload.spice), with which the residual reads 0.215 mV. The copy adds 55 to 75 % to a whole-channel transient, so CI's benches run without it. The largest load turned out to be the columns' return from pre-discharge, which moves all top plates at once. At 30 Ohm on 2 nF it had not decayed by the BS instant and the residual read 0.326 mV (offset runs at fast_hot, extracted core).
 - **Last slot of the bus read low at fast_hot.** On the extracted core the last slot of a 32-channel bus read 0.77 mV lower at the output than the first slot for the same pixel (`make longwait` at fast_hot on 9fed5e2; 1.2 mV on an earlier drawing). The held charge moved during the 6.2 us wait. The transfer switches BSP and BRN (6u/0.13u thin oxide), off between a floating bottom plate and an island held at VCM, leaked each bottom's charge towards VCM in proportion to its distance from VCM, and the two bottoms wait at different distances, because SHS and SHR pull their tops down by about 13 mV when they open and TR's step at the reset sample lifts TS through the 19 fF of the TS and TR lines. Holding the clock for 6.2 us in the offset bench moved its dark read by -0.365 mV, and by -0.021 mV with BSP and BRN replaced by switches without leakage (doc/long_runs.md). BSP and BRN are now thick-oxide 2u/0.45u devices behind level shifters, and the held-clock read moves by -0.024 mV. A 6u thick-oxide switch first tried here put 53 mV more common-mode charge on the islands in D1 than in D2 and the residual at fast_hot went from 0.24 mV to 0.78 mV; at 2u it reads 0.34 mV.
-- **Offset spread held by the transfer switches.** Over 20 seeds at typ the offset read a deviation of 0.48 mV (9fed5e2), of which 0.37 mV came from BSP and BRN: they close after the islands are released, so their channel charge leaves the islands in D1 and not in D2, and the kit draws each device's length with an absolute spread (2 nm for thin oxide), which a 6 um switch turns into 0.13 mV of offset per nm. The thick-oxide 2u/0.45u switch of the last-slot fix halved the charge per nm, but the kit draws 3 nm of length and 7.4 mV of threshold spread for it, and the term fell only to 0.30 mV; 20 seeds read 0.495 mV (a15bc56), about 0.37 mV expected. The other part, about 0.22 mV, is amplifier offset that D1 - D2 leaves, 6 % of the input pair's and 12 to 20 % of the cascodes' (scratch decompositions by device group). A 1 um thick-oxide switch would bring the switch term to about 0.17 mV at twice the on-resistance; it is not made yet, and the deviation misses its 0.3 mV budget.
-- **CI past 30 minutes a third time.** The clean-clone CI run of 4119a70 took 30.6 minutes (green: channel SIGNOFF OPEN with noise its only open row, dts_core SIGNOFF PASS). The channel's benches took about 13,300 core-seconds and ended 29.2 minutes after they started, with the testmode runs last. The offset runs took 182 s each against about 168 s before; the reference decoupling, the reference figures and the level shifters of BSP and BRN were added to that bench since. Nothing is shortened yet, so the run stays over its 30 minutes.
+- **Offset spread held by the transfer switches.** Over 20 seeds at typ the offset read a deviation of 0.48 mV (9fed5e2), of which 0.37 mV came from BSP and BRN: they close after the islands are released, so their channel charge leaves the islands in D1 and not in D2, and the kit draws each device's length with an absolute spread (2 nm for thin oxide), which a 6 um switch turns into 0.13 mV of offset per nm. The thick-oxide 2u/0.45u switch of the last-slot fix halved the charge per nm, but the kit draws 3 nm of length and 7.4 mV of threshold spread for it, and the term fell only to 0.30 mV; 20 seeds read a deviation of 0.495 mV (a15bc56, a commit lost with the machine that made it), about 0.37 mV expected. The other part, about 0.22 mV, is amplifier offset that D1 - D2 leaves, 6 % of the input pair's and 12 to 20 % of the cascodes' (scratch decompositions by device group). A 1 um thick-oxide switch would bring the switch term to about 0.17 mV at twice the on-resistance; it was made next (below).
+- **CI past 30 minutes a third time.** The clean-clone CI run of 4119a70 (a commit lost with the machine that made it; its circuit is that of ef481eb) took 30.6 minutes (green: channel SIGNOFF OPEN with noise its only open row, dts_core SIGNOFF PASS). The channel's benches took about 13,300 core-seconds and ended 29.2 minutes after they started, with the testmode runs last. The offset runs took 182 s each against about 168 s before; the reference decoupling, the reference figures and the level shifters of BSP and BRN were added to that bench since. Nothing is shortened yet, so the run stays over its 30 minutes.
 - **make test hung once.** The d_cosim deck that loads the sequencer by a capitalised name, whose d_cosim comes up with no ports, sometimes leaves ngspice waiting instead of ending, and the test had no time limit, so the test run never ended. The test now gives ngspice 120 s with line-buffered output: where the missing file is the expected failure it reads the log printed before the limit, and elsewhere the limit fails the test. A second test run under load failed once at the limit before this change.
 - **Floating-source copy in the diode branch.** To bring the folding cascode M6's drain down to XN, as M7's is, a copy of the output stage's floating pair (10u/0.5u NMOS, 20u/0.5u PMOS on VBFN and VBFP) was put between LEFT and M6. The raw offset fell from -11.2 to -2.5 mV at fast_hot, but the residual rose to 6.7 mV: the mirror's diode node LEFT sits 50 to 100 mV above XP, so the copy's PMOS was over-driven and its NMOS off, and the node between them sat at 0.46 V in D1 and 0.71 V in D2 (offset runs at typ and fast_hot, extracted core). It was taken out again.
 - **Longer input pair for the offset.** With the thick-oxide transfer switches a 40u/0.3u pair brought the residual at fast_hot from 0.78 to -0.14 mV but read -0.40 mV at typ, and D1 settled in 55.9 ns at fast_hot, past the 50 ns row; 40u/0.2u read -0.33 and +0.21 mV. The pair stays at 0.13 um. Adding 1 fF to island P or N moves the residual at typ by -0.34 or +0.34 mV, so the 0.4 fF between the drawn islands gives about 0.14 mV of it; the rest, and the sign change between typ and fast_hot, is not traced. A D1 slot three times longer moved the residual by only 0.08 to 0.11 mV, so it is not D1's settling (offset runs, extracted core).

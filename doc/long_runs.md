@@ -61,7 +61,7 @@ The fix. SHR now closes with SHS at the start of the signal phase and opens with
 | fast_hot, dark | 67.18, 68.86 mV | 134.34, 137.65 mV | -0.039 mV |
 | fast_hot, bright | 259.20, 260.77 mV | 518.01, 521.04 mV | -0.093 mV |
 
-The first and the last slot agree within 0.1 mV at every corner, for the dark pixel that the offset rows read and for a bright one, so the offset rows, which read the first slot of a two-column bus, hold for every slot of the bus.
+The first and the last slot agree within 0.1 mV at every corner, for the dark pixel that the offset rows read and for a bright one, so the offset rows, which read the first slot of a two-column bus, hold for every slot of the bus. The largest change, -0.093 mV for the bright pixel at fast_hot, is close to that bound and was not traced further; the wait itself moved a dark read by -0.024 mV in the held-clock run above.
 
 ## Loaded references
 
