@@ -266,7 +266,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - major
      - trace the spread to its devices and reduce its largest part
      - seeds 86, 8 (9fed5e2) and 1, 20, 10 (a15bc56, a commit lost with the machine that made it) decomposed by device group in scratch runs outside the project, with a copy of the kit's models in which a group's draws are kept but scaled to nothing, because the kit's mm_ok=0 skips a draw and moves every later one; sensitivities of BSP and BRN to length and threshold; ``make mismatch``; the 1u/0.45u switch over 20 seeds at typ (c806e0c); ``make mismatch`` on f7d8b85 at typ and fast_hot
-     - on 9fed5e2 the transfer switches' turn-on charge, which enters D1 alone, gave 0.37 of the 0.48 mV deviation (their length mismatch, 0.13 mV/nm), the amplifier offset left over by D1 - D2 about 0.16 mV and the capacitors about 0.1 mV; with BSP and BRN at 2u/0.45u thick oxide the 20 seeds read a mean of -0.12 mV and a deviation of 0.495 mV, so the deviation did not fall as the thin-oxide slope suggested: the charge per nm halved (0.063 mV/nm), but the kit draws 3 nm of length spread for an hv device against 2 nm and 7.4 mV of threshold spread at 2u/0.45u, so the switches still give 0.30 mV (length 0.27, threshold 0.12, width 0.06) beside 0.22 mV of amplifier offset that D1 - D2 leaves (6 % of the pair's, 12 to 20 % of the cascodes'), about 0.37 mV expected; the 20 seeds drew two length differences near 10 nm. An hv 1u/0.45u switch would give about 0.28 mV at twice the on-resistance (seeds 1 and 20 on it read within 0.02 mV of the prediction), not made; not met
+     - with BSP and BRN at 1u/0.45u, half the channel charge of the 2u switches, the offset deviation fell from 0.342 mV (150 seeds at typ on the 2u switches, lost commit) to 0.248 mV at typ and 0.277 mV at fast_hot; ``make mismatch`` on f7d8b85 (200 seeds at typ, 200 at fast_hot): mean -0.282 and +0.263 mV, deviation 0.248 and 0.277 mV, range -0.948 to +0.520 mV and -0.377 to +1.405 mV, mean plus four deviations 1.276 and 1.371 mV. What is left: about 1.7 % (typ) and -0.0 % (fast_hot) of the amplifier's own offset stays in D1 - D2 (0.108 and 0.003 mV of deviation), the residual follows the gain (correlation 0.47 and 0.45; 0.053 and 0.126 mV), and 0.202 and 0.248 mV is not split further (doc/long_runs.md); every seed holds 1.5 mV and the mean plus four deviations lies inside it at both corners; met
    * - R5-11
      - the idle channels' BUS wiring (651 fF) in spice/busload.spice is copied by hand from one extraction
      - minor
@@ -302,7 +302,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - major
      - mean and deviation under 0.3 mV; seed 86 traced
      - seed 86 and seed 8 decomposed by group; ``make mismatch``
-     - seed 86 reads -1.32 mV on 9fed5e2 (-1.57 mV on the earlier core of the 200-seed record, 2.35 deviations from that run's mean, not 3.8), of which -0.90 mV is BSP and BRN's turn-on charge from their length mismatch (-6.2 nm), +0.23 the sinks and -0.09 each the cascodes and capacitors; seed 8 (+1.25 mV) is +1.11 mV of the same term. On 9285220, 150 seeds at typ read a mean of -0.194 mV and a deviation of 0.342 mV (-1.003 to +0.686 mV, none past 1.5 mV), so the mean meets its 0.3 mV and the deviation misses it, and the mean plus four deviations is 1.56 mV; fast_hot and the full 200 seeds were not run; not met
+     - seed 86 reads -1.32 mV on 9fed5e2, of which -0.90 mV was BSP and BRN's turn-on charge from their length mismatch (-6.2 nm), +0.23 the sinks and -0.09 each the cascodes and capacitors; the transfer switches are 1u/0.45u now. ``make mismatch`` on f7d8b85 (200 seeds at typ, 200 at fast_hot): mean -0.282 and +0.263 mV, deviation 0.248 and 0.277 mV, range -0.948 to +0.520 mV and -0.377 to +1.405 mV, mean plus four deviations 1.276 and 1.371 mV; seed 22 (+0.520 and +1.405 mV) and seed 23 (-0.477 and +0.711 mV) move most between the corners, and their devices were not found; every seed holds 1.5 mV and the mean plus four deviations lies inside it at both corners; met
    * - R6-3
      - the gated power left out the column mirror and the switch drivers
      - minor

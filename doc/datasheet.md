@@ -150,7 +150,7 @@ The error and noise model (doc/model.md) takes its parameters from block simulat
 | slow_hot | 0.465 | 0.668 | 0.069 | 301 |
 | fast_hot | 0.465 | 0.670 | 0.070 | 338 |
 
-The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it was measured at typ only (150 seeds on commit 9285220, doc/long_runs.md). The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
+The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it is that of the earlier core; on f7d8b85 the offset reads a deviation of 0.248 mV at typ and 0.277 mV at fast_hot over 200 seeds (doc/long_runs.md), which the model was not run against. The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
 
 ![FPN map](model_fpn.png)
 

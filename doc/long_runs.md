@@ -78,16 +78,18 @@ The row start, where every column's top plates follow the discharged columns bac
 
 ## Mismatch over seeds
 
-`make mismatch` runs the offset bench over 200 fixed seeds at typ and at fast_hot. On commit 9285220 it was run at typ only, over 150 seeds (`signoff sim signoff/channel.toml offset --corner typ --samples 150 -j 7`, 2026-12-24), because the 200 seeds at two corners (about 19 core-hours) did not fit beside the other records. The seeds draw other values than on earlier commits, because the rig's decoupling capacitors take draws of their own.
+`make mismatch` runs the offset bench over 200 fixed seeds at typ and at fast_hot. On commit f7d8b85 it was run as two commands, one a corner, with the same seeds (`signoff sim signoff/channel.toml offset --corner typ --samples 200 -j 4` and the same with `--corner fast_hot`, side by side on 8 cores, 2026-12-24); a sample's seed is its number, so the runs are those that `make mismatch` makes.
 
-| figure | 150 seeds at typ, 9285220 | 200 seeds at typ, 3d644e5 (earlier core) |
-|---|---|---|
-| signed D1 - D2 residual, mean | -0.194 mV | -0.37 mV |
-| standard deviation | 0.342 mV | 0.51 mV |
-| range | -1.003 mV (seed 130) to +0.686 mV (seed 87) | -1.57 mV to +1.31 mV |
-| seeds past 1.5 mV | none | 1 (seed 86) |
-| worst of seeds 1 to 20 | 0.814 mV | 1.15 mV (seed 2) |
-| mean plus four deviations | 1.56 mV | 2.41 mV |
-| without mismatch | -0.310 mV | -0.56 mV |
+| figure | 200 seeds at typ | 200 seeds at fast_hot | 150 seeds at typ, 2u/0.45u transfer switches (lost commit) | 200 seeds at typ, 3d644e5 (earlier core) |
+|---|---|---|---|---|
+| signed D1 - D2 residual, mean | -0.282 mV | +0.263 mV | -0.194 mV | -0.37 mV |
+| standard deviation | 0.248 mV | 0.277 mV | 0.342 mV | 0.51 mV |
+| range | -0.948 mV (seed 122) to +0.520 mV (seed 22) | -0.377 mV (seed 47) to +1.405 mV (seed 22) | -1.003 to +0.686 mV | -1.57 to +1.31 mV |
+| seeds past 1.5 mV | none | none | none | 1 (seed 86) |
+| worst of seeds 1 to 20 | 0.628 mV (seed 1) | 0.603 mV (seed 16) | 0.814 mV | 1.15 mV (seed 2) |
+| mean plus four deviations | 1.276 mV | 1.371 mV | 1.56 mV | 2.41 mV |
+| without mismatch | -0.389 mV | +0.182 mV | -0.310 mV | -0.56 mV |
 
-Every seed holds the specification's 1.5 mV, but the deviation is over its 0.3 mV budget, so the mean plus four deviations lies just outside 1.5 mV. The spread was traced in scratch decompositions by device group (doc/failures.md, doc/design_review.rst). Seed 86 of the earlier record lay 2.35 deviations from that run's mean, not 3.8, and on 9fed5e2 it read -1.32 mV, of which -0.90 mV was the transfer switches' turn-on charge from their length mismatch. On the thick-oxide 2u/0.45u switches that term is about 0.30 mV of deviation (the kit draws 3 nm of length and 7.4 mV of threshold spread for them) beside about 0.22 mV of amplifier offset that D1 - D2 leaves, about 0.37 mV expected, and the 150 seeds read 0.34 mV. A 1u/0.45u switch would bring the expected deviation to about 0.28 mV at twice the on-resistance, and is the next step. The 200 seeds at fast_hot were not run.
+The 150-seed record was made on the circuit that commit ef481eb holds, from a commit lost with the machine that ran it; its seeds drew other values, because the transfer switches changed size since.
+
+What sets the spread. A least-squares fit of each seed's residual on its own raw offset (D2 - VREF, the amplifier's offset times the noise gain) and its gain splits it into three parts. At typ 1.7 % of the raw offset stays in D1 - D2 (0.108 mV of deviation), the gain, which follows the CS, CR and CF units, carries 0.232 mV per 0.01 of gain (0.053 mV), and 0.202 mV is left, which was not split further. At fast_hot the parts are -0.0 % of the raw offset (0.003 mV), 0.531 mV per 0.01 of gain (0.126 mV) and 0.248 mV. The residual follows the gain with a correlation of 0.47 (typ) and 0.45 (fast_hot), as a CS to CR difference would if it turned the common-mode step of the tied tops at the transfer into a difference of charge on the islands; that mechanism was not tested. Seed 22 reads +0.520 mV at typ and +1.405 mV at fast_hot, and seed 23 -0.477 and +0.711 mV, where the seeds move by +0.50 mV on average between the two corners; the device group behind that corner dependence was not found (a decomposition with the draws of one group scaled to nothing did not take effect in the copy of the kit's models and was not repeated).
