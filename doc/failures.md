@@ -53,3 +53,4 @@
 - **Longer input pair for the offset.** With the thick-oxide transfer switches a 40u/0.3u pair brought the residual at fast_hot from 0.78 to -0.14 mV but read -0.40 mV at typ, and D1 settled in 55.9 ns at fast_hot, past the 50 ns row; 40u/0.2u read -0.33 and +0.21 mV. The pair stays at 0.13 um. Adding 1 fF to island P or N moves the residual at typ by -0.34 or +0.34 mV, so the 0.4 fF between the drawn islands gives about 0.14 mV of it; the rest, and the sign change between typ and fast_hot, is not traced. A D1 slot three times longer moved the residual by only 0.08 to 0.11 mV, so it is not D1's settling (offset runs, extracted core).
 - **Transfer switches at 1 um.** At 1u/0.45u, BSP and BRN carry half the channel charge of the 2u switches, and 20 seeds at typ read a mean of -0.218 mV and a deviation of 0.216 mV, against 0.342 mV over 150 seeds on the 2 um switches (doc/long_runs.md) and the 0.28 mV that the decomposition expected. Their on-resistance doubled: D1 took 41.7 ns at fast_hot against 39.6 ns, and the noise bench read 349.9 uV at fast_hot against 342.1 uV, with the switch group at 131 uV against 102 uV (single runs at fast_hot of c806e0c and of the CI run before it). Kept: over 200 seeds (`make mismatch` on f7d8b85) the deviation reads 0.248 mV at typ and 0.277 mV at fast_hot and the means -0.282 and +0.263 mV, all inside their 0.3 mV budgets, while the noise row was already missed.
 - **The row before a read moved it.** The last slot of the 32-column deck still read 0.33 mV low at fast_hot after the leak fix, and bisecting (doc/long_runs.md) showed that the slot was not the cause: the deck's first slot follows a large read and its last slot a dark one. TR floated through the signal phase at the level where the previous read's crossbar had left it, and 0.49 fF between the TR and SP lines in the drawn core put that level into SP's held charge when BS opened, about 1.4 uV of output per mV of the previous level at fast_hot. Two dark reads, one after a large read and one after a dark read, differed by 0.356 mV; without the 0.49 fF in the extraction by 0.091 mV. SHR now closes with SHS through the signal phase, so TR stands at this row's own signal level when BS opens, and the two reads differ by 9 uV (fast_hot offset bench copies, c806e0c and the sequencer of f7d8b85).
+- **CI past 30 minutes a fourth time.** The clean-clone `.ci/run` of f133ada passed (exit 0) but took 44.5 minutes on 8 cores, with the two sign-off configurations side by side. The cause of the slowdown against the 28.2 to 31.9 minutes of earlier runs was not found; nothing is shortened yet, and the offset bench's 24 runs remain the largest share.
