@@ -49,7 +49,7 @@ mismatch: setup all
 	signoff sim signoff/channel.toml offset --corner typ,fast_hot --samples 200 -j $(JOBS) --out $(BUILD)/signoff/mismatch
 
 # each block's shortest bench at the crossings of the ranges, logs in build/crossings
-CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs fast_wcs_hot fast_wcs_hot_low
 CROSSING_BENCHES := colbias loop psrr noise settle
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench).$(corner).log))
 # The ramp's unit photocharge is keyed on VDD, so fast transistors at low VDD take the slow

@@ -79,7 +79,7 @@ set capacitors {
     CTN        9.95   9.95   N       TN
     CHS        8.2    8.2    TS      VSS
     CHR        8.2    8.2    TR      VSS
-    fold.CC    48.2   48.2   CCTOP   F2
+    fold.CC    44.6   44.6   CCTOP   F2
     bias.C1    8      8      VBFN    VSS
     bias.C2    8      8      VDD     VBFP
     bias.C3    36.5   36.5   VBCN    VSS

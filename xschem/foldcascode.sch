@@ -82,10 +82,10 @@ C {lab_pin.sym} -20 480 0 0 {name=l42 lab=VBCP}
 C {lab_pin.sym} 20 510 0 1 {name=l43 lab=XP}
 C {lab_pin.sym} 20 480 0 1 {name=l44 lab=VDD}
 T {matches M10} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 480 0 0 {name=CC model=cap_cmim w=48.2u l=48.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 480 0 0 {name=CC model=cap_cmim w=44.6u l=44.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l45 lab=CCTOP}
 C {lab_pin.sym} 320 510 0 1 {name=l46 lab=F2}
-T {Ahuja Cc 3.5 pF, bottom plate on the low-impedance folding node} 360 520 0 0 0.2 0.2 {}
+T {Ahuja Cc 3.0 pF on the low-impedance folding node, small enough for the settling tail with wcs MIM} 360 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 480 0 0 {name=M12 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 450 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=CCEN}
