@@ -251,19 +251,26 @@ def noise_deck(settings, root):
         ".endc", ".end", ""])
 
 
+TIGHT = "reltol=1e-6 vntol=1e-10 abstol=1e-15"
+LOOSE = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
+
+
 def sweep_deck(settings, root, levels):
     lines = [header(settings, "* Model DC sweep of the amplifier in its loop"),
              f".include {root}/tb/model_sweep.inc",
              # the input difference is a few microvolts a step, so the sweep is solved tighter
-             ".options reltol=1e-6 vntol=1e-10 abstol=1e-15",
+             f".options {TIGHT}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=12"]
     vdd = settings["SIGNOFF_VDD"]
     for index, level in enumerate(levels):
         # The 316 and 100 MOhm paths make the bus fall 3.16 V per volt of vsweep. The off
         # switches' leakage into N shifts the bus at vsweep = 0 by up to 0.3 V (fast_hot),
-        # so the range starts from an operating point and ends 0.05 V from each rail.
-        lines += [f"alter vplevel dc={level}", "alter vsweep dc=0", "op", "let start = v(bus_s)",
+        # so the range starts from an operating point and ends 0.05 V from each rail. That
+        # point only places the range, and at the sweep's tolerances its Newton steps failed
+        # at slow_cold on the extracted core, so it is solved at the benches' usual ones.
+        lines += [f"alter vplevel dc={level}", "alter vsweep dc=0",
+                  f"option {LOOSE}", "op", f"option {TIGHT}", "let start = v(bus_s)",
                   f"let low = (start - {vdd - 0.05:.3f}) / 3.16", "let high = (start - 0.05) / 3.16",
                   "dc vsweep $&low $&high 0.002",
                   "let bus = v(bus_s)", "let p = v(xs.xch.xcore.p)", "let n = v(xs.xch.xcore.n)",
