@@ -321,6 +321,12 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
      - CS stays at 600 fF; after three recorded attempts the row is printed as unmet with its best figure and the analysis
      - noise bench; signoff/pending
      - CS and CR at 600 fF; noise pending with its best figure (338.6 uV at fast_hot) and the analysis
+   * - R7-1
+     - D1 50.4 ns at ff, 1.32 V, 70 C, wcs passives
+     - minor
+     - Cc 3.5 to 3.0 pF (the tail goes as Cc / (beta gm1) + Cc / gm7)
+     - crossings fast_wcs_hot, fast_wcs_hot_low
+     - 42.7 and 39.3 ns, met (``make crossings``)
 
 Found on the extracted core
 ---------------------------
@@ -348,22 +354,25 @@ in failures.md.
 What sets each met row
 ----------------------
 
-Each waveform below was read at the corner where its figure is worst, in the run folders of the clean-clone CI
-run of a3b1f7e (extracted core; the column, sampler and level shifters from their schematics). The margin and
-INL were read from the plots that ``make plots`` drew from the same run (doc/loop.png, doc/transfer.png), and the
-noise from the density that ``make density`` drew (doc/noise_density.png).
+Each waveform below was read at the corner where its figure is worst (extracted core; the column, sampler and
+level shifters from their schematics). Settling, margin and noise were read in the run folders of the clean-clone
+CI run of bd13115, which has Cc at 3.0 pF, and in the plots that ``make plots`` and ``make density`` drew from it
+(doc/settling.png, doc/loop.png, doc/noise_density.png). The other rows were read in the run folders of the
+clean-clone CI run of a3b1f7e, and INL in doc/transfer.png as drawn from that run; they were not read again after
+the change of Cc.
 
-- Settling (37.9 ns, fast_hot). The bus rises from 22 mV at EN to 595 mV in 10 ns, falls back to 555 mV at
-  12 ns (the 55 mV ring), rings once more below its final value (610 mV at 16 ns, 602 mV at 18 ns) and approaches
-  it from below. From 30 ns, 1.54 mV short, it closes
-  with about 6 ns to 0.31 mV at 40 ns, and then with about 12 ns (0.14 mV at 50 ns): the bias lines VBP, VBN,
-  VBCN and LEFT recovering from the kick of slewing through their filters. It enters the 0.43 mV band at 37.9 ns.
-  At slow_cold (36.4 ns) slewing lasts 14 ns, the ring is 13 mV, and the same recovery carries the bus 0.19 mV
-  past its final value at 50 ns.
-- Phase margin (74.3 degrees, slow_cold, D1 configuration; 77.2 in the test configuration) is set by the Ahuja
-  compensation, 3.5 pF on F2, against the class-AB output pole on the 1.5 pF bus: the loop crosses at 32 MHz with
-  the feedback factor at 0.270, the phase lag holds near 90 degrees from 100 kHz to 10 MHz and turns down steeply
-  above 30 MHz, where the loop gain shows the shelf of the Ahuja path.
+- Settling (36.2 ns, slow_hot). The bus slews from 140 mV at EN at about 30 V/us and reaches 615 mV at 18 ns,
+  rings by 5 mV, and closes from 1.24 mV short at 30 ns to 0.45 mV at 36 ns, entering the 0.43 mV band at
+  36.2 ns. The bias lines then carry it 0.14 mV past its final value at 55 ns, from where it decays over about
+  100 ns. At fast_hot (34.7 ns) slewing takes 8 ns and the bus falls back by 47 mV at 10 ns and rings at about
+  160 MHz until 20 ns. The crossings are slower. At fast_wcs_hot (42.7 ns, ``make crossings`` on bd13115) the
+  same ring ends 3.1 mV short at 30 ns, and the tail closes with about 7 ns, the loop's own time constant
+  Cc / (beta gm1) + Cc / gm7, which wcs MIM lengthens.
+- Phase margin (73.2 degrees, slow_cold, D1 configuration; 76.5 in the test configuration) is set by the Ahuja
+  compensation, 3.0 pF on F2, against the class-AB output pole on the 1.5 pF bus: the loop crosses at 40 MHz with
+  the feedback factor at 0.272, the phase lag holds near 90 degrees from 100 kHz to 10 MHz and turns down steeply
+  above 30 MHz, where the loop gain shows the shelf of the Ahuja path. Among the crossings slow_bcs has the least,
+  69.3 degrees.
 - INL (0.092 % FS, slow_hot) is a bow over the seven reads: the lowest read (D1 0.13 V) and the highest (D1 0.93 V,
   0.15 V below VDD at 1.08 V) sit 0.080 % and 0.092 % above the fit, the middle ones up to 0.046 % below it.
 - Offset without mismatch (0.389 mV, typ; single offset run of f7d8b85, not the CI run above). In the dark read D1
@@ -382,11 +391,11 @@ noise from the density that ``make density`` drew (doc/noise_density.png).
   bias lines' slow recovery, so part of what is left may be that recovery, which the step disturbs; it was not
   traced further.
 - Headroom (414 mV, slow_cold) is the column at full swing against the mirror's 1 % drop at 0.28 V.
-- Noise is not met (338.6 uV at fast_hot). The density at fast_hot falls as 1/f from 234 nV/rtHz at 100 kHz to
-  about 30 nV/rtHz at 10 MHz, the input pair's flicker, which the 140 ns strobe gap does not cancel above a few
+- Noise is not met (356.2 uV at fast_hot). The density at fast_hot falls as 1/f from 198 nV/rtHz at 100 kHz to
+  about 34 nV/rtHz at 10 MHz, the input pair's flicker, which the 140 ns strobe gap does not cancel above a few
   MHz, and stays near 23 nV/rtHz to 150 MHz, where the charge-to-bus response peaks and then falls: above the
   loop's crossover the Ahuja Cc ties the output to F2, and the first stage's noise current reaches the bus with a
-  gain near gm1/gm7 while the loop can no longer hold it. The D2 reset term (179.9 uV) and the pair (155.0 uV) are
+  gain near gm1/gm7 while the loop can no longer hold it. The D2 reset term (178.1 uV) and the pair (153.7 uV) are
   the largest.
 - Model agreement (0.16 %, fast_hot; the model bench in the same run). The transistors read 1.9949 between inputs of
   55 and 294 mV and the model 1.9981; the model's ideal gain from the extracted capacitors is 1.9960, so most of

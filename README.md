@@ -15,7 +15,7 @@ A column readout channel for a capsule-endoscope image sensor in IHP SG13G2. It 
 
 The datasheet, doc/datasheet.md, gives every row of the specification with its limit, its worst figure, its corner, its source and the run that made it, the model's FPN and temporal-noise predictions, the sequencer's figures and the main curves. Every channel bench simulates the extracted netlist of the drawn core (Magic, capacitance only) with the column, sampler and level shifters from their schematics.
 
-Every analog row is met at every corner except noise, which reads 304 to 342 uV against 300 uV (an estimate from .noise at 70 C, fast_hot worst) and stays in signoff/pending with its attempts and analysis, and the two stretch rows, settling (39.6 ns against 30 ns) and PSRR (43.9 dB against 45 dB), which gate nothing. The model matches the transistors' column gain within 0.30 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners. These figures are from the clean-clone CI run of 4119a70, which took 30.6 minutes on 8 cores, past the 30 minutes allowed.
+Every analog row is met at every corner except noise, which reads 318 to 356 uV against 300 uV (an estimate from .noise at 70 C, fast_hot worst) and stays in signoff/pending with its attempts and analysis, and the two stretch rows, settling (36.2 ns against 30 ns) and PSRR (43.9 dB against 45 dB), which gate nothing. D1 settles within 42.7 ns at the crossings of the ranges as well, the slowest being fast transistors against wcs capacitors at 70 C. The model matches the transistors' column gain within 0.16 % at every corner. The sequencer passes its self-checking bench and its reset test, and routes through the stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast corners. These figures are from the clean-clone CI run of bd13115, which took 32.9 minutes on 8 cores, past the 30 minutes aimed at, and the model's from single runs of its bench on the same circuit, because that run's model bench stopped on an operating point at slow_cold (doc/failures.md).
 
 The error and noise model is described in doc/model.md, the crossings of the specification's ranges in doc/crossings.md, the long runs (long wait, 200 mismatch seeds) in doc/long_runs.md, the design review in doc/design_review.rst and the design failures in doc/failures.md.
 

@@ -20,8 +20,8 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | colbias | xschem/colbias.sch | hv low-voltage cascode mirror (2 uA), its cascode bias branch, PRE pull-down |
 | lvlshift | xschem/lvlshift.sch | hv PMOS latch on VGH, hv NMOS pull-downs, lv input inverter |
 | sampler | xschem/sampler.sch | hv SHS and SHR, XBAR 12u/0.6u, with 100 fF holds on TS and TR |
-| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island resets and bottom-plate sampling switches, hv transfer switches BSP and BRN (2u/0.45u, no leakage from the waiting bottom plates); CTP and CTN shorted onto their islands in normal rows and put on VCM and VTST by TROW in test rows; TST transmission gate, hv SB |
-| foldcascode | xschem/foldcascode.sch | PMOS pair 40u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.5 pF on F2 behind an hv switch |
+| dtsnet | xschem/dtsnet.sch | CS, CR (4 units each), CF, CFP (2 units), CTN, CTP (1 unit), unit 125 fF; lv island resets and bottom-plate sampling switches, hv transfer switches BSP and BRN (1u/0.45u, no leakage from the waiting bottom plates); CTP and CTN shorted onto their islands in normal rows and put on VCM and VTST by TROW in test rows; TST transmission gate, hv SB |
+| foldcascode | xschem/foldcascode.sch | PMOS pair 40u/0.13u, NMOS folding cascodes, PMOS wide-swing loads, Ahuja Cc 3.0 pF on F2 behind an hv switch |
 | classab | xschem/classab.sch | floating-pair class-AB output, EN parks the output gates |
 | ampbias | xschem/ampbias.sch | cascode and floating-pair bias from IBAMP |
 | dts_core | spice/dts_core.spice, layout/dts_core.tcl | the amplifier and the DTS network, drawn in Magic |
@@ -113,85 +113,86 @@ The tester's gain (D_test - D2) CS / (CTP (VTST - VCM)) equals the normal gain C
 
 ## Performance
 
-Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures, the model's included, are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-24 on commit 4119a70, whose circuits and benches are those of this tree; that run took 30.6 minutes on 8 cores, over the 30 minutes that CI is allowed (doc/failures.md).
+Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_cold (ss, 1.08 V, 0 C, VDDPIX 3.0 V, wcs passives), slow_hot (ss, 1.08 V, 70 C, wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every channel bench runs the whole channel with its sequencer through d_cosim, the drawn core from its Magic extraction (capacitance only) and the column, sampler and level shifters from their schematics. "Extracted core" below means that netlist. The analog figures are from the whole sign-off run `signoff run signoff/channel.toml` in the clean-clone `.ci/run` of 2026-12-24 on commit bd13115, whose circuits and benches are those of this tree. That run took 32.9 minutes on 8 cores, over the 30 minutes that CI aims at. Its model bench stopped at slow_cold on an operating point (doc/failures.md), so the model's row comes from single runs of the mended model bench on the same circuit (doc/model.md).
 
 | row | limit | worst | corner | source | status |
 |---|---|---|---|---|---|
-| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 1.9972 | typ | extracted core | met |
-| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 1.9961 (1.9985 at the most) | fast_hot | extracted core | met |
-| phase margin in the DTS loop with the bus | at least 60 deg | 76.9 | slow_cold | extracted core | met |
-| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 39.6 | fast_hot | extracted core | met |
-| D1 settling, stretch | at most 30 ns | 39.6 | fast_hot | extracted core | missed (stretch) |
-| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.063 | slow_hot | extracted core | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 0.81 | typ, seed 15 | extracted core | met |
-| offset after subtraction, no mismatch | at most 1.5 mV | 0.33 | fast_hot | extracted core | met |
-| shift for a 30 mV supply step | at most 1 mV | 0.29 | slow_cold | extracted core | met |
-| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 342.1 | fast_hot | extracted core | missed, pending |
-| test-mode gain error | at most 1 % | 0.89 | fast_hot | extracted core | met |
-| power, both supplies, at typ | at most 800 uW | 661 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at typ | 1.94 to 2.06 V/V | 1.9986 | typ | extracted core | met |
+| gain of D1 - D2, ramp read at every corner | 1.94 to 2.06 V/V | 1.9964 (1.9986 at the most) | slow_hot | extracted core | met |
+| phase margin in the DTS loop with the bus | at least 60 deg | 73.2 | slow_cold | extracted core | met |
+| D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 36.2 | slow_hot | extracted core | met |
+| D1 settling, stretch | at most 30 ns | 36.2 | slow_hot | extracted core | missed (stretch) |
+| INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.051 | slow_hot | extracted core | met |
+| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 0.58 | typ, seed 14 | extracted core | met |
+| offset after subtraction, no mismatch | at most 1.5 mV | 0.39 | typ | extracted core | met |
+| shift for a 30 mV supply step | at most 1 mV | 0.21 | slow_cold | extracted core | met |
+| input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 356.2 | fast_hot | extracted core | missed, pending |
+| test-mode gain error | at most 1 % | 0.61 | fast_hot | extracted core | met |
+| power, both supplies, at typ | at most 800 uW | 662 | typ | extracted core | met |
 | amplifier PSRR at 100 kHz, stretch | at least 45 dB | 43.9 | slow_hot | extracted core | missed (stretch) |
 | column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
-| model's column gain against the transistors | at most 1 % | 0.30 | fast_hot | model, parameters from the extracted core | met |
+| model's column gain against the transistors | at most 1 % | 0.16 | fast_hot | model, parameters from the extracted core | met |
 
-The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 79,735 um2, 1,665 fF of extracted wiring, and a core phase margin of 76.9 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.39 to 0.44 fF over the corners (374.1 and 373.7 fF at typ, core bench).
+The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 79,025 um2, 1,659 fF of extracted wiring, and a core phase margin of 73.2 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.39 to 0.45 fF over the corners (373.2 and 372.8 fF at typ, core bench).
 
-Printed beside the rows in the CI run of a3b1f7e (not updated from 4119a70): the bus is 1.49 pF at typ (1.39 to 1.59 pF); the feedback factor is 0.253 to 0.270; VDD takes 612 uW at typ over the ramp read; the largest hv gate voltage is 3.38 V (fast_hot); the ramp reads monotonic at every corner, an over-range pixel included. The settle bench prints the bus's ring and its error 30, 40 and 50 ns after EN: at fast_hot 55 mV and -1.54, -0.31 and -0.14 mV; at slow_cold the bus passes its final value and sits 0.19 mV above it at 50 ns, as the bias lines recover from the kick of slewing.
+Printed beside the rows in the same CI run: the bus is 1.49 pF at typ (1.39 to 1.59 pF); the feedback factor is 0.257 to 0.272; VDD takes 613 uW at typ over the ramp read; the largest hv gate voltage is 3.38 V (fast_hot); the ramp reads monotonic at every corner, an over-range pixel included. The settle bench prints the bus's ring and its error 30, 40 and 50 ns after EN: at slow_hot 4.9 mV and -1.24, -0.10 and +0.12 mV, the bus passing its final value as the bias lines recover from the kick of slewing; at fast_hot 47.3 mV and -1.04, -0.22 and -0.13 mV. At the crossing of fast transistors and wcs passives at 70 C, which `make crossings` runs (doc/crossings.md), D1 settles in 42.7 ns.
 
-Noise misses its row by 8 % at typ (323.0 uV) and 14 % at fast_hot (342.1 uV). At fast_hot the kT/C terms are CS 97.5, CR 97.6, D1 reset 114.6 and D2 reset 178.4 uV and the amplifier over both slots 230.4 uV (input pair 150.7, sinks 98.4, loads and cascodes 84.0, switches 102.3; the thick-oxide transfer switches, at about three times the on-resistance of the thin-oxide ones, raised the switch term from 69.3 uV). The noise bench runs .noise of the bus in the transfer state from 100 kHz, with the islands held at VCM and the bus near mid-range through 100 MOhm paths; the devices that stay biased between the D1 and D2 strobes (the folding stage, the floating pair and the bias) are weighted by 4 sin^2(pi f dt) with dt = 140 ns, the D1V to D2V spacing that the sequencer bench asserts, because their noise below a few MHz cancels in D1 - D2, and the devices that EN switches off between the strobes, and the kT/C terms, count as independent (counted all independent, the total at fast_hot would read 343.4 uV). The amplifier's density at fast_hot is 65.7 nV/rtHz at 1 MHz, 29.6 at 10 MHz and 23.3 at 100 MHz, and stays near that floor to about 150 MHz, where the charge-to-bus response peaks: above the loop's crossover the Ahuja Cc carries the first stage's noise to the bus (doc/noise_density.png). The attempts and the analysis are in signoff/pending and doc/failures.md.
+Noise misses its row by 12 % at typ (336.7 uV) and 19 % at fast_hot (356.2 uV). At fast_hot the kT/C terms are CS 97.5, CR 97.6, D1 reset 114.5 and D2 reset 178.1 uV and the amplifier over both slots 251.0 uV (input pair 153.7, sinks 99.9, loads and cascodes 84.3, switches 137.4; the 1u/0.45u thick-oxide transfer switches, with a higher on-resistance than the former 6u thin-oxide ones, raised the switch term from 69.3 uV). The noise bench runs .noise of the bus in the transfer state from 100 kHz, with the islands held at VCM and the bus near mid-range through 100 MOhm paths; the devices that stay biased between the D1 and D2 strobes (the folding stage, the floating pair and the bias) are weighted by 4 sin^2(pi f dt) with dt = 140 ns, the D1V to D2V spacing that the sequencer bench asserts, because their noise below a few MHz cancels in D1 - D2, and the devices that EN switches off between the strobes, and the kT/C terms, count as independent (counted all independent, the total at fast_hot would read 360.8 uV). The amplifier's density at fast_hot is 66.5 nV/rtHz at 1 MHz, 33.7 at 10 MHz and 23.4 at 100 MHz, and stays near that floor to about 150 MHz, where the charge-to-bus response peaks: above the loop's crossover the Ahuja Cc carries the first stage's noise to the bus (doc/noise_density.png). The attempts and the analysis are in signoff/pending and doc/failures.md.
 
 ## Model predictions
 
-The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from the model bench at each corner in the clean-clone CI run of a3b1f7e, before BSP and BRN became thick-oxide switches (not drawn again from the run of 4119a70), drawn from its parameters by `python3 -m model.records fpn` (the step that `make fpn` runs after its own model benches). Across 256 columns it predicts:
+The error and noise model (doc/model.md) takes its parameters from block simulations of the extracted core at each corner and compares its column gain with two whole-channel reads. The figures below are from single runs of the model bench at each corner on the circuit of bd13115 (doc/model.md), drawn from their parameters by `python3 -m model.records fpn` (the step that `make fpn` runs after its own model benches). Across 256 columns it predicts:
 
 | corner | FPN dark, output (mV) | FPN at 0.35 V input, output (mV) | gain spread (%) | temporal noise, input (uV) |
 |---|---|---|---|---|
-| typ | 0.465 | 0.669 | 0.069 | 305 |
-| slow_cold | 0.465 | 0.668 | 0.069 | 272 |
-| slow_hot | 0.465 | 0.668 | 0.069 | 301 |
-| fast_hot | 0.465 | 0.670 | 0.070 | 338 |
+| typ | 0.465 | 0.668 | 0.069 | 322 |
+| slow_cold | 0.465 | 0.667 | 0.069 | 288 |
+| slow_hot | 0.465 | 0.667 | 0.069 | 321 |
+| fast_hot | 0.465 | 0.669 | 0.069 | 355 |
 
-The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it is that of the earlier core; on f7d8b85 the offset reads a deviation of 0.248 mV at typ and 0.277 mV at fast_hot over 200 seeds (doc/long_runs.md), which the model was not run against. The model's linearity over the whole range (0.006 % to 0.042 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.035 % to 0.092 %.
+The temporal noise is at each corner's own temperature (the noise row's 70 C figures are in the table above). Referred to the input the dark FPN is 0.23 mV, below the temporal noise at every corner. The offset spread behind it is that of the earlier core; on f7d8b85 the offset reads a deviation of 0.248 mV at typ and 0.277 mV at fast_hot over 200 seeds (doc/long_runs.md), which the model was not run against. The model's linearity over the whole range (0.005 % to 0.045 % FS) holds only the amplifier's transfer and is a floor under the inl bench's 0.037 % to 0.051 %.
 
 ![FPN map](model_fpn.png)
 
 ## Sequencer
 
-The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from the CI run of 4119a70 (the sequencer is unchanged since a3b1f7e, and its figures are the same).
+The sequencer is checked by two Icarus testbenches and taken through the kit's stock OpenROAD flow. Both are command benches of channel.toml with no corners, and the figures below come from the clean-clone CI run of bd13115.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | self-checking bench, mismatched output-cycles | 0 | 0 | RTL in Icarus | met |
 | outputs unknown after reset and through reset mid-row | 0 | 0 | RTL in Icarus | met |
 | routing and antenna violations | 0 | 0 | routed block | met |
-| worst setup slack, slow and fast, 5 % derate, 100 MHz | at least 0 ns | 0.433 (slow) | routed block, OpenSTA | met |
-| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.189 (fast) | routed block, OpenSTA | met |
+| worst setup slack, slow and fast, 5 % derate, 100 MHz | at least 0 ns | 0.436 (slow) | routed block, OpenSTA | met |
+| worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.174 (fast) | routed block, OpenSTA | met |
 
 The self-checking bench (tb/sequencer_tb.sv) holds the operation table as on and off times for each output and compares every output bit on every half cycle. It runs a 32-column bus, the 2-column bus of the channel benches and the settle bench's longer D1 slot side by side, over whole normal and test rows, with test requests arriving and leaving mid-row and a reset in the middle of a D2 slot. It also asserts the relations that the analog side needs: BS opens a tick before SHS, BS and BR open together in test rows, one EN at most is on, and each strobe comes while its EN is still on. The reset test (tb/sequencer_reset_tb.sv) counts every X or Z output bit before the first clock, on every half cycle, and around resets asserted in a D1 and a D2 slot.
 
-The routed sequencer (flow/run.sh, 32 columns) has 4,654 cells in 55,071 um2 of cells on a die of 125,667 um2 (about 354 um square). It routed in 7.5 minutes in the CI run, beside the channel's benches. The self-checking bench compared 1,497 to 6,457 normal and 600 to 3,000 test half cycles on its three buses with no mismatch, and the reset test 4,595 samples of 422 outputs with no unknown. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
+The routed sequencer (flow/run.sh, 32 columns) has 4,703 cells in 55,466 um2 of cells on a die of 126,078 um2 (about 355 um square). It routed in 7.4 minutes in the CI run, beside the channel's benches. The self-checking bench compared 1,497 to 6,457 normal and 600 to 3,000 test half cycles on its three buses with no mismatch, and the reset test 4,595 samples of 422 outputs with no unknown. Setup is set by the falling-edge EN register to the EN outputs, and hold by the register that marks the first readout.
 
 ## Planted faults
 
-Each sign-off run applies four deliberate slips to a copy of the project and expects a row to catch each one.
+Each sign-off run applies five deliberate slips to a copy of the project and expects a row to catch each one.
 
 | fault | slip | caught by |
 |---|---|---|
 | cc_on_diode_side | Ahuja Cc taken to the diode-side folding node, schematic and layout | phase_margin (loop bench) |
-| cc_drawn_small | Cc drawn 24.1 um square instead of 48.2 um, schematic and layout, which moves the model's slew rate and noise | phase_margin (loop bench) |
+| cc_drawn_small | Cc drawn 22.3 um square instead of 44.6 um, schematic and layout, which moves the model's slew rate and noise | phase_margin (loop bench) |
 | cs_unit_off_island | one CS unit of the array drawn as a CR unit in the layout | LVS of dts_core.toml |
 | test_bs_late | BS opens a tick after BR in test rows | logic_bench |
+| shr_floats_in_signal | SHR stays open through the signal phase, so TR floats at the previous read's crossbar level | logic_bench |
 
 ## Curves
 
-Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here, and the density below, come from the clean-clone CI run of a3b1f7e (extracted core), the run of the tables above. The plots were not drawn again from the run of 4119a70, so they show the core before the thick-oxide transfer switches.
+Each plot is drawn by `make plots` from the run folders of a whole sign-off run, at the corner where its figure is worst, and names its generator (measure/plots.py), bench, corner and run. The plots here, and the density below, come from the clean-clone CI run of bd13115 (extracted core), the run of the tables above.
 
 ![Ramp transfer and INL](transfer.png)
 
-The inl bench's reads at slow_hot. The INL is a bow: the lowest read (D1 0.13 V) and the highest (D1 0.93 V, 0.15 V below VDD at 1.08 V) sit 0.080 % and 0.092 % above the fit, the middle reads up to 0.046 % below it.
+The inl bench's reads at slow_hot. The INL is a bow. The lowest read (D1 0.13 V) and the highest (D1 0.93 V, 0.15 V below VDD at 1.08 V) sit 0.051 % and 0.035 % above the fit, and the middle reads up to 0.032 % below it.
 
 ![D1 settling](settling.png)
 
-D1 of the settle bench at fast_hot. The bus slews for about 8 ns, falls back by 55 mV at 12 ns and rings once more, closes with about 6 ns from 30 to 40 ns and then more slowly, entering the 0.1 % band at 37.9 ns.
+D1 of the settle bench at slow_hot. The bus slews from 140 mV for about 18 ns, rings by 5 mV, and enters the 0.1 % band at 36.2 ns. The bias lines, recovering from the kick of slewing, then hold it about 0.14 mV past its final value until it decays over the next 100 ns.
 
 ![Loop gain and phase](loop.png)
 

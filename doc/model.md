@@ -29,16 +29,16 @@ The three nodes that float during D1 and D2 (island P with SP, island N with SN,
 
 ## Agreement
 
-Model bench runs in the clean-clone CI run of a3b1f7e (2026-12-23), one a corner, parameters from the extracted core, beside the benches of the same run.
+Model bench runs of 2026-12-24 on the circuit of commit bd13115 (Cc at 3.0 pF), one a corner, parameters from the extracted core, beside the benches of the clean-clone CI run of bd13115. That CI run's own model bench stopped at slow_cold, where the operating point of its DC sweep fell back to a transient one (doc/failures.md), so these are single `signoff sim` runs of the mended bench.
 
 | corner | transistor gain | model gain | error (%) | model nf | model noise at 70 C (uV) | noise bench (uV) | model amplifier, both slots, 70 C (uV) | noise bench (uV) | model settling (ns) | settle bench (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.9966 | 1.9975 | 0.04 | 15.7 | 326.3 | 317.8 | 214.1 | 209.8 | 30.7 | 36.0 |
-| slow_cold | 1.9990 | 1.9972 | 0.09 | 15.2 | 304.9 | 298.2 | 199.6 | 193.6 | 34.2 | 36.4 |
-| slow_hot | 1.9993 | 1.9971 | 0.11 | 14.3 | 301.3 | 298.2 | 193.9 | 193.6 | 39.3 | 34.6 |
-| fast_hot | 1.9949 | 1.9981 | 0.16 | 14.7 | 338.2 | 338.6 | 223.9 | 223.6 | 29.1 | 37.9 |
+| typ | 1.9984 | 1.9976 | 0.04 | 13.2 | 344.4 | 336.7 | 241.9 | 238.6 | 24.4 | 33.1 |
+| slow_cold | 1.9994 | 1.9972 | 0.11 | 13.0 | 323.2 | 317.7 | 227.6 | 223.5 | 27.2 | 33.7 |
+| slow_hot | 1.9963 | 1.9971 | 0.04 | 12.1 | 320.6 | 317.7 | 223.9 | 223.5 | 31.3 | 36.2 |
+| fast_hot | 1.9982 | 2.0013 | 0.16 | 12.4 | 355.2 | 356.2 | 250.9 | 251.0 | 23.8 | 34.7 |
 
-The row model_agreement (at most 1 %) is met at every corner. The model's noise at 70 C lies within 3 % of the noise bench's at every corner, and its amplifier term within 3.1 % (slow_cold worst), which meets the 10 % that this revision asked of it. That agreement is not an independent estimate: the model reads its amplifier term, noise band (43 to 78 MHz) and flicker share (19 % to 26 %) from a .noise run of its own rig of the same transfer state, weighted for the strobe gap as the bench weights it, so it checks the rig, the weighting and the kT/C account. Its settling misses the bench's order of corners: 29 ns at fast_hot against the bench's 37.9 ns, and 39 ns at slow_hot against 34.6 ns; the single-pole account leaves out the ring after slewing and the bias lines' recovery. Its test-mode error (0.45 % to 0.54 %) lies within the testmode bench's 0.20 % to 0.75 %. Its island swing at full scale is 189 to 201 mV (island P at 0.31 to 0.32 V), the input pair's common-mode range that the inl bench then held at slow_cold (0.039 % FS). Its leakage term over the wait is 1.5 uV at most (fast_hot), while the long-wait read on an earlier extracted core found a 1.2 mV offset in the last slot (doc/long_runs.md), so the model does not hold what sets that read.
+The row model_agreement (at most 1 %) is met at every corner. The model's noise at 70 C lies within 2.3 % of the noise bench's at every corner, and its amplifier term within 1.8 % (slow_cold worst). That agreement is not an independent estimate: the model reads its amplifier term, noise band (39 to 76 MHz) and flicker share (20 % to 26 %) from a .noise run of its own rig of the same transfer state, weighted for the strobe gap as the bench weights it, so it checks the rig, the weighting and the kT/C account. Its settling is 6 to 11 ns shorter than the bench's, because the single-pole account leaves out the ring after slewing, the Ahuja feedforward that slows the closed-loop tail, and the bias lines' recovery. Its test-mode error (0.45 % to 0.52 %) lies within the testmode bench's 0.20 % to 0.61 %. Its island swing at full scale is 193 to 205 mV (island P at 0.31 to 0.32 V), the input pair's common-mode range that the inl bench holds at slow_cold (0.037 % FS in the CI run). Its leakage term over the wait is 0.13 uV at most (fast_hot). The long-wait read (doc/long_runs.md) found the last slot within 0.1 mV of the first, on the core of f7d8b85 with Cc at 3.5 pF.
 
 ### Candidates of the noise revision
 
@@ -48,16 +48,16 @@ The candidates of this revision (the CT short, the pair's length and width, the 
 
 ### Linearity over the whole range
 
-The model's transfer from D1 = 0.15 V to VDD - 0.15 V at each corner, from the parameters of the CI run of a3b1f7e (`python3 -m model.records linearity`, the step that `make linearity` runs after its own model benches; picture doc/model_linearity.png).
+The model's transfer from D1 = 0.15 V to VDD - 0.15 V at each corner, from the parameters of the model bench runs of bd13115 above (`python3 -m model.records linearity`, the step that `make linearity` runs after its own model benches; picture doc/model_linearity.png).
 
 | corner | INL (% FS) | gain | D1 range (V) |
 |---|---|---|---|
-| typ | 0.0138 | 1.99735 | 0.150 to 1.050 |
-| slow_cold | 0.0055 | 1.99713 | 0.150 to 0.930 |
-| slow_hot | 0.0168 | 1.99690 | 0.150 to 0.930 |
-| fast_hot | 0.0423 | 1.99760 | 0.150 to 1.170 |
+| typ | 0.0138 | 1.99747 | 0.150 to 1.050 |
+| slow_cold | 0.0054 | 1.99714 | 0.150 to 0.930 |
+| slow_hot | 0.0167 | 1.99692 | 0.150 to 0.930 |
+| fast_hot | 0.0448 | 2.00083 | 0.150 to 1.170 |
 
-The model holds only the amplifier's large-signal transfer, so its INL is a floor. The inl bench on the transistors reads 0.035 % to 0.092 % in the same run, set by the column and the sampler as much as by the amplifier.
+The model holds only the amplifier's large-signal transfer, so its INL is a floor. The inl bench on the transistors reads 0.037 % to 0.051 % in the CI run of bd13115, set by the column and the sampler as much as by the amplifier.
 
 ### Fixed-pattern and temporal noise across 256 columns
 
@@ -65,13 +65,13 @@ The 256-column map from the same parameters (`python3 -m model.records fpn`, the
 
 | corner | FPN dark (mV) | FPN at 0.35 V input (mV) | gain spread (%) | temporal noise (uV) |
 |---|---|---|---|---|
-| typ | 0.465 | 0.669 | 0.0693 | 305 |
-| slow_cold | 0.465 | 0.668 | 0.0691 | 272 |
-| slow_hot | 0.465 | 0.668 | 0.0691 | 301 |
-| fast_hot | 0.465 | 0.670 | 0.0696 | 338 |
+| typ | 0.465 | 0.668 | 0.0691 | 322 |
+| slow_cold | 0.465 | 0.667 | 0.0689 | 288 |
+| slow_hot | 0.465 | 0.667 | 0.0689 | 321 |
+| fast_hot | 0.465 | 0.669 | 0.0693 | 355 |
 
-The dark FPN is the recorded offset spread (0.51 mV over 200 seeds on an earlier core), drawn here for 256 columns, and the same at every corner because that spread was measured at typ only. The capacitor matching adds a gain spread of 0.07 %, which lifts the FPN at full scale to 0.67 mV. Referred to the input, the dark FPN is 0.23 mV and the temporal noise 0.27 to 0.34 mV, so the FPN stays below the temporal noise over the whole range.
+The dark FPN is the recorded offset spread (0.51 mV over 200 seeds on an earlier core), drawn here for 256 columns, and the same at every corner because that spread was measured at typ only. The capacitor matching adds a gain spread of 0.07 %, which lifts the FPN at full scale to 0.67 mV. Referred to the input, the dark FPN is 0.23 mV and the temporal noise 0.29 to 0.36 mV, so the FPN stays below the temporal noise over the whole range.
 
 ## Planted fault
 
-tests/faults/cc_drawn_small.patch draws the Ahuja capacitor Cc 24.1 um square instead of 48.2 um, in both the schematic and the layout script, so Cc falls to about a quarter. The model reads Cc from the netlist. On a patched copy at typ (single-bench runs of 2026-12-23) its slew rate rose from 110 to 439 V/us, its loop time constant fell from 4.6 to 1.9 ns and its amplifier noise rose from 194 to 363 uV, while the loop bench read a phase margin of 14.5 deg at typ and 6.4 deg at slow_cold, so the phase_margin row fails. A first version drew CTP at 8.95 um instead of 9.95 um and was caught by the testmode bench (16.4 % test-mode error at typ, the model's test error 17.6 %). It was replaced because the testmode bench at four corners added about five minutes to each CI run.
+tests/faults/cc_drawn_small.patch draws the Ahuja capacitor Cc 22.3 um square instead of 44.6 um, in both the schematic and the layout script, so Cc falls to about a quarter. The model reads Cc from the netlist. On a patched copy of bd13115 at typ (single runs of the model bench, with its DC sweep mended, and of the loop bench, 2026-12-24) its slew rate rose from 128 to 511 V/us, its loop time constant fell from 3.5 to 1.7 ns and its amplifier noise rose from 186 to 299 uV, while the loop bench read a phase margin of 21.1 deg at typ and 13.5 deg at slow_cold, so the phase_margin row fails. A first version drew CTP at 8.95 um instead of 9.95 um and was caught by the testmode bench (16.4 % test-mode error at typ, the model's test error 17.6 %). It was replaced because the testmode bench at four corners added about five minutes to each CI run.
