@@ -35,7 +35,7 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | VDD, VSS | 1.08 to 1.32 V | amplifier, DTS network, logic and level-shifter inputs |
 | VDDPIX | 3.0 to 3.6 V | column mirror and pixel |
 | VGH | min(VDDPIX, 3.3 V) | high level of every hv gate |
-| COL | 0 to 2.2 V | pixel column |
+| COL | 0 V to the 2T pixel's reset level | pixel column |
 | BUS | 0.15 V to VDD - 0.15 V | shared output bus, 1.5 pF with 32 channels |
 | IBCOL | 2 uA from VDDPIX | column mirror reference |
 | IBAMP | 10 uA from VDD | amplifier bias reference |
@@ -45,6 +45,8 @@ The 256 columns share eight buses of 32 channels, so each bus carries 31 idle ch
 | PRE, SHS, SHR, XBAR, SB, BSP, BRN | lv logic | hv switch gates through level shifters |
 | BS, BR, NRST, PRST, SL, TST, EN | lv logic | DTS network and output enable |
 | TROW | lv logic | high through a test row: CTP and CTN off their islands, onto VCM (and CTP onto VTST with TST) |
+
+The hv SHS and SHR switches are gated at VGH and lose their overdrive near 2 V through the body effect. With VGH at 3.0 V a column at 2.0 V to 2.2 V is therefore not sampled and the read fails. The 2T pixel, whose RESET comes at VGH through the level shifter, holds the column well below that level. Its reset level reads 1.04 V to 1.29 V with VGH at 3.0 V and up to 1.53 V with VGH at 3.3 V (colbias bench, `make crossings` on bd13115).
 
 VCM, VREF and VTST are ground-referred references from outside the IP. Every bias comes from IBCOL and IBAMP, so no block is self-biased and none needs a start-up circuit.
 
@@ -123,15 +125,17 @@ Each row is judged at four corners: typ (tt, 1.2 V, 27 C, VDDPIX 3.3 V), slow_co
 | D1 settling to 0.1 % of a 400 mV step | at most 50 ns | 36.2 | slow_hot | extracted core | met |
 | D1 settling, stretch | at most 30 ns | 36.2 | slow_hot | extracted core | missed (stretch) |
 | INL, 0.15 V to VDD - 0.15 V | at most 0.5 % FS | 0.051 | slow_hot | extracted core | met |
-| offset after subtraction, 20 seeds at typ | at most 1.5 mV | 0.58 | typ, seed 14 | extracted core | met |
-| offset after subtraction, no mismatch | at most 1.5 mV | 0.39 | typ | extracted core | met |
+| offset after subtraction, 20 seeds at typ (zero-input intercept of a dark and a brighter read) | at most 1.5 mV | 0.58 | typ, seed 14 | extracted core | met |
+| offset after subtraction, no mismatch (zero-input intercept of a dark and a brighter read) | at most 1.5 mV | 0.39 | typ | extracted core | met |
 | shift for a 30 mV supply step | at most 1 mV | 0.21 | slow_cold | extracted core | met |
 | input-referred noise at 70 C, an estimate from .noise | at most 300 uV rms | 356.2 | fast_hot | extracted core | missed, pending |
-| test-mode gain error | at most 1 % | 0.61 | fast_hot | extracted core | met |
+| test-mode gain error, no mismatch | at most 1 % | 0.61 | fast_hot | extracted core | met |
 | power, both supplies, at typ | at most 800 uW | 662 | typ | extracted core | met |
 | amplifier PSRR at 100 kHz, stretch | at least 45 dB | 43.9 | slow_hot | extracted core | missed (stretch) |
 | column headroom above the mirror limit | at least 100 mV | 414 | slow_cold | schematic (column) | met |
 | model's column gain against the transistors | at most 1 % | 0.16 | fast_hot | model, parameters from the extracted core | met |
+
+The offset bench reads a dark and a brighter 2T pixel and takes the zero-input intercept of D1 - D2 through the two, because soft-reset lag and droop keep a dark pixel's signal and reset levels 10 to 22 mV apart. The specification speaks of D1 - D2 with equal signal and reset levels. The test-mode row is judged without mismatch, like the offset row at every corner. With capacitor and transistor mismatch the test gain can differ from the normal gain by more than 1 %, because the CTP unit's mismatch against CS and CF moves the test gain directly, so a production limit must allow for the units' matching.
 
 The drawn core has its own sign-off, `signoff run signoff/dts_core.toml`, in the same CI run: DRC clean, LVS matched, 79,025 um2, 1,659 fF of extracted wiring, and a core phase margin of 73.2 deg at slow_cold on the extracted netlist. Its islands P and N are drawn as mirror images about an axis, with their spines in a shielded corridor, and differ by 0.39 to 0.45 fF over the corners (373.2 and 372.8 fF at typ, core bench).
 
