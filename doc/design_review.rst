@@ -324,7 +324,7 @@ long-wait read (doc/long_runs.md) were run on the schematic before the core was 
    * - R7-1
      - D1 50.4 ns at ff, 1.32 V, 70 C, wcs passives
      - minor
-     - Cc 3.5 to 3.0 pF (the tail goes as Cc / (beta gm1) + Cc / gm7)
+     - Cc 3.5 to 3.0 pF, as the tail's time constant scales with Cc
      - crossings fast_wcs_hot, fast_wcs_hot_low
      - 42.7 and 39.3 ns, met (``make crossings``)
 
@@ -366,8 +366,11 @@ the change of Cc.
   36.2 ns. The bias lines then carry it 0.14 mV past its final value at 55 ns, from where it decays over about
   100 ns. At fast_hot (34.7 ns) slewing takes 8 ns and the bus falls back by 47 mV at 10 ns and rings at about
   160 MHz until 20 ns. The crossings are slower. At fast_wcs_hot (42.7 ns, ``make crossings`` on bd13115) the
-  same ring ends 3.1 mV short at 30 ns, and the tail closes with about 7 ns, the loop's own time constant
-  Cc / (beta gm1) + Cc / gm7, which wcs MIM lengthens.
+  same ring ends 3.1 mV short at 30 ns, and the tail closes with 5.9 ns to 40 ns, a time constant that scales
+  with Cc (6.8 ns with 3.5 pF), which wcs MIM lengthens. At slow_cold the bias lines' recovery holds the bus
+  0.25 mV above its final value 50 to 55 ns after EN, 0.17 mV inside the 0.42 mV band; with Cc at 3.5 pF it
+  stood 0.06 mV above at 50 ns and 0.18 mV at 60 ns (single settle run of cfd0c4b). A larger step, whose
+  slewing kicks the bias lines harder, has less room there; that was not run.
 - Phase margin (73.2 degrees, slow_cold, D1 configuration; 76.5 in the test configuration) is set by the Ahuja
   compensation, 3.0 pF on F2, against the class-AB output pole on the 1.5 pF bus: the loop crosses at 40 MHz with
   the feedback factor at 0.272, the phase lag holds near 90 degrees from 100 kHz to 10 MHz and turns down steeply

@@ -22,7 +22,7 @@ Each block's shortest bench was run once at the crossings that the specification
 | settle bus_pf | | 1.58 | 1.41 | 1.43 | 1.55 | 1.55 | 1.56 |
 | noise input_uv at 70 C | at most 300 | 318 | 352 | 350 | 326 | 326 | 321 |
 
-Every block keeps working at every crossing, and the rows that hold at the four sign-off corners hold at the crossings too. Settling is slowest with fast transistors against wcs capacitors at 70 C (42.7 ns at fast_wcs_hot). There the bus slews from 23 mV to within 40 mV of its final value in 8 ns, falls back by 47 mV and rings at about 160 MHz until 20 ns, and then closes from 3.1 mV short at 30 ns with a time constant of about 7 ns, entering the 0.39 mV band at 42.7 ns. That time constant is the loop's own. By analysis, the Ahuja path puts the closed-loop pole near (beta gm1 / Cc) / (1 + beta gm1 / gm7), so the tail goes as Cc / (beta gm1) + Cc / gm7, and wcs MIM raises Cc while the folding cascode, in weak inversion, loses gm at 70 C. Cc is sized at 3.0 pF for this crossing. The lowest phase margin is 69.3 degrees, at slow_bcs. Noise misses at every crossing as it does at every sign-off corner, worst at fast_hot_low (352 uV), and stays on the pending list. The PSRR stretch row, which gates nothing, misses at slow_cold and slow_bcs (44.9 and 43.9 dB).
+Every block keeps working at every crossing, and the rows that hold at the four sign-off corners hold at the crossings too. Settling is slowest with fast transistors against wcs capacitors at 70 C (42.7 ns at fast_wcs_hot). There the bus slews from 23 mV to within 40 mV of its final value in 8 ns, falls back by 47 mV and rings at about 160 MHz until 20 ns, and then closes from 3.1 mV short at 30 ns with a time constant of 5.9 ns to 40 ns, entering the 0.39 mV band at 42.7 ns. That time constant scales with Cc, which wcs MIM raises. With Cc at 3.5 pF the same window closed with 6.8 ns and D1 took 50.4 ns, so Cc is sized at 3.0 pF for this crossing. At slow_bcs the bias lines' recovery holds the bus 0.68 mV above its final value at 30 ns, and D1 enters the band from above at 31.4 ns. The lowest phase margin is 69.3 degrees, at slow_bcs. Noise misses at every crossing as it does at every sign-off corner, worst at fast_hot_low (352 uV), and stays on the pending list. The PSRR stretch row, which gates nothing, misses at slow_cold and slow_bcs (44.9 and 43.9 dB).
 
 ## INL at fast_hot_low
 

@@ -54,6 +54,7 @@
 - **Transfer switches at 1 um.** At 1u/0.45u, BSP and BRN carry half the channel charge of the 2u switches, and 20 seeds at typ read a mean of -0.218 mV and a deviation of 0.216 mV, against 0.342 mV over 150 seeds on the 2 um switches (doc/long_runs.md) and the 0.28 mV that the decomposition expected. Their on-resistance doubled: D1 took 41.7 ns at fast_hot against 39.6 ns, and the noise bench read 349.9 uV at fast_hot against 342.1 uV, with the switch group at 131 uV against 102 uV (single runs at fast_hot of c806e0c and of the CI run before it). Kept: over 200 seeds (`make mismatch` on f7d8b85) the deviation reads 0.248 mV at typ and 0.277 mV at fast_hot and the means -0.282 and +0.263 mV, all inside their 0.3 mV budgets, while the noise row was already missed.
 - **The row before a read moved it.** The last slot of the 32-column deck still read 0.33 mV low at fast_hot after the leak fix, and bisecting (doc/long_runs.md) showed that the slot was not the cause: the deck's first slot follows a large read and its last slot a dark one. TR floated through the signal phase at the level where the previous read's crossbar had left it, and 0.49 fF between the TR and SP lines in the drawn core put that level into SP's held charge when BS opened, about 1.4 uV of output per mV of the previous level at fast_hot. Two dark reads, one after a large read and one after a dark read, differed by 0.356 mV; without the 0.49 fF in the extraction by 0.091 mV. SHR now closes with SHS through the signal phase, so TR stands at this row's own signal level when BS opens, and the two reads differ by 9 uV (fast_hot offset bench copies, c806e0c and the sequencer of f7d8b85).
 - **CI past 30 minutes a fourth time.** The clean-clone `.ci/run` of f133ada passed (exit 0) but took 44.5 minutes on 8 cores, with the two sign-off configurations side by side. The cause of the slowdown against the 28.2 to 31.9 minutes of earlier runs was not found; nothing is shortened yet, and the offset bench's 24 runs remain the largest share.
-- **D1 settling past 50 ns with fast transistors and wcs capacitors at 70 C.** `make crossings` put fast transistors against wcs passives only at 0 C, where D1 took 46.8 ns. At 70 C (ff, 1.32 V, wcs) the settle bench read 50.4 ns and 48.6 ns at 1.08 V, and a copy of the settle deck with D1 and D2 slots of 20 and 30 ticks and the array on the references read 50.2 ns (single runs on the extracted core of cfd0c4b). After the slew and one ring the bus closed its last millivolts with about 7.5 ns. With the Ahuja feedforward the closed-loop pole lies near (beta gm1 / Cc) / (1 + beta gm1 / gm7), so the tail goes as Cc / (beta gm1) + Cc / gm7, and wcs MIM raises Cc by a tenth while the weak-inversion folding cascode loses gm at 70 C. Cc went from 3.5 to 3.0 pF. The settle bench then read 42.7 ns at 1.32 V and 39.3 ns at 1.08 V (42.6 ns in the longer-slot copy), the lowest phase margin 69.3 degrees (slow_bcs, from 76.2), and the noise at fast_hot 356.2 uV against 349.9 uV (`make crossings` and single runs of bd13115). Both crossings are now rows of the crossings configuration.
-- **Settling attempt: more fold current.** Sinks at 30 units instead of 27 raise the folding cascodes' current by about half, which lowers both Cc / gm7 and the feedforward gain beta gm1 / gm7. At fast_wcs_hot D1 took 46.3 ns, the ring fell from 47 to 9 mV and the noise at fast_hot read 333.9 uV. But the folding nodes sat 14 mV lower (170 mV at slow_cold), the kick of slewing on the bias lines grew, and the bus stood 0.6 to 0.8 mV past its final value 50 ns after EN, so D1 took 85 ns at slow_cold and 71 ns at slow_hot, also together with a smaller Cc (single settle runs on extracted cores). Not kept.
+- **D1 settling past 50 ns with fast transistors and wcs capacitors at 70 C.** `make crossings` put fast transistors against wcs passives only at 0 C, where D1 took 46.8 ns. At 70 C (ff, 1.32 V, wcs) the settle bench read 50.4 ns and 48.6 ns at 1.08 V, and a copy of the settle deck with D1 and D2 slots of 20 and 30 ticks and the array on the references read 50.2 ns (single runs on the extracted core of cfd0c4b). After the slew and one ring the bus closed its last millivolts with a time constant of 6.8 ns between 30 and 40 ns after EN. That tail scales with Cc, which wcs MIM raises by a tenth: with Cc at 3.0 pF the same window closes with 5.9 ns, in the ratio of the two capacitors. A first-order account of the Ahuja loop, T = beta gm1 / (s Cc) + beta gm1 / gm7, puts the closed-loop pole at (beta gm1 / Cc) / (1 + beta gm1 / gm7) and so gives a tail in proportion to Cc, but from the loop bench at fast_wcs_hot (crossover 31 MHz, loop gain 0.65 at 100 MHz) it predicts 10.7 ns, so it gives the direction and not the figure. The model was not run on the change before its simulation, and its single-pole settling (23.8 ns at fast_hot against the bench's 34.7 ns) leaves this tail out, so it could not have shown the miss. Cc went from 3.5 to 3.0 pF. The settle bench then read 42.7 ns at 1.32 V and 39.3 ns at 1.08 V (42.6 ns in the longer-slot copy), the lowest phase margin 69.3 degrees (slow_bcs, from 76.2), and the noise at fast_hot 356.2 uV against 349.9 uV (`make crossings` and single runs of bd13115). Both crossings are now rows of the crossings configuration.
+- **Settling attempt: more fold current.** Sinks at 30 units instead of 27 raise the folding cascodes' current by about half, which lowers the feedforward gain beta gm1 / gm7. At fast_wcs_hot D1 took 46.3 ns, the ring fell from 47 to 9 mV, the tail between 30 and 40 ns closed with 6.6 ns against 6.8 ns, and the noise at fast_hot read 333.9 uV. But the folding nodes sat 14 mV lower (170 mV at slow_cold), the kick of slewing on the bias lines grew, and the bus stood 0.6 to 0.8 mV past its final value 50 ns after EN, so D1 took 85 ns at slow_cold and 71 ns at slow_hot, also together with a smaller Cc (single settle runs on extracted cores). Not kept.
 - **Model bench lost its operating point at slow_cold.** In the clean-clone CI run of bd13115 the model bench's DC sweep deck found no operating point at slow_cold before its first sweep: Newton, gmin and source stepping failed at the sweep's tolerances (reltol 1e-6, vntol 1e-10), ngspice fell back to a transient operating point, and the bench stopped, as it does on any such fallback, so model_agreement had no value there. The circuit's DC state does not depend on Cc. The new drawing reorders the extracted netlist, which is the likely reason, but that was not traced. A copy of the deck failed the same way when run on its own. That operating point only places the sweep's range, so it is now solved at the benches' usual tolerances and the sweep at the tight ones; the model bench then read 0.04 % to 0.16 % at the four corners (single runs).
+- **CI past 30 minutes a fifth time.** Two clean-clone `.ci/run` runs on 8 cores with the Cc change took 32.9 minutes (bd13115, failed on the model bench above) and 31.8 minutes (b3ab8a4, green). That is down from 44.5 minutes but still over the 30 minutes aimed at. The channel's spec benches took 1,809 to 1,890 s. Nothing has been shortened yet, and the offset bench's 24 runs remain the largest share.
