@@ -57,5 +57,5 @@
 - **D1 settling past 50 ns with fast transistors and wcs capacitors at 70 C.** `make crossings` put fast transistors against wcs passives only at 0 C, where D1 took 46.8 ns. At 70 C (ff, 1.32 V, wcs) the settle bench read 50.4 ns and 48.6 ns at 1.08 V, and a copy of the settle deck with D1 and D2 slots of 20 and 30 ticks and the array on the references read 50.2 ns (single runs on the extracted core of cfd0c4b). After the slew and one ring the bus closed its last millivolts with a time constant of 6.8 ns between 30 and 40 ns after EN. That tail scales with Cc, which wcs MIM raises by a tenth: with Cc at 3.0 pF the same window closes with 5.9 ns, in the ratio of the two capacitors. A first-order account of the Ahuja loop, T = beta gm1 / (s Cc) + beta gm1 / gm7, puts the closed-loop pole at (beta gm1 / Cc) / (1 + beta gm1 / gm7) and so gives a tail in proportion to Cc, but from the loop bench at fast_wcs_hot (crossover 31 MHz, loop gain 0.65 at 100 MHz) it predicts 10.7 ns, so it gives the direction and not the figure. The model was not run on the change before its simulation, and its single-pole settling (23.8 ns at fast_hot against the bench's 34.7 ns) leaves this tail out, so it could not have shown the miss. Cc went from 3.5 to 3.0 pF. The settle bench then read 42.7 ns at 1.32 V and 39.3 ns at 1.08 V (42.6 ns in the longer-slot copy), the lowest phase margin 69.3 degrees (slow_bcs, from 76.2), and the noise at fast_hot 356.2 uV against 349.9 uV (`make crossings` and single runs of bd13115). Both crossings are now rows of the crossings configuration.
 - **Settling attempt: more fold current.** Sinks at 30 units instead of 27 raise the folding cascodes' current by about half, which lowers the feedforward gain beta gm1 / gm7. At fast_wcs_hot D1 took 46.3 ns, the ring fell from 47 to 9 mV, the tail between 30 and 40 ns closed with 6.6 ns against 6.8 ns, and the noise at fast_hot read 333.9 uV. But the folding nodes sat 14 mV lower (170 mV at slow_cold), the kick of slewing on the bias lines grew, and the bus stood 0.6 to 0.8 mV past its final value 50 ns after EN, so D1 took 85 ns at slow_cold and 71 ns at slow_hot, also together with a smaller Cc (single settle runs on extracted cores). Not kept.
 - **Model bench lost its operating point at slow_cold.** In the clean-clone CI run of bd13115 the model bench's DC sweep deck found no operating point at slow_cold before its first sweep: Newton, gmin and source stepping failed at the sweep's tolerances (reltol 1e-6, vntol 1e-10), ngspice fell back to a transient operating point, and the bench stopped, as it does on any such fallback, so model_agreement had no value there. The circuit's DC state does not depend on Cc. The new drawing reorders the extracted netlist, which is the likely reason, but that was not traced. A copy of the deck failed the same way when run on its own. That operating point only places the sweep's range, so it is now solved at the benches' usual tolerances and the sweep at the tight ones; the model bench then read 0.04 % to 0.16 % at the four corners (single runs).
-- **CI past 30 minutes a fifth time.** Two clean-clone `.ci/run` runs on 8 cores with the Cc change took 32.9 minutes (bd13115, failed on the model bench above) and 31.8 minutes (b3ab8a4, green). That is down from 44.5 minutes but still over the 30 minutes aimed at. The channel's spec benches took 1,809 to 1,890 s. Nothing has been shortened yet, and the offset bench's 24 runs remain the largest share.
+- **CI past 30 minutes a fifth time.** Three clean-clone `.ci/run` runs on 8 cores with the Cc change took 32.9 minutes (bd13115, failed on the model bench above), 31.8 minutes (b3ab8a4, green) and 34.3 minutes (5752836, green, where make test alone took 132 s against 13 s before). That is down from 44.5 minutes but still over the 30 minutes aimed at. The channel's spec benches took 1,809 to 1,890 s. Nothing has been shortened yet, and the offset bench's 24 runs remain the largest share.
 - **Noise bench operating point at the slow corners (open).** In the island-release state of the noise bench, after its transfer-state .noise run, the operating point at slow_cold and slow_hot (and at slow_bcs in `make crossings`) fails Newton, gmin and source stepping and falls back to a transient one, which signoff prints as a note. It does so on the core with Cc at 3.5 pF as well (single noise runs of cfd0c4b), and island_dm_d1_ff reads the same within 0.1 % on both cores, but a node of that state may sit where the ramp left it. The cause is not traced and nothing is fixed yet.
